@@ -1,0 +1,38 @@
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1'
+
+LEAVES := ibias_ptat ibias_ctat_lin ibias_ctat_nl ibias_startup ibias_trim ibias_dac_bias ibias_dac
+CELLS := $(filter $(LEAVES),$(basename $(notdir $(wildcard cells/*.sch))))
+NETLISTS := $(CELLS:%=build/%.spice)
+
+.PHONY: all netlists typical test check clean
+
+all: typical
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 on a fresh HOME without this folder
+build/%.spice: cells/%.sch | build
+	@mkdir -p $(HOME)/.xschem
+	$(XSCHEM) -o build $<
+	@test -s $@
+
+build:
+	mkdir -p build
+
+typical: netlists
+	signoff sim signoff/ibias.toml function --corner tt
+
+test: netlists
+	$(PYTHON) -m pytest -q tests
+
+check: test
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build
