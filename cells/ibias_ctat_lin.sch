@@ -5,15 +5,15 @@ V {}
 S {}
 E {}
 T {Linear CTAT: R2 sits across the diode MP17, so I(R2) = VSG17/R2 exactly; the output is I(MNB) - I(MP17) formed at ISUM} 0 -160 0 0 0.3 0.3 {}
-T {Widlar loop: I = n*VT*ln(4)/RW; it sets the bias of MP17 and follows supply only through output resistance} 0 -120 0 0 0.25 0.25 {}
+T {Widlar loop: I = n*VT*ln(8)/RW; it sets the bias of MP17 and follows supply only through output resistance} 0 -120 0 0 0.25 0.25 {}
 T {unit 4/4 pfet, mirror of the Widlar loop} 120 -60 0 0 0.2 0.2 {}
 T {unit 4/4 pfet, loop diode; KICK is this gate} 420 -60 0 0 0.2 0.2 {}
 T {unit 4/4 nfet diode of the Widlar pair} 120 260 0 0 0.2 0.2 {}
-T {4 units: K = 4, dVGS about 50 mV} 420 260 0 0 0.2 0.2 {}
-T {150 um of res_high_po sets 0.3 uA per branch} 420 420 0 0 0.2 0.2 {}
+T {8 units: K = 8 keeps the positive return ratio near 1/(1 + ln 8) = 0.33} 420 260 0 0 0.2 0.2 {}
+T {225 um of res_high_po sets 0.3 uA per branch} 420 420 0 0 0.2 0.2 {}
 T {7 units sink 2.1 uA into A: above VSG17/R2 with margin at -40 C, where the Widlar current is lowest and I(R2) highest} 720 260 0 0 0.2 0.2 {}
 T {5 units of 4/1 pfet: wide and short, so MP17 sits in weak inversion where VSG falls almost linearly, about -1.9 mV/C} 1020 -60 0 0 0.2 0.2 {}
-T {910 um of res_high_po (about 0.93 Mohm): I(R2) about 1.0 uA at 27 C; its TC is kept by the kit model} 1320 -60 0 0 0.2 0.2 {}
+T {1050 um of res_high_po (about 1.07 Mohm): I(R2) about 0.87 uA at 27 C; its TC is kept by the kit model} 1320 -60 0 0 0.2 0.2 {}
 T {copy of MP17, same 5 units, into the unit nfet diode MNC} 1020 260 0 0 0.2 0.2 {}
 T {unit nfet mirror: sinks the MP17 copy from ISUM} 1320 260 0 0 0.2 0.2 {}
 T {7 units: sources the MNB copy into ISUM, so ISUM receives I(R2)} 1620 -60 0 0 0.2 0.2 {}
@@ -71,7 +71,7 @@ C {devices/lab_pin.sym} 220 170 0 1 {name=l9 sig_type=std_logic lab=wn1}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l10 sig_type=std_logic lab=wn1}
 C {devices/lab_pin.sym} 220 230 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 220 200 0 1 {name=l12 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=MN2[3:0]
+C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=MN2[7:0]
 L=4
 W=4
 nf=1
@@ -90,7 +90,7 @@ C {devices/lab_pin.sym} 480 200 0 0 {name=l14 sig_type=std_logic lab=wn1}
 C {devices/lab_pin.sym} 520 230 0 1 {name=l15 sig_type=std_logic lab=ws}
 C {devices/lab_pin.sym} 520 200 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 500 380 0 0 {name=RW
-L=150
+L=225
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -134,7 +134,7 @@ C {devices/lab_pin.sym} 1080 0 0 0 {name=l25 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 1120 30 0 1 {name=l26 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 1120 0 0 1 {name=l27 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1400 0 0 0 {name=R2
-L=910
+L=1050
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}

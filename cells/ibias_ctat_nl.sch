@@ -8,16 +8,16 @@ T {Nonlinear CTAT: I3 = I(MN18) - I(MN19). Both copy the loop diode MNA, so beta
 T {dV/(n*VT) falls with temperature because res_xhigh_po and res_high_po have different TCs, so I3 bends down at both ends} 0 -140 0 0 0.25 0.25 {}
 T {unit 4/4 pfet mirror} 120 -60 0 0 0.2 0.2 {}
 T {unit 4/4 pfet, loop diode; KICK is this gate} 420 -60 0 0 0.2 0.2 {}
-T {3 units, diode of the 5:3 pair (K = 1.67, dVGS about 0.5*n*VT)} 120 260 0 0 0.2 0.2 {}
-T {5 units} 420 260 0 0 0.2 0.2 {}
-T {100 um of res_high_po: about 0.19 uA per branch} 420 420 0 0 0.2 0.2 {}
+T {unit diode of the 1:8 loop pair; K = 8 keeps the positive return ratio near 0.33} 120 260 0 0 0.2 0.2 {}
+T {8 units} 420 260 0 0 0.2 0.2 {}
+T {390 um of res_high_po: about 0.19 uA per branch} 420 420 0 0 0.2 0.2 {}
 T {unit pfet copy of the loop into the shifted diode} 720 -60 0 0 0.2 0.2 {}
-T {3 units like MNA, source raised by RD} 720 260 0 0 0.2 0.2 {}
-T {5 um of res_xhigh_po (about 35 kohm): dV about 7 mV, outside the loop so it cannot add a second operating point} 720 420 0 0 0.2 0.2 {}
-T {3 units each: MN19 copies MNA, MN18 copies MNC} 1020 260 0 0 0.2 0.2 {}
+T {unit like MNA, source raised by RD} 720 260 0 0 0.2 0.2 {}
+T {4.1 um of res_xhigh_po (about 30 kohm): dV about 6 mV, outside the loop so it cannot add a second operating point} 720 420 0 0 0.2 0.2 {}
+T {3 units each: MN19 copies MNA, MN18 copies MNC, so I3 is three times the unit difference} 1020 260 0 0 0.2 0.2 {}
 T {unit pfet mirror MP19 to MP19C moves I19 to node y} 1020 -60 0 0 0.2 0.2 {}
 T {unit pfet diode carries I3 = I18 - I19} 1320 -60 0 0 0.2 0.2 {}
-T {15 units: c*I3 is 0.63 uA of ISUM at 27 C} 1620 -60 0 0 0.2 0.2 {}
+T {8 units: c*I3 is 0.78 uA of ISUM at 27 C} 1620 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MP1
 L=4
 W=4
@@ -54,7 +54,7 @@ C {devices/lab_pin.sym} 520 -30 0 1 {name=l5 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l6 sig_type=std_logic lab=KICK}
 C {devices/lab_pin.sym} 520 30 0 1 {name=l7 sig_type=std_logic lab=KICK}
 C {devices/lab_pin.sym} 520 0 0 1 {name=l8 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MNA[2:0]
+C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MNA
 L=4
 W=4
 nf=1
@@ -72,7 +72,7 @@ C {devices/lab_pin.sym} 220 170 0 1 {name=l9 sig_type=std_logic lab=na}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l10 sig_type=std_logic lab=na}
 C {devices/lab_pin.sym} 220 230 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 220 200 0 1 {name=l12 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=MNB[4:0]
+C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=MNB[7:0]
 L=4
 W=4
 nf=1
@@ -91,7 +91,7 @@ C {devices/lab_pin.sym} 480 200 0 0 {name=l14 sig_type=std_logic lab=na}
 C {devices/lab_pin.sym} 520 230 0 1 {name=l15 sig_type=std_logic lab=nbs}
 C {devices/lab_pin.sym} 520 200 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 500 380 0 0 {name=RN
-L=100
+L=390
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -116,7 +116,7 @@ C {devices/lab_pin.sym} 820 -30 0 1 {name=l20 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l21 sig_type=std_logic lab=KICK}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l22 sig_type=std_logic lab=nc}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l23 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MNC[2:0]
+C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MNC
 L=4
 W=4
 nf=1
@@ -135,7 +135,7 @@ C {devices/lab_pin.sym} 780 200 0 0 {name=l25 sig_type=std_logic lab=nc}
 C {devices/lab_pin.sym} 820 230 0 1 {name=l26 sig_type=std_logic lab=sd}
 C {devices/lab_pin.sym} 820 200 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 800 380 0 0 {name=RD
-L=5
+L=4.1
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -232,7 +232,7 @@ C {devices/lab_pin.sym} 1420 -30 0 1 {name=l47 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l48 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 1420 30 0 1 {name=l49 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 1420 0 0 1 {name=l50 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 0 0 0 {name=MPO[14:0]
+C {sky130_fd_pr/pfet_01v8.sym} 1700 0 0 0 {name=MPO[7:0]
 L=4
 W=4
 nf=1

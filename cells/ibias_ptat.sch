@@ -9,8 +9,8 @@ T {unit 4/4 pfet: 16 um2 for mirror matching, VSG about 1.05 V at -40 C} 120 -60
 T {unit 4/4 pfet, diode of the loop; KICK is this gate} 420 -60 0 0 0.2 0.2 {}
 T {4/4 nfet diode at 0.3 uA: weak inversion, 16 um2 to hold dVGS mismatch near 1 mV} 120 260 0 0 0.2 0.2 {}
 T {8 units of the same nfet: K = 8 gives dVGS about 75 mV at 27 C} 420 260 0 0 0.2 0.2 {}
-T {72 um of res_xhigh_po (about 0.52 Mohm) sets 0.24 uA per branch} 420 420 0 0 0.2 0.2 {}
-T {3 units: a = 3 sets the PTAT share of ISUM (0.40 uA of 2.0 uA at 27 C)} 720 -60 0 0 0.2 0.2 {}
+T {73 um of res_xhigh_po (about 0.53 Mohm) sets 0.14 uA per branch at 27 C} 420 420 0 0 0.2 0.2 {}
+T {3 units: a = 3 sets the PTAT share of ISUM (0.38 uA of 2.06 uA at 27 C)} 720 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MP1
 L=4
 W=4
@@ -84,7 +84,7 @@ C {devices/lab_pin.sym} 480 200 0 0 {name=l14 sig_type=std_logic lab=vn1}
 C {devices/lab_pin.sym} 520 230 0 1 {name=l15 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 520 200 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 500 380 0 0 {name=R1
-L=72
+L=73
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
