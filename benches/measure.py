@@ -1,0 +1,280 @@
+import math
+from typing import NamedTuple
+
+import numpy as np
+
+WEIGHTS = (16, 8, 4, 2, 1)  # T4..T0
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _vector(values, label, dtype=float):
+    try:
+        array = np.asarray(values, dtype=dtype)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{label} is not a list of numbers") from None
+    if array.ndim != 1:
+        raise MeasureError(f"{label} must be one-dimensional, not of shape {array.shape}")
+    if not np.all(np.isfinite(array)):
+        raise MeasureError(f"{label} holds a NaN or an infinite value")
+    return array
+
+
+def _pair(x, y, x_label, y_label, dtype=float):
+    x = _vector(x, x_label)
+    y = _vector(y, y_label, dtype)
+    if len(x) != len(y):
+        raise MeasureError(f"{x_label} has {len(x)} points but {y_label} has {len(y)}")
+    return x, y
+
+
+# TEMPERATURE COEFFICIENT
+
+def box_tc_ppm(temps, currents):
+    temps, currents = _pair(temps, currents, "temps", "currents")
+    if len(temps) < 3:
+        raise MeasureError(f"box TC needs at least 3 temperatures, got {len(temps)}")
+    if not (np.all(currents > 0) or np.all(currents < 0)):
+        raise MeasureError("currents must all be non-zero and of one sign; the circuit looks dead")
+    span = temps.max() - temps.min()
+    if span <= 0:
+        raise MeasureError("temps span no range")
+    magnitude = np.abs(currents)
+    return float((magnitude.max() - magnitude.min()) / (magnitude.mean() * span) * 1e6)
+
+
+# DAC LINEARITY
+
+class Linearity(NamedTuple):
+    dnl_max: float
+    inl_max: float
+    dnl: np.ndarray
+    inl: np.ndarray
+    lsb: float
+
+
+def dnl_inl(currents):
+    """DNL and INL in LSB against the end-point line from code 0 to the last code."""
+    currents = _vector(currents, "currents")
+    if len(currents) < 3:
+        raise MeasureError(f"linearity needs at least 3 codes, got {len(currents)}")
+    codes = np.arange(len(currents))
+    lsb = (currents[-1] - currents[0]) / (len(currents) - 1)
+    if not lsb > 0:
+        raise MeasureError(f"LSB is {lsb:.4g}; the DAC is dead or reversed")
+    dnl = np.diff(currents) / lsb - 1
+    inl = (currents - (currents[0] + codes * lsb)) / lsb
+    return Linearity(float(np.max(np.abs(dnl))), float(np.max(np.abs(inl))), dnl, inl, float(lsb))
+
+
+# SETTLING
+
+def settling_time(t, y, t0, tol=0.01, target=None, target_tol=0.07, tail=0.1):
+    """Time after t0 from which y stays within tol (relative) of its last sample."""
+    t, y = _pair(t, y, "t", "y")
+    try:
+        t0 = float(t0)
+        target = None if target is None else float(target)
+    except (TypeError, ValueError):
+        raise MeasureError(f"t0 {t0!r} and target {target!r} must be numbers") from None
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("t must rise strictly")
+    if not (math.isfinite(t0) and t[0] <= t0 < t[-1]):
+        raise MeasureError(f"t0 = {t0} lies outside the waveform ({t[0]} to {t[-1]})")
+    if not (0 < tol < 1 and 0 < tail < 1):
+        raise MeasureError("tol and tail must lie between 0 and 1")
+
+    after = t >= t0
+    t, y = t[after], y[after]
+    if len(t) < 3:
+        raise MeasureError("fewer than 3 samples follow t0")
+
+    final = y[-1]
+    if target is not None:
+        if not (math.isfinite(target) and target != 0):
+            raise MeasureError(f"target {target} must be finite and non-zero")
+        if abs(final - target) > target_tol * abs(target):
+            raise MeasureError(f"final value {final:.4g} is more than {target_tol:.0%} from "
+                               f"target {target:.4g}; the output never got there")
+    if final == 0:
+        raise MeasureError("final value is zero, so a relative band has no meaning")
+    band = tol * abs(final)
+
+    quiet = t >= t[-1] - tail * (t[-1] - t0)
+    if np.ptp(y[quiet]) > band / 2:
+        raise MeasureError(f"y moves by {np.ptp(y[quiet]):.4g} in the last {tail:.0%} of the "
+                           f"window, against a band of {band:.4g}; it is still settling")
+
+    error = np.abs(y - final)
+    outside = np.nonzero(error > band)[0]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    fraction = (error[last] - band) / (error[last] - error[last + 1])
+    return float(t[last] + fraction * (t[last + 1] - t[last]) - t0)
+
+
+# LOOP MARGIN
+
+def loop_margin_db(freqs, ratio):
+    """Margin of a positive-feedback return ratio in dB, positive when the loop is stable."""
+    freqs, ratio = _pair(freqs, ratio, "freqs", "ratio", complex)
+    if len(freqs) == 0:
+        raise MeasureError("freqs and ratio are empty")
+    if np.any(freqs < 0):
+        raise MeasureError("freqs must not be negative")
+
+    # A self-biased loop returns its signal in phase at low frequency, so a negative real
+    # part there means the loop was broken or read with the wrong sign.
+    lowest = ratio[np.argmin(freqs)]
+    if not lowest.real > 0:
+        raise MeasureError(f"return ratio at the lowest frequency is {lowest:.4g}; "
+                           "a positive-feedback loop must return in phase there")
+
+    peak = np.max(np.abs(ratio))
+    return float(-20 * math.log10(peak))
+
+
+# PINS
+
+def code_pins(code, bits, vhigh):
+    """Pin voltages of a binary code, MSB first."""
+    for label, number in (("code", code), ("bits", bits)):
+        if isinstance(number, bool) or not isinstance(number, (int, np.integer)):
+            raise MeasureError(f"{label} must be an integer, not {number!r}")
+    if bits < 1:
+        raise MeasureError(f"bits must be at least 1, got {bits}")
+    if not 0 <= code < 2 ** bits:
+        raise MeasureError(f"code {code} does not fit in {bits} bits")
+    if not (isinstance(vhigh, (int, float)) and math.isfinite(vhigh) and vhigh > 0):
+        raise MeasureError(f"vhigh must be a positive voltage, not {vhigh!r}")
+    return [float(vhigh) if (code >> bit) & 1 else 0.0 for bit in range(bits - 1, -1, -1)]
+
+
+# TRIM MIRROR
+
+class TrimFigures(NamedTuple):
+    mid: float
+    span_down_pct: float
+    span_up_pct: float
+    step_max_pct: float
+
+
+def trim_figures(currents):
+    """Span below and above code 10000, and the largest step, all over the current at 10000."""
+    currents = _vector(currents, "currents")
+    if len(currents) != 32:
+        raise MeasureError(f"trim figures need the 32 codes, got {len(currents)}")
+    if not np.all(currents > 0):
+        raise MeasureError("trim currents must all be positive; the circuit looks dead")
+    mid = currents[16]
+    steps = np.diff(currents)
+    if np.any(steps <= 0):
+        raise MeasureError(f"the trim is not monotonic at code {int(np.argmin(steps))}")
+    return TrimFigures(mid=float(mid),
+                       span_down_pct=float((mid - currents[0]) / mid * 100),
+                       span_up_pct=float((currents[31] - mid) / mid * 100),
+                       step_max_pct=float(steps.max() / mid * 100))
+
+
+# TRIM SEARCH
+
+def trim_search_control(sources, current, target, vhigh, analysis="op"):
+    """ngspice control lines (no .control/.endc) that trim T4..T0 to the code nearest target.
+
+    sources names the voltage sources of T4..T0, MSB first. current is an ngspice
+    expression that rises with code. The lines leave the code in the shell variable
+    trim_code, echo it and print trim_current.
+    """
+    sources, high = _trim_pins(sources, vhigh)
+    if not (isinstance(current, str) and current.strip()):
+        raise MeasureError("current must be an ngspice expression")
+    if not (isinstance(target, (int, float)) and math.isfinite(target) and target > 0):
+        raise MeasureError(f"target must be a positive current, not {target!r}")
+    goal = f"{target:.9g}"
+
+    lines = ["* TRIM SEARCH", "set trim_code = 0"]
+    lines += [f"alter {source} dc = 0" for source in sources]
+
+    # successive approximation, MSB first
+    for source, weight in zip(sources, WEIGHTS):
+        lines += [
+            f"alter {source} dc = {high}",
+            analysis,
+            f"let trim_now = {current}",
+            f"if trim_now > {goal}",
+            f"  alter {source} dc = 0",
+            "else",
+            f"  let trim_sum = $trim_code + {weight}",
+            "  set trim_code = \"$&trim_sum\"",
+            "end",
+        ]
+
+    # nearer of the found code and the next one up
+    lines += [
+        analysis,
+        f"let trim_error = abs({current} - {goal})",
+        "set trim_low_error = \"$&trim_error\"",
+        "if $trim_code < 31",
+        "  let trim_value = $trim_code + 1",
+        *("  " + line for line in _set_pins(sources, high)),
+        "  " + analysis,
+        f"  let trim_error = abs({current} - {goal})",
+        "  if trim_error < $trim_low_error",
+        "    let trim_sum = $trim_code + 1",
+        "    set trim_code = \"$&trim_sum\"",
+        "  else",
+        "    let trim_value = $trim_code",
+        *("    " + line for line in _set_pins(sources, high)),
+        "    " + analysis,
+        "  end",
+        "end",
+        f"let trim_current = {current}",
+        "echo \"trim_code = $trim_code\"",
+        "print trim_current",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def trim_apply_control(sources, vhigh, code=None):
+    """Control lines that set T4..T0 to code, or to $trim_code when code is None.
+
+    reset and alterparam undo every alter, so a run that moves temperature that way must
+    apply the trim code again before its next analysis.
+    """
+    sources, high = _trim_pins(sources, vhigh)
+    if code is None:
+        value = "$trim_code"
+    elif isinstance(code, (int, np.integer)) and not isinstance(code, bool) and 0 <= code < 32:
+        value = str(int(code))
+    else:
+        raise MeasureError(f"trim code must be an integer from 0 to 31, not {code!r}")
+    return "\n".join([f"let trim_value = {value}", *_set_pins(sources, high)]) + "\n"
+
+
+def _trim_pins(sources, vhigh):
+    sources = list(sources)
+    if len(sources) != 5 or not all(isinstance(name, str) and name.split() == [name]
+                                    for name in sources):
+        raise MeasureError(f"sources must name the 5 trim sources T4..T0, got {sources!r}")
+    if isinstance(vhigh, str) and vhigh.strip():
+        return sources, vhigh.strip()
+    if isinstance(vhigh, (int, float)) and not isinstance(vhigh, bool) and math.isfinite(vhigh) \
+            and vhigh > 0:
+        return sources, f"{vhigh:.9g}"
+    raise MeasureError(f"vhigh must be a positive voltage, not {vhigh!r}")
+
+
+def _set_pins(sources, high):
+    # trim_value is split into bits with floor() because the control language has no shifts
+    lines = ["let trim_rest = trim_value"]
+    for source, weight in zip(sources, WEIGHTS):
+        lines += [
+            f"let trim_bit = floor(trim_rest / {weight})",
+            f"let trim_rest = trim_rest - {weight} * trim_bit",
+            f"let trim_pin = trim_bit * {high}",
+            f"alter {source} dc = trim_pin",
+        ]
+    return lines

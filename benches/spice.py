@@ -1,0 +1,211 @@
+import math
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+SPICEINIT = ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck")
+
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+RESCAP = {"typical": "nom", "high": "high", "low": "low"}
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)")
+MEASURE_FAILED = re.compile(r"\bmeas(?:ure)?\s+(?:\w+\s+)?(\S+)\s.*\bfailed", re.IGNORECASE)
+MEASURE_ERROR = re.compile(r"^\s*Error:\s*measure\s+(\S+)")
+MISSING_VECTOR = re.compile(r"vector (\S+) is not available")
+ERROR_LINES = (
+    re.compile(r"\bError\b"),
+    re.compile(r"\bERROR\b"),
+    re.compile(r"\bfatal\b", re.IGNORECASE),
+    re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
+    re.compile(r"timestep too small", re.IGNORECASE),
+    re.compile(r"no such vector", re.IGNORECASE),
+    re.compile(r"is not available or has zero length"),
+    re.compile(r"\bmeas(?:ure)?\b.*\bfailed", re.IGNORECASE),
+)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+class SignoffEnvError(RuntimeError):
+    pass
+
+
+# RUNNER
+
+def run_deck(folder, deck, expect=(), name="deck", may_fail=(), init=()):
+    """Run one ngspice deck in batch mode in folder and return its figures as {name: [values]}."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck_path = folder / f"{name}.sp"
+    log_path = folder / f"{name}.log"
+    deck_path.write_text(deck if deck.endswith("\n") else deck + "\n")
+    (folder / ".spiceinit").write_text("\n".join((*SPICEINIT, *init)) + "\n")
+
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", deck_path.name],
+            cwd=folder,
+            stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT,
+            stdin=subprocess.DEVNULL,
+            text=True,
+            errors="replace",
+        )
+    except FileNotFoundError as error:
+        raise SpiceError("ngspice is not on PATH") from error
+    log = result.stdout
+    log_path.write_text(log)
+
+    errors = error_lines(log, may_fail)
+    if result.returncode != 0:
+        raise SpiceError(f"ngspice exited with {result.returncode} on {deck_path} (log {log_path}):\n"
+                         + "\n".join(errors or log.splitlines()[-20:]))
+    if errors:
+        raise SpiceError(f"ngspice reported errors on {deck_path} (log {log_path}):\n"
+                         + "\n".join(errors))
+
+    figures, garbled = parse_figures(log)
+    for figure in expect:
+        if figure in garbled:
+            raise SpiceError(f"figure {figure} is garbled in {log_path}: {garbled[figure]}")
+        if figure not in figures:
+            raise SpiceError(f"figure {figure} is missing from {log_path}")
+    return figures
+
+
+def error_lines(log, may_fail=()):
+    allowed = {name.lower() for name in may_fail}
+    found = []
+    for line in log.splitlines():
+        if not any(pattern.search(line) for pattern in ERROR_LINES):
+            continue
+        measure = (MEASURE_ERROR.search(line) or MEASURE_FAILED.search(line)
+                   or MISSING_VECTOR.search(line))
+        if measure and measure.group(1).lower() in allowed:
+            continue
+        found.append(line.strip())
+    return found
+
+
+def parse_figures(log):
+    """Return ({name: [floats]}, {name: [unreadable values]}) for lines `name = number`."""
+    figures = {}
+    garbled = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        figure, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            garbled.setdefault(figure, []).append(text)
+            continue
+        if not math.isfinite(value):
+            garbled.setdefault(figure, []).append(text)
+            continue
+        figures.setdefault(figure, []).append(value)
+    return figures, garbled
+
+
+# SIGNOFF ENVIRONMENT
+
+@dataclass(frozen=True)
+class SignoffEnv:
+    header: Path
+    netlist: Path
+    folder: Path
+    corner: str
+    process: str
+    temp: float
+    vdd: float
+    seed: int
+
+
+def signoff_env(environ=None):
+    environ = os.environ if environ is None else environ
+
+    def value(key):
+        text = environ.get(key, "").strip()
+        if not text:
+            raise SignoffEnvError(f"{key} is not set; run this bench through signoff")
+        return text
+
+    def number(key, kind):
+        text = value(key)
+        try:
+            return kind(text)
+        except ValueError:
+            raise SignoffEnvError(f"{key}={text!r} is not a number") from None
+
+    header = Path(value("SIGNOFF_HEADER"))
+    netlist = Path(value("SIGNOFF_NETLIST"))
+    folder = Path(value("SIGNOFF_DIR"))
+    for key, path in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
+        if not path.is_file():
+            raise SignoffEnvError(f"{key} names {path}, which is not a file")
+    if not folder.is_dir():
+        raise SignoffEnvError(f"SIGNOFF_DIR names {folder}, which is not a folder")
+
+    temp = number("SIGNOFF_TEMP", float)
+    vdd = number("SIGNOFF_VDD", float)
+    if not math.isfinite(temp) or not math.isfinite(vdd) or vdd <= 0:
+        raise SignoffEnvError(f"SIGNOFF_TEMP={temp} or SIGNOFF_VDD={vdd} is out of range")
+
+    return SignoffEnv(
+        header=header,
+        netlist=netlist,
+        folder=folder,
+        corner=value("SIGNOFF_CORNER"),
+        process=value("SIGNOFF_PROCESS"),
+        temp=temp,
+        vdd=vdd,
+        seed=number("SIGNOFF_SEED", int),
+    )
+
+
+# KIT HEADER
+
+def kit_header(process="tt", temp=27, vdd=1.8, res="typical", cap="typical", seed=1):
+    """Return the model include list that signoff writes for one corner."""
+    if process not in PROCESSES:
+        raise ValueError(f"process {process!r} is not one of {', '.join(PROCESSES)}")
+    if res not in RESCAP or cap not in RESCAP:
+        raise ValueError(f"res {res!r} and cap {cap!r} must each be typical, high or low")
+    if (res == "typical") != (cap == "typical"):
+        raise ValueError("the kit pairs typical resistors only with typical capacitors")
+
+    combined = Path(os.environ.get("PDK_ROOT") or "/opt/pdk") / "sky130A/libs.tech/combined"
+    continuous = combined / "continuous"
+    rescap = f"res_{res}__cap_{cap}"
+    files = [
+        continuous / f"parameters_fet_{process}.spice",
+        continuous / f"parameters_res_{RESCAP[res]}.spice",
+        continuous / f"parameters_cap_{RESCAP[cap]}.spice",
+        *(continuous / f"models_{group}.spice"
+          for group in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")),
+        combined / f"corners/{process}.spice",
+        combined / f"corners/{process}/specialized_cells.spice",
+        combined / f"rescap/{rescap}.spice",
+        combined / f"rescap/{rescap}__lin.spice",
+    ]
+    missing = [str(path) for path in files if not path.is_file()]
+    if missing:
+        raise FileNotFoundError("kit model files are missing (check PDK_ROOT): " + ", ".join(missing))
+
+    lines = [
+        ".param MC_MM_SWITCH=0",
+        ".param MC_PR_SWITCH=0",
+        ".param corner_factor=1",
+        ".param process_mc_factor=1",
+        ".param mismatch_factor=1",
+        *(f".include {path}" for path in files),
+        f".option seed={int(seed)}",
+        f".temp {temp:g}",
+        f".param vdd={vdd:g}",
+    ]
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,330 @@
+import math
+
+import numpy as np
+import pytest
+
+import measure
+import spice
+from measure import MeasureError
+
+
+# BOX TC
+
+def test_box_tc_known():
+    currents = [1.00e-6, 1.01e-6, 0.99e-6]
+    assert measure.box_tc_ppm([-40, 27, 105], currents) == pytest.approx(0.02 / 145 * 1e6, rel=1e-9)
+
+
+def test_box_tc_both_orders():
+    rising = measure.box_tc_ppm([-40, 0, 40, 105], [4.00e-6, 4.01e-6, 4.02e-6, 4.05e-6])
+    falling = measure.box_tc_ppm([-40, 0, 40, 105], [4.05e-6, 4.02e-6, 4.01e-6, 4.00e-6])
+    expected = 0.05 / (16.08 / 4 * 145) * 1e6
+    assert rising == pytest.approx(expected, rel=1e-9)
+    assert falling == pytest.approx(expected, rel=1e-9)
+
+
+def test_box_tc_sign_and_scale():
+    temps = [-40, 27, 105]
+    currents = np.array([1.00e-6, 1.01e-6, 0.99e-6])
+    reference = measure.box_tc_ppm(temps, currents)
+    assert measure.box_tc_ppm(temps, -currents) == pytest.approx(reference, rel=1e-12)
+    assert measure.box_tc_ppm(temps, currents * 1e6) == pytest.approx(reference, rel=1e-12)
+
+
+@pytest.mark.parametrize("temps, currents", [
+    ([-40, 27, 105], [1e-6, 1e-6]),
+    ([-40, 105], [1e-6, 1.1e-6]),
+    ([-40, 27, 105], [1e-6, math.nan, 1e-6]),
+    ([-40, 27, 105], [1e-6, 0.0, 1e-6]),
+    ([-40, 27, 105], [1e-6, -1e-6, 1e-6]),
+    ([27, 27, 27], [1e-6, 1.1e-6, 1e-6]),
+    ([-40, 27, 105], ["a", "b", "c"]),
+])
+def test_box_tc_bad_input(temps, currents):
+    with pytest.raises(MeasureError):
+        measure.box_tc_ppm(temps, currents)
+
+
+# DNL AND INL
+
+def test_dnl_inl_ideal_with_offset():
+    result = measure.dnl_inl(5e-6 + 2e-6 * np.arange(64))
+    assert result.lsb == pytest.approx(2e-6, rel=1e-12)
+    assert result.dnl_max == pytest.approx(0, abs=1e-9)
+    assert result.inl_max == pytest.approx(0, abs=1e-9)
+    assert len(result.dnl) == 63 and len(result.inl) == 64
+
+
+def test_dnl_inl_negative_worst():
+    result = measure.dnl_inl([0, 1, 2.3, 2.8, 4])
+    assert result.dnl == pytest.approx([0, 0.3, -0.5, 0.2])
+    assert result.inl == pytest.approx([0, 0, 0.3, -0.2, 0])
+    assert result.dnl_max == pytest.approx(0.5)
+    assert result.inl_max == pytest.approx(0.3)
+
+
+def test_dnl_inl_positive_worst():
+    result = measure.dnl_inl(np.array([0, 1, 1.7, 3.2, 4]) * 16e-6)
+    assert result.dnl == pytest.approx([0, -0.3, 0.5, -0.2])
+    assert result.inl == pytest.approx([0, 0, -0.3, 0.2, 0])
+    assert result.dnl_max == pytest.approx(0.5)
+    assert result.inl_max == pytest.approx(0.3)
+    assert result.lsb == pytest.approx(16e-6)
+
+
+def test_dnl_inl_gain_error_cancels():
+    # end-point line: a 10% gain error is no INL
+    result = measure.dnl_inl(2.2e-6 * np.arange(8))
+    assert result.inl_max == pytest.approx(0, abs=1e-9)
+    assert result.lsb == pytest.approx(2.2e-6)
+
+
+@pytest.mark.parametrize("currents", [
+    [4e-6, 2e-6, 0.0],
+    [1e-6, 1e-6, 1e-6],
+    [0.0, math.nan, 2e-6],
+    [0.0, 2e-6],
+    [],
+    [[0.0, 1.0], [2.0, 3.0]],
+])
+def test_dnl_inl_bad_input(currents):
+    with pytest.raises(MeasureError):
+        measure.dnl_inl(currents)
+
+
+# SETTLING TIME
+
+def exponential(tau, t0, final, start, stop, count=20001):
+    t = np.linspace(0, stop, count)
+    y = np.where(t < t0, start, final + (start - final) * np.exp(-(t - t0) / tau))
+    return t, y
+
+
+def test_settling_rising():
+    t, y = exponential(100e-6, 50e-6, 1.008e-3, 0.0, 3e-3)
+    assert measure.settling_time(t, y, 50e-6) == pytest.approx(100e-6 * math.log(100), rel=2e-3)
+
+
+def test_settling_falling():
+    t, y = exponential(100e-6, 50e-6, 1.008e-3, 1.4e-3, 3e-3)
+    expected = 100e-6 * math.log(0.392 / 0.01008)
+    assert measure.settling_time(t, y, 50e-6) == pytest.approx(expected, rel=2e-3)
+
+
+def test_settling_last_exit():
+    t = np.arange(11.0)
+    y = np.array([0, 0.5, 2, 1.005, 1, 1, 1, 1, 1, 1, 1])
+    assert measure.settling_time(t, y, 0.0) == pytest.approx(2 + 0.99 / 0.995, rel=1e-9)
+    y = np.array([0, 0.5, 1.005, 0.95, 1, 1, 1, 1, 1, 1, 1])
+    assert measure.settling_time(t, y, 0.0) == pytest.approx(3 + 0.04 / 0.05, rel=1e-9)
+
+
+def test_settling_already_settled():
+    t = np.linspace(0, 1e-3, 101)
+    assert measure.settling_time(t, np.full(101, 4e-6), 2e-4) == 0.0
+
+
+def test_settling_target():
+    t, y = exponential(100e-6, 0.0, 1.008e-3, 0.0, 3e-3)
+    assert measure.settling_time(t, y, 0.0, target=1.05e-3) == pytest.approx(460.5e-6, rel=2e-3)
+    with pytest.raises(MeasureError, match="target"):
+        measure.settling_time(t, y, 0.0, target=1.2e-3)
+    with pytest.raises(MeasureError, match="target"):
+        measure.settling_time(t, -y, 0.0, target=1.008e-3)
+
+
+def test_settling_stuck_at_zero():
+    t = np.linspace(0, 1e-3, 101)
+    with pytest.raises(MeasureError, match="target"):
+        measure.settling_time(t, np.zeros(101), 0.0, target=1.008e-3)
+    with pytest.raises(MeasureError, match="zero"):
+        measure.settling_time(t, np.zeros(101), 0.0)
+
+
+def test_settling_still_moving():
+    t, y = exponential(2e-3, 0.0, 1.008e-3, 0.0, 3e-3)
+    with pytest.raises(MeasureError, match="still settling"):
+        measure.settling_time(t, y, 0.0)
+    with pytest.raises(MeasureError, match="still settling"):
+        measure.settling_time(t, 1e-3 + t, 0.0)
+
+
+@pytest.mark.parametrize("t, y, t0", [
+    ([0, 1, 2, 3], [1, 1, 1], 0.0),
+    ([0, 1, 2, 3], [1, math.nan, 1, 1], 0.0),
+    ([0, 2, 1, 3], [1, 1, 1, 1], 0.0),
+    ([0, 1, 2, 3], [1, 1, 1, 1], 5.0),
+    ([0, 1, 2, 3], [1, 1, 1, 1], -1.0),
+    ([0, 1, 2, 3], [1, 1, 1, 1], 2.5),
+    ([0, 1, 2, 3], [1, 1, 1, 1], "start"),
+])
+def test_settling_bad_input(t, y, t0):
+    with pytest.raises(MeasureError):
+        measure.settling_time(t, y, t0)
+
+
+# LOOP MARGIN
+
+def test_margin_real():
+    assert measure.loop_margin_db([0.0], [0.5]) == pytest.approx(20 * math.log10(2), rel=1e-9)
+
+
+def test_margin_peak_both_orders():
+    freqs = [1.0, 1e3, 1e6]
+    assert measure.loop_margin_db(freqs, [0.1, 0.2, 0.4j]) == pytest.approx(7.9588, abs=1e-4)
+    assert measure.loop_margin_db(freqs, [0.4, 0.2j, 0.1]) == pytest.approx(7.9588, abs=1e-4)
+
+
+def test_margin_complex_rolloff():
+    freqs = np.logspace(0, 8, 81)
+    ratio = 0.25 / (1 + 1j * freqs / 1e4)
+    assert measure.loop_margin_db(freqs, ratio) == pytest.approx(12.0412, abs=1e-3)
+
+
+def test_margin_unstable_and_scale():
+    assert measure.loop_margin_db([1.0, 10.0], [2.0, 1.0]) == pytest.approx(-6.0206, abs=1e-4)
+    assert measure.loop_margin_db([1.0, 10.0], [0.5e6, 0.1e6]) == pytest.approx(-113.98, abs=1e-2)
+
+
+def test_margin_flipped_sign():
+    with pytest.raises(MeasureError, match="phase"):
+        measure.loop_margin_db([1.0, 10.0, 100.0], [-0.4, -0.3, -0.1])
+    with pytest.raises(MeasureError, match="phase"):
+        measure.loop_margin_db([100.0, 10.0, 1.0], [0.1, 0.3, -0.4 + 0.01j])
+
+
+@pytest.mark.parametrize("freqs, ratio", [
+    ([], []),
+    ([1.0, 2.0], [0.5]),
+    ([1.0, 2.0], [0.5, math.nan]),
+    ([1.0, math.inf], [0.5, 0.4]),
+    ([-1.0, 2.0], [0.5, 0.4]),
+    ([1.0, 2.0], ["x", "y"]),
+    ([1.0, 2.0], [0.0, 0.0]),
+])
+def test_margin_bad_input(freqs, ratio):
+    with pytest.raises(MeasureError):
+        measure.loop_margin_db(freqs, ratio)
+
+
+# CODE PINS
+
+def test_code_pins():
+    assert measure.code_pins(5, 6, 1.8) == [0, 0, 0, 1.8, 0, 1.8]
+    assert measure.code_pins(32, 6, 1.8) == [1.8, 0, 0, 0, 0, 0]
+    assert measure.code_pins(1, 5, 1.62) == [0, 0, 0, 0, 1.62]
+    assert measure.code_pins(31, 5, 1.98) == [1.98] * 5
+
+
+@pytest.mark.parametrize("code, bits, vhigh", [
+    (64, 6, 1.8), (-1, 6, 1.8), (2.0, 6, 1.8), (True, 6, 1.8), (3, 0, 1.8),
+    (3, 6, 0.0), (3, 6, math.nan), (3, 6, "1.8"),
+])
+def test_code_pins_bad_input(code, bits, vhigh):
+    with pytest.raises(MeasureError):
+        measure.code_pins(code, bits, vhigh)
+
+
+# TRIM SEARCH
+
+SOURCES = ["vt4", "vt3", "vt2", "vt1", "vt0"]
+
+
+def run_trim(folder, cases, target):
+    lines = measure.trim_search_control(SOURCES, "i(vsum)", target, 1.8)
+    pins = "".join(f"let pin_{name} = v({name[1:]})\nprint pin_{name}\n" for name in SOURCES)
+    deck = (cases / "trim_sum.sp").read_text() + ".control\n" + lines + pins + ".endc\n.end\n"
+    figures = spice.run_deck(folder, deck, expect=["trim_code", "trim_current"])
+    code = figures["trim_code"][-1]
+    pins = [figures[f"pin_{name}"][-1] for name in SOURCES]
+    return code, figures["trim_current"][-1], pins
+
+
+# the fixture gives 50 uA + code * 1 uA
+@pytest.mark.parametrize("target, code", [
+    (60.4e-6, 10), (60.6e-6, 11), (45e-6, 0), (50.4e-6, 0), (50.6e-6, 1),
+    (80.4e-6, 30), (80.6e-6, 31), (90e-6, 31), (65.9e-6, 16), (66.1e-6, 16), (65.4e-6, 15),
+])
+def test_trim_search(tmp_path, cases, target, code):
+    found, current, pins = run_trim(tmp_path, cases, target)
+    assert found == code
+    assert current == pytest.approx(50e-6 + code * 1e-6, rel=1e-6)
+    assert pins == pytest.approx(measure.code_pins(code, 5, 1.8), abs=1e-9)
+
+
+@pytest.mark.parametrize("arguments", [
+    {"sources": SOURCES[:4]},
+    {"sources": ["vt4", "vt3", "vt 2", "vt1", "vt0"]},
+    {"current": " "},
+    {"target": -1e-3},
+    {"target": math.nan},
+    {"vhigh": 0.0},
+])
+def test_trim_search_bad_input(arguments):
+    values = {"sources": SOURCES, "current": "i(vsum)", "target": 1e-3, "vhigh": 1.8}
+    values.update(arguments)
+    with pytest.raises(MeasureError):
+        measure.trim_search_control(**values)
+
+
+def test_trim_apply_after_reset(tmp_path, cases):
+    search = measure.trim_search_control(SOURCES, "i(vsum)", 72.6e-6, 1.8)
+    deck = ((cases / "trim_sum.sp").read_text() + ".control\n" + search
+            + "reset\nop\nlet reset_current = i(vsum)\nprint reset_current\n"
+            + measure.trim_apply_control(SOURCES, 1.8)
+            + "op\nlet applied_current = i(vsum)\nprint applied_current\n"
+            + measure.trim_apply_control(SOURCES, 1.8, code=16)
+            + "op\nlet fixed_current = i(vsum)\nprint fixed_current\n"
+            + ".endc\n.end\n")
+    figures = spice.run_deck(tmp_path, deck, expect=["trim_code", "reset_current", "applied_current",
+                                                     "fixed_current"])
+    assert figures["trim_code"] == [23.0]
+    assert figures["reset_current"][0] == pytest.approx(50e-6, rel=1e-6)
+    assert figures["applied_current"][0] == pytest.approx(73e-6, rel=1e-6)
+    assert figures["fixed_current"][0] == pytest.approx(66e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("code", [32, -1, 3.0, True])
+def test_trim_apply_bad_code(code):
+    with pytest.raises(MeasureError):
+        measure.trim_apply_control(SOURCES, 1.8, code=code)
+
+
+# TRIM FIGURES
+
+def ideal_trim(unit=1.0):
+    return [unit * (55 + code) for code in range(32)]
+
+
+def test_trim_figures_ideal_mirror():
+    result = measure.trim_figures(ideal_trim())
+    assert result.mid == pytest.approx(71.0)
+    assert result.span_down_pct == pytest.approx(16 / 71 * 100)
+    assert result.span_up_pct == pytest.approx(15 / 71 * 100)
+    assert result.step_max_pct == pytest.approx(100 / 71)
+
+
+def test_trim_figures_scale_free():
+    assert measure.trim_figures(ideal_trim(2e-6)).step_max_pct == pytest.approx(100 / 71)
+
+
+def test_trim_figures_finds_the_larger_step_in_either_half():
+    for code in (3, 20):
+        currents = ideal_trim()
+        for later in range(code + 1, 32):
+            currents[later] += 0.5
+        assert measure.trim_figures(currents).step_max_pct == pytest.approx(150 / currents[16])
+
+
+def test_trim_figures_reject_a_reversed_mirror():
+    with pytest.raises(measure.MeasureError, match="monotonic"):
+        measure.trim_figures(ideal_trim()[::-1])
+
+
+def test_trim_figures_reject_a_dead_or_short_input():
+    with pytest.raises(measure.MeasureError, match="dead"):
+        measure.trim_figures([0.0] * 32)
+    with pytest.raises(measure.MeasureError, match="32 codes"):
+        measure.trim_figures(ideal_trim()[:31])
+    with pytest.raises(measure.MeasureError):
+        measure.trim_figures(["x"] * 32)
