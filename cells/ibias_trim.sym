@@ -1,0 +1,35 @@
+v {xschem version=3.4.7 file_version=1.2}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+T {@symname} -63 -6 0 0 0.3 0.3 {}
+T {@name} 135 -102 0 0 0.2 0.2 {}
+P 4 5 130 -90 -130 -90 -130 90 130 90 130 -90 {}
+B 5 147.5 -82.5 152.5 -77.5 {name=VDD dir=inout}
+L 7 130 -80 150 -80 {}
+T {VDD} 125 -84 0 1 0.2 0.2 {}
+B 5 147.5 -62.5 152.5 -57.5 {name=VSS dir=inout}
+L 7 130 -60 150 -60 {}
+T {VSS} 125 -64 0 1 0.2 0.2 {}
+B 5 147.5 -42.5 152.5 -37.5 {name=ISUM dir=inout}
+L 7 130 -40 150 -40 {}
+T {ISUM} 125 -44 0 1 0.2 0.2 {}
+B 5 147.5 -22.5 152.5 -17.5 {name=IREF dir=inout}
+L 7 130 -20 150 -20 {}
+T {IREF} 125 -24 0 1 0.2 0.2 {}
+B 5 147.5 -2.5 152.5 2.5 {name=T4 dir=inout}
+L 7 130 0 150 0 {}
+T {T4} 125 -4 0 1 0.2 0.2 {}
+B 5 147.5 17.5 152.5 22.5 {name=T3 dir=inout}
+L 7 130 20 150 20 {}
+T {T3} 125 16 0 1 0.2 0.2 {}
+B 5 147.5 37.5 152.5 42.5 {name=T2 dir=inout}
+L 7 130 40 150 40 {}
+T {T2} 125 36 0 1 0.2 0.2 {}
+B 5 147.5 57.5 152.5 62.5 {name=T1 dir=inout}
+L 7 130 60 150 60 {}
+T {T1} 125 56 0 1 0.2 0.2 {}
+B 5 147.5 77.5 152.5 82.5 {name=T0 dir=inout}
+L 7 130 80 150 80 {}
+T {T0} 125 76 0 1 0.2 0.2 {}
