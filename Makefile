@@ -22,8 +22,15 @@ build/%.spice: cells/%.sch | build
 build:
 	mkdir -p build
 
+BENCHES := function tc fs lin noise line settle iq trim startup loops
+
 typical: netlists
-	signoff sim signoff/ibias.toml function --corner tt
+	@mkdir -p build/typical
+	@for bench in $(BENCHES); do \
+	  signoff sim signoff/ibias.toml $$bench --corner tt --samples 0 > build/typical/$$bench.txt 2>&1 \
+	    || { cat build/typical/$$bench.txt; exit 1; }; \
+	  grep '^row ' build/typical/$$bench.txt; \
+	done
 
 test: netlists
 	$(PYTHON) -m pytest -q tests

@@ -123,7 +123,7 @@ class SignoffEnv:
     process: str
     temp: float
     vdd: float
-    seed: int
+    seed: int | None  # None on a nominal run, where signoff leaves SIGNOFF_SEED empty
 
 
 def signoff_env(environ=None):
@@ -141,6 +141,11 @@ def signoff_env(environ=None):
             return kind(text)
         except ValueError:
             raise SignoffEnvError(f"{key}={text!r} is not a number") from None
+
+    def seed():
+        if "SIGNOFF_SEED" not in environ:
+            raise SignoffEnvError("SIGNOFF_SEED is not set; run this bench through signoff")
+        return number("SIGNOFF_SEED", int) if environ["SIGNOFF_SEED"].strip() else None
 
     header = Path(value("SIGNOFF_HEADER"))
     netlist = Path(value("SIGNOFF_NETLIST"))
@@ -164,7 +169,7 @@ def signoff_env(environ=None):
         process=value("SIGNOFF_PROCESS"),
         temp=temp,
         vdd=vdd,
-        seed=number("SIGNOFF_SEED", int),
+        seed=seed(),
     )
 
 

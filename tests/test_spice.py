@@ -126,6 +126,19 @@ def test_env_missing_variable(tmp_path, key):
         spice.signoff_env(environ)
 
 
+def test_env_nominal_run_has_no_seed(tmp_path):
+    environ = environment(tmp_path)
+    environ["SIGNOFF_SEED"] = ""
+    assert spice.signoff_env(environ).seed is None
+
+
+def test_env_garbled_seed(tmp_path):
+    environ = environment(tmp_path)
+    environ["SIGNOFF_SEED"] = "three"
+    with pytest.raises(SignoffEnvError, match="SIGNOFF_SEED"):
+        spice.signoff_env(environ)
+
+
 def test_env_missing_file(tmp_path):
     environ = environment(tmp_path)
     os.remove(environ["SIGNOFF_NETLIST"])

@@ -1,0 +1,40 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import measure
+
+CODES = 64
+LSB = {"low": 2e-6, "high": 16e-6}
+UNTRIMMED_TOLERANCE = 0.25  # the untrimmed full-scale budget, -16.5% to +18%, with margin
+
+
+def read(path):
+    if not path.is_file():
+        raise measure.MeasureError(f"{path} was not written")
+    table = np.loadtxt(path, ndmin=2)
+    if table.shape != (CODES, 2) or not np.allclose(table[:, 0], np.arange(CODES)):
+        raise measure.MeasureError(f"{path} does not hold one current for each of codes 0 to {CODES - 1}")
+    return table[:, 1]
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        for name in ("low", "high"):
+            result = measure.dnl_inl(read(folder / f"lin_{name}.txt"))
+            if abs(result.lsb / LSB[name] - 1) > UNTRIMMED_TOLERANCE:
+                raise measure.MeasureError(f"{name} range LSB {result.lsb * 1e6:.4g} uA is not near "
+                                           f"{LSB[name] * 1e6:g} uA; the circuit is not alive")
+            print(f"lsb_{name}_ua = {result.lsb * 1e6:.6g}")
+            print(f"dnl_{name}_lsb = {result.dnl_max:.6g}")
+            print(f"inl_{name}_lsb = {result.inl_max:.6g}")
+    except (measure.MeasureError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,37 @@
+import ibias_tb as tb
+
+TEMPS = (-40.0, 27.0, 105.0)
+SUPPLIES = (1.62, 1.8, 1.98)
+SINKS = (0.5, 0.9, 1.6)
+
+
+def spread_pct(grid, reference):
+    return (max(grid) - min(grid)) / reference * 100
+
+
+def run(env):
+    trim = tb.trim(env)
+    worst = {"low": [], "high": []}
+    for temp in TEMPS:
+        grid = {"low": {}, "high": {}}
+        for vdd in SUPPLIES:
+            points = [(high, 63, volts) for high in (False, True) for volts in SINKS]
+            currents = tb.top_points(env, temp, vdd, trim, points, label=f"line_{temp:g}_{vdd:g}")
+            for (high, _, volts), current in zip(points, currents):
+                grid["high" if high else "low"][(vdd, volts)] = current
+        for name in ("low", "high"):
+            reference = grid[name][(1.8, tb.SINK_VOLTS)]
+            tb.check_alive(reference, tb.FULL_SCALE[name], f"line {name} range at {temp:g} C")
+            spread = spread_pct(list(grid[name].values()), reference)
+            worst[name].append(spread)
+            print(f"note: {temp:g} C, {name} range: {spread:.4f}% over the sink and supply grid")
+
+    print(f"trim_code = {trim}")
+    for spread in worst["low"]:
+        print(f"dfs_low_pct = {spread:.6g}")
+    for spread in worst["high"]:
+        print(f"dfs_high_pct = {spread:.6g}")
+
+
+if __name__ == "__main__":
+    tb.main(run)

@@ -1,0 +1,47 @@
+from pathlib import Path
+
+import ibias_tb as tb
+import spice
+
+FREQUENCY_INDEX = 10  # dec 10 from 10 kHz puts 100 kHz at index 10
+
+
+def spectrum(env, trim, restore):
+    label = "noise" if restore else "noise_unrestored"
+    deck = ["* output current noise, high range code 63", tb.header(env, env.temp, env.vdd),
+            tb.cells(env, env.temp, restore=restore, noise=restore), tb.includes(),
+            tb.top(trim=trim),
+            "* the sunk current as a voltage, through a noiseless transresistance of 1 ohm",
+            "Hsense sense 0 vsink 1",
+            "* .noise wants an input source with an AC value; this one drives nothing of the IP",
+            "Vnoise_in noise_in 0 dc 0 ac 1",
+            "Rnoise_in noise_in 0 1meg",
+            ".control", "op", f"let iout = {tb.iout_expression()}", 'echo "iout_ua = $&iout"',
+            tb.loop_lines(),
+            "noise v(sense) vnoise_in dec 10 10k 1meg",
+            "setplot noise1",
+            f"let in_freq = frequency[{FREQUENCY_INDEX}]",
+            f"let in_pa = onoise_spectrum[{FREQUENCY_INDEX}]*1e12",
+            'echo "noise_freq = $&in_freq"', 'echo "noise_pa = $&in_pa"',
+            ".endc", ".end"]
+    figures = spice.run_deck(Path(env.folder) / label, "\n".join(deck), name=label,
+                             expect=("iout_ua", "noise_freq", "noise_pa"))
+    tb.check_loops(figures, env.temp, label)
+    tb.check_alive(tb.figure(figures, "iout_ua"), tb.FULL_SCALE["high"], label)
+    frequency = tb.figure(figures, "noise_freq")
+    if abs(frequency / 1e5 - 1) > 1e-6:
+        raise tb.BenchError(f"{label}: noise read at {frequency:g} Hz, not 100 kHz")
+    return tb.figure(figures, "noise_pa")
+
+
+def run(env):
+    trim = tb.trim(env)
+    restored = spectrum(env, trim, restore=True)
+    unrestored = spectrum(env, trim, restore=False)
+    print(f"trim_code = {trim}")
+    print(f"in_100k_pa = {restored:.6g}")
+    print(f"in_100k_unrestored_pa = {unrestored:.6g}")
+
+
+if __name__ == "__main__":
+    tb.main(run)

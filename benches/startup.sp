@@ -1,0 +1,68 @@
+* startup: every loop 100 us after VDD reaches 1.62 V, for 10 us and 1 ms ramps
+.include spice/ibias_core.spice
+.param tramp=10u
+
+* SUPPLY, CORE AND ITS LOAD; THE TRIM PINS RISE WITH THE SUPPLY
+Vsup vsup 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+Rsup vsup VDD 1
+xcore VDD 0 IREF T4 T3 T2 T1 T0 ibias_core
+xbias VDD 0 IREF VBN VBC ibias_dac_bias
+Vt4 t4_s 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+Rt4 t4_s T4 1k
+Rt3 0 T3 1k
+Rt2 0 T2 1k
+Rt1 0 T1 1k
+Rt0 0 T0 1k
+
+* LOOP REPLICAS: A 4/4 PFET UNIT ON EACH LOOP'S KICK NODE
+Xrep_ptat rep_ptat xcore.kp VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Vrep_ptat rep_ptat 0 dc 0.6
+Xrep_ctat_lin rep_ctat_lin xcore.kl VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Vrep_ctat_lin rep_ctat_lin 0 dc 0.6
+Xrep_ctat_nl rep_ctat_nl xcore.kn VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Vrep_ctat_nl rep_ctat_nl 0 dc 0.6
+
+.control
+* intended operating point, found apart from the ramps
+op
+let intended_ptat = vrep_ptat#branch
+let intended_ctat_lin = vrep_ctat_lin#branch
+let intended_ctat_nl = vrep_ctat_nl#branch
+set intended_ptat = "$&intended_ptat"
+set intended_ctat_lin = "$&intended_ctat_lin"
+set intended_ctat_nl = "$&intended_ctat_nl"
+echo "intended_ptat_ua = $&intended_ptat"
+echo "intended_ctat_lin_ua = $&intended_ctat_lin"
+echo "intended_ctat_nl_ua = $&intended_ctat_nl"
+
+* 10 US RAMP
+tran 0.1u 160u 0 0.5u
+meas tran t_supply when v(vsup)=1.6199 rise=1
+let t_probe = t_supply + 100u
+meas tran ptat_10u find vrep_ptat#branch at=$&t_probe
+meas tran ctat_lin_10u find vrep_ctat_lin#branch at=$&t_probe
+meas tran ctat_nl_10u find vrep_ctat_nl#branch at=$&t_probe
+let start_pct = 100*ptat_10u/$intended_ptat
+echo "start_pct = $&start_pct"
+let start_pct = 100*ctat_lin_10u/$intended_ctat_lin
+echo "start_pct = $&start_pct"
+let start_pct = 100*ctat_nl_10u/$intended_ctat_nl
+echo "start_pct = $&start_pct"
+
+* 1 MS RAMP
+alterparam tramp=1m
+reset
+tran 1u 1.15m 0 2u
+meas tran t_supply when v(vsup)=1.6199 rise=1
+let t_probe = t_supply + 100u
+meas tran ptat_1m find vrep_ptat#branch at=$&t_probe
+meas tran ctat_lin_1m find vrep_ctat_lin#branch at=$&t_probe
+meas tran ctat_nl_1m find vrep_ctat_nl#branch at=$&t_probe
+let start_pct = 100*ptat_1m/$intended_ptat
+echo "start_pct = $&start_pct"
+let start_pct = 100*ctat_lin_1m/$intended_ctat_lin
+echo "start_pct = $&start_pct"
+let start_pct = 100*ctat_nl_1m/$intended_ctat_nl
+echo "start_pct = $&start_pct"
+.endc
+.end

@@ -1,0 +1,23 @@
+import numpy as np
+
+import ibias_tb as tb
+import measure
+
+TEMPS = [-40.0 + 10.0 * k for k in range(15)] + [105.0]
+
+
+def run(env):
+    trim = tb.trim_core(env)
+    restored = [tb.core_point(env, temp, env.vdd, trim) for temp in TEMPS]
+    tb.check_alive(np.interp(27.0, TEMPS, restored), tb.IREF_TARGET, "tc at 27 C")
+    unrestored = [tb.core_point(env, temp, env.vdd, trim, restore=False) for temp in TEMPS]
+
+    for temp, current in zip(TEMPS, restored):
+        print(f"note: {temp:g} C: IREF {current * 1e6:.5f} uA")
+    print(f"trim_code = {trim}")
+    print(f"tc_ppm = {measure.box_tc_ppm(TEMPS, restored):.6g}")
+    print(f"tc_unrestored_ppm = {measure.box_tc_ppm(TEMPS, unrestored):.6g}")
+
+
+if __name__ == "__main__":
+    tb.main(run)

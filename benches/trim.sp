@@ -1,0 +1,31 @@
+* trim: IREF at all 32 trim codes, at the corner's own temperature
+.include spice/ibias_core.spice
+
+* SUPPLY, CORE AND ITS LOAD
+Vsup vsup 0 dc {vdd}
+Rsup vsup VDD 1
+xcore VDD 0 IREF_CORE T4 T3 T2 T1 T0 ibias_core
+Viref IREF_CORE IREF 0
+xbias VDD 0 IREF VBN VBC ibias_dac_bias
+
+* TRIM CODE DECODED ONTO T4..T0, EACH PIN THROUGH 1 KOHM
+Vcode code 0 dc 0
+Bt4 t4_s 0 V = {vdd} * (floor(v(code)/16 + 0.01) - 2*floor(v(code)/32 + 0.01))
+Bt3 t3_s 0 V = {vdd} * (floor(v(code)/8 + 0.01) - 2*floor(v(code)/16 + 0.01))
+Bt2 t2_s 0 V = {vdd} * (floor(v(code)/4 + 0.01) - 2*floor(v(code)/8 + 0.01))
+Bt1 t1_s 0 V = {vdd} * (floor(v(code)/2 + 0.01) - 2*floor(v(code)/4 + 0.01))
+Bt0 t0_s 0 V = {vdd} * (floor(v(code) + 0.01) - 2*floor(v(code)/2 + 0.01))
+Rt4 t4_s T4 1k
+Rt3 t3_s T3 1k
+Rt2 t2_s T2 1k
+Rt1 t1_s T1 1k
+Rt0 t0_s T0 1k
+
+.control
+dc vcode 0 31 1
+let iref = viref#branch
+wrdata trim_codes.txt iref
+let points = length(iref)
+echo "points = $&points"
+.endc
+.end

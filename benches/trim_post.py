@@ -1,0 +1,36 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import measure
+
+CODES = 32
+IREF_TARGET = 4e-6
+UNTRIMMED_TOLERANCE = 0.25  # the untrimmed budget, -16.5% to +18%, with margin
+
+
+def main():
+    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / "trim_codes.txt"
+    try:
+        if not path.is_file():
+            raise measure.MeasureError(f"{path} was not written")
+        table = np.loadtxt(path, ndmin=2)
+        if table.shape != (CODES, 2) or not np.allclose(table[:, 0], np.arange(CODES)):
+            raise measure.MeasureError(f"{path} does not hold one current for each of codes 0 to 31")
+        figures = measure.trim_figures(table[:, 1])
+        if abs(figures.mid / IREF_TARGET - 1) > UNTRIMMED_TOLERANCE:
+            raise measure.MeasureError(f"IREF at code 10000 is {figures.mid * 1e6:.4g} uA, not near 4 uA; "
+                                       "the circuit is not alive")
+    except (measure.MeasureError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
+    print(f"iref_mid_ua = {figures.mid * 1e6:.6g}")
+    print(f"span_down_pct = {figures.span_down_pct:.6g}")
+    print(f"span_up_pct = {figures.span_up_pct:.6g}")
+    print(f"step_max_pct = {figures.step_max_pct:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,80 @@
+# Design notes
+
+Each entry is a failure met while designing, with its cause and the fix. Figures come from
+ngspice runs of the schematic netlists at the corner named, with the res_xhigh_po body TC
+restored from its model card unless an entry says otherwise.
+
+## Reference core
+
+- **No room for a follower-copied VSG.** The first linear-CTAT plan copied the pfet diode's
+  VSG onto its resistor through matched followers. A 4/1 pfet diode needs about 1.05 V at
+  ss_cold and an nfet about 0.54 V, which leaves nothing of a 1.62 V supply. R2 now sits
+  directly across the diode MP17, and the Widlar current sinks both, so the CTAT current is
+  the difference I(MNB) - I(MP17), formed at ISUM by two mirrors.
+- **MP17 starved.** With 3 Widlar units into node A, R2 took all the current and MP17 sat at
+  0.64 V VSG, so the output went negative. Seven units keep MP17 conducting at -40 C, where
+  the Widlar current is lowest and I(R2) highest.
+- **Scaled devices did not mirror units.** A W = 16 um pfet meant to carry eight times a
+  W = 2 um unit carried 4.7 times, because the kit bins by width. Every ratio is now made of
+  repeated unit instances.
+- **Nonlinear CTAT latched high and was too sensitive.** The first cell raised the loop's own
+  diode on the xhigh resistor RD, so RD carried two devices' current inside the loop. At
+  105 C an operating point with 184 uA appeared, and 5% on RD moved the tt TC from 35 to
+  118 ppm/C. The shifted diode MNC now has its own branch outside the loop. The loop is a
+  plain beta multiplier, and 5% on RD moves the TC by under 1 ppm/C.
+- **Loop margin.** A weak-inversion beta multiplier has a positive return ratio of about
+  1/(1 + ln K). The nonlinear-CTAT loop at K = 5/3 gave 0.66 and the Widlar loop at K = 4
+  gave 0.42, against a limit of 0.5 (6 dB). Both loops now use K = 8 (0.33).
+- **Start-up did not let go at ff and -40 C.** The sense diodes were 1/4 nfets, whose gates
+  sat too low to pull S down against the pull-up, so S stayed at 0.54 V and the kicks kept
+  feeding the loops (ISUM 50% high). The sense diodes are now 0.5/8 nfets, whose gates sit
+  near 0.7 V, and S falls below 20 mV at every corner.
+
+- **Nonlinear CTAT lost in mismatch.** Its difference current rests on a gate offset of
+  about 6 mV (0.17*n*VT), so a couple of mV of threshold mismatch among its four matched
+  devices wipes it out. In fixed-seed sample 4 at tt it fell to nearly zero, ISUM dropped
+  35% and the trim search could not reach full scale (9 of 20 samples failed the fs bench).
+  The same small difference, mirrored out eight times, makes the reference path add about
+  30 pA/rtHz to the output at 100 kHz. The cell is being redesigned with a larger offset,
+  larger devices and a smaller output gain.
+
+## Trim mirror
+
+- **Unit length.** A single pfet of L = 60 to 80 um has no model in the combined kit models,
+  which stop at L = 20 um. Each unit is four L = 20 um devices in series.
+- **Shared cascode per group.** With one cascode for each bit group the step came out at
+  1.36 to 1.39% and the upper span at 20.5%, because the cascode's VSG moved with code while
+  the units sat near triode. Every unit now has its own cascode at equal density.
+- **Input without a resistor.** A plain self-cascode input left the units at 10 to 90 mV
+  VDS, and the mirror gain moved by -2.4% at ss_cold against -0.8% at tt. R_CAS between ISUM
+  and the unit gates now holds the units near 0.14 V VDS.
+- **Small input cascodes.** W = 2, L = 2 cascodes gave 0.33 %/V of supply sensitivity.
+  W = 6, L = 4 gives 0.12 to 0.18 %/V.
+
+## DAC and its bias
+
+- **Output resistance.** With the source device only 72 mV above saturation the output
+  resistance was 0.88 Mohm at tt. A longer triode nfet in the VBC generator (L = 7.5 um)
+  raised the inner node by 22 mV and gave 1.27 Mohm.
+- **VBC noise.** Without a filter on VBC the generator's noise moved every unit's inner node,
+  and the output noise was 64 pA/rtHz. A 1 Mohm and 14.5 pF low-pass on VBC brought the DAC's
+  devices to 25 pA/rtHz with an ideal IREF. It also carries the cascode-gate charge at a range
+  switch.
+- **Power-up overshoot.** With the VBC filter in place the diode's cascode waited for the
+  slow VBC, the IREF node ran high and overcharged VBN, and the output overshot 35% at
+  ss_cold. The diode's cascode gate now takes the unfiltered generator node.
+
+## Simulator
+
+- **Temperature steps inside one run.** In a control loop, `set temp` changed nothing, and
+  `option temp` placed before `reset` was undone by it. `reset` must come first. Benches
+  avoid the question: a restored netlist holds one temperature, so each temperature is its
+  own ngspice run.
+- **Mismatch draws follow the netlist order.** A debug deck that added a probe device drew
+  different mismatch from the bench it copied, and at first looked like a second operating
+  point. Mismatch samples are compared only through the signoff benches.
+- **Stray operating points.** Sweeping temperature with `reset` and `op` in one run now and
+  then converged to a point with 130 to 250 uA in one loop (for example at 40 C in an
+  ff sweep). A fresh run at that temperature, a `.nodeset` pushed toward it and a power-up
+  transient all find the normal point. Every bench therefore starts each temperature from a
+  fresh operating point and checks each loop's replica current against its design value.
