@@ -12,12 +12,16 @@ UNTRIMMED_TOLERANCE = 0.25  # the untrimmed full-scale budget, -16.5% to +18%, w
 
 
 def read(path):
+    """Currents in code order from a sweep that stepped through the codes in Gray order."""
     if not path.is_file():
         raise measure.MeasureError(f"{path} was not written")
     table = np.loadtxt(path, ndmin=2)
-    if table.shape != (CODES, 2) or not np.allclose(table[:, 0], np.arange(CODES)):
-        raise measure.MeasureError(f"{path} does not hold one current for each of codes 0 to {CODES - 1}")
-    return table[:, 1]
+    steps = np.arange(CODES)
+    if table.shape != (CODES, 2) or not np.allclose(table[:, 0], steps):
+        raise measure.MeasureError(f"{path} does not hold one current for each of steps 0 to {CODES - 1}")
+    currents = np.empty(CODES)
+    currents[steps ^ (steps >> 1)] = table[:, 1]
+    return currents
 
 
 def main():

@@ -58,7 +58,7 @@ def run(env):
     t, y = transient(env, "range", range_stimulus(trim), RANGE_START + 2 * RANGE_HOLD)
     for name, start, target in (("high to low", RANGE_START, tb.FULL_SCALE["low"]),
                                 ("low to high", RANGE_START + RANGE_HOLD, tb.FULL_SCALE["high"])):
-        keep = (t >= start - 1e-6) & (t <= start + RANGE_HOLD)
+        keep = (t >= start - 1e-6) & (t < start + RANGE_HOLD - 1e-6)
         seconds = measure.settling_time(t[keep], y[keep], start + tb.EDGE, tol=0.01, target=target)
         print(f"note: range switch {name} at code 63: {seconds * 1e6:.1f} us")
         print(f"t_range_us = {seconds * 1e6:.6g}")
