@@ -90,7 +90,7 @@ def run(env):
     trim = tb.trim(env)
     times = schedule()
     deck = ["* function: power-up, then every probed code", tb.header(env, env.temp, env.vdd),
-            tb.cells(env, env.temp), tb.includes(), stimulus(trim), control(times)]
+            tb.cells(env, env.temp), tb.includes(), stimulus(trim), tb.TRANSIENT_OPTIONS, control(times)]
     figures = spice.run_deck(Path(env.folder) / "function", "\n".join(deck), name="function",
                              expect=("probe_ua",))
     currents = figures["probe_ua"]

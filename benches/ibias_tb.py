@@ -55,6 +55,11 @@ def fail(message):
     sys.exit(1)
 
 
+# Gear integration, because the trapezoidal rule rang by 0.7% from step to step on the
+# low-range output at ss_cold; KLU because the whole circuit has about 2,000 devices.
+TRANSIENT_OPTIONS = ".option method=gear klu\n"
+
+
 # CORNER AND NETLISTS
 
 def header(env, temp, vdd):

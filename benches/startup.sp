@@ -31,9 +31,12 @@ let intended_ctat_nl = vrep_ctat_nl#branch
 set intended_ptat = "$&intended_ptat"
 set intended_ctat_lin = "$&intended_ctat_lin"
 set intended_ctat_nl = "$&intended_ctat_nl"
-echo "intended_ptat_ua = $&intended_ptat"
-echo "intended_ctat_lin_ua = $&intended_ctat_lin"
-echo "intended_ctat_nl_ua = $&intended_ctat_nl"
+let intended_ptat_ua = intended_ptat*1e6
+echo "intended_ptat_ua = $&intended_ptat_ua"
+let intended_ctat_lin_ua = intended_ctat_lin*1e6
+echo "intended_ctat_lin_ua = $&intended_ctat_lin_ua"
+let intended_ctat_nl_ua = intended_ctat_nl*1e6
+echo "intended_ctat_nl_ua = $&intended_ctat_nl_ua"
 
 * 10 US RAMP
 tran 0.1u 160u 0 0.5u

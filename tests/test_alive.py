@@ -1,0 +1,25 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import spice
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def signoff_environment(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(spice.kit_header("tt", 27, 1.8))
+    return {**os.environ, "SIGNOFF_HEADER": str(header),
+            "SIGNOFF_NETLIST": str(ROOT / "tests" / "cases" / "dead_cells.spice"),
+            "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt",
+            "SIGNOFF_TEMP": "27", "SIGNOFF_VDD": "1.8", "SIGNOFF_SEED": ""}
+
+
+def test_noise_on_a_dead_core_fails(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "noise.py")], cwd=ROOT,
+                            capture_output=True, text=True, env=signoff_environment(tmp_path))
+    assert result.returncode != 0
+    assert "not alive" in result.stderr
+    assert "in_100k_pa" not in result.stdout
