@@ -4,7 +4,24 @@ TEMPS = (-40.0, 27.0, 105.0)
 POINTS = [(False, 63, tb.SINK_VOLTS), (True, 63, tb.SINK_VOLTS)]
 
 
+def untrimmed(env):
+    current = tb.top_points(env, tb.TRIM_TEMP, tb.TRIM_VDD, tb.TRIM_CODE_MID, POINTS[1:], label="untrimmed")[0]
+    tb.check_alive(current, tb.FULL_SCALE["high"], "untrimmed full scale", tb.UNTRIMMED_TOLERANCE)
+    return current
+
+
+def print_untrimmed(current):
+    print(f"untrimmed_fs_high_ua = {current * 1e6:.6g}")
+    print(f"untrimmed_err_pct = {(current / tb.FULL_SCALE['high'] - 1) * 100:.6g}")
+
+
 def run(env):
+    if env.seed is not None:
+        # a mismatch sample judges only the untrimmed spread
+        print("note: mismatch sample, untrimmed figures only")
+        print_untrimmed(untrimmed(env))
+        return
+
     trim = tb.trim(env)
     low, high = [], []
     for temp in TEMPS:
@@ -13,8 +30,7 @@ def run(env):
         high.append(fs_high)
     tb.check_alive(high[1], tb.FULL_SCALE["high"], "fs at 27 C")
 
-    untrimmed = tb.top_points(env, tb.TRIM_TEMP, tb.TRIM_VDD, tb.TRIM_CODE_MID, POINTS[1:],
-                              label="untrimmed")[0]
+    untrimmed_high = untrimmed(env)
     unrestored = [tb.top_points(env, temp, env.vdd, trim, POINTS, restore=False)
                   for temp in (TEMPS[0], TEMPS[2])]
 
@@ -26,8 +42,7 @@ def run(env):
     for temp, (fs_low, fs_high) in zip((TEMPS[0], TEMPS[2]), unrestored):
         print(f"fs_low_unrestored_ua = {fs_low * 1e6:.6g}")
         print(f"fs_high_unrestored_ua = {fs_high * 1e6:.6g}")
-    print(f"untrimmed_fs_high_ua = {untrimmed * 1e6:.6g}")
-    print(f"untrimmed_err_pct = {(untrimmed / tb.FULL_SCALE['high'] - 1) * 100:.6g}")
+    print_untrimmed(untrimmed_high)
 
 
 if __name__ == "__main__":

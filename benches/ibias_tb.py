@@ -21,6 +21,7 @@ LSB = {"low": 2e-6, "high": 16e-6}
 FULL_SCALE = {"low": 126e-6, "high": 1008e-6}
 IREF_TARGET = 4e-6
 ALIVE_TOLERANCE = 0.07
+UNTRIMMED_TOLERANCE = 0.25  # the untrimmed budget, -16.5% to +18%, with margin
 LOOP_TOLERANCE = 0.30
 
 PIN_OHMS = 1e3  # static pins, as from a register bank's output
@@ -177,8 +178,8 @@ def check_loops(figures, temp, label):
                              f"{design * 1e6:.4g} uA by design at {temp:g} C; the circuit is not alive")
 
 
-def check_alive(current, target, label):
-    if not (math.isfinite(current) and abs(current / target - 1) <= ALIVE_TOLERANCE):
+def check_alive(current, target, label, tolerance=ALIVE_TOLERANCE):
+    if not (math.isfinite(current) and abs(current / target - 1) <= tolerance):
         raise BenchError(f"{label}: output {current * 1e6:.5g} uA against {target * 1e6:.5g} uA; "
                          "the circuit is not alive")
 

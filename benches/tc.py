@@ -10,13 +10,16 @@ def run(env):
     trim = tb.trim_core(env)
     restored = [tb.core_point(env, temp, env.vdd, trim) for temp in TEMPS]
     tb.check_alive(np.interp(27.0, TEMPS, restored), tb.IREF_TARGET, "tc at 27 C")
-    unrestored = [tb.core_point(env, temp, env.vdd, trim, restore=False) for temp in TEMPS]
-
     for temp, current in zip(TEMPS, restored):
         print(f"note: {temp:g} C: IREF {current * 1e6:.5f} uA")
     print(f"trim_code = {trim}")
     print(f"tc_ppm = {measure.box_tc_ppm(TEMPS, restored):.6g}")
-    print(f"tc_unrestored_ppm = {measure.box_tc_ppm(TEMPS, unrestored):.6g}")
+
+    if env.seed is None:
+        unrestored = [tb.core_point(env, temp, env.vdd, trim, restore=False) for temp in TEMPS]
+        print(f"tc_unrestored_ppm = {measure.box_tc_ppm(TEMPS, unrestored):.6g}")
+    else:
+        print("note: mismatch sample, the unrestored figure is printed on the nominal run only")
 
 
 if __name__ == "__main__":
