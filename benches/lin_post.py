@@ -4,11 +4,10 @@ from pathlib import Path
 
 import numpy as np
 
+import ibias_tb as tb
 import measure
 
 CODES = 64
-LSB = {"low": 2e-6, "high": 16e-6}
-UNTRIMMED_TOLERANCE = 0.25  # the untrimmed full-scale budget, -16.5% to +18%, with margin
 
 
 def read(path):
@@ -29,9 +28,9 @@ def main():
     try:
         for name in ("low", "high"):
             result = measure.dnl_inl(read(folder / f"lin_{name}.txt"))
-            if abs(result.lsb / LSB[name] - 1) > UNTRIMMED_TOLERANCE:
+            if abs(result.lsb / tb.LSB[name] - 1) > tb.UNTRIMMED_TOLERANCE:
                 raise measure.MeasureError(f"{name} range LSB {result.lsb * 1e6:.4g} uA is not near "
-                                           f"{LSB[name] * 1e6:g} uA; the circuit is not alive")
+                                           f"{tb.LSB[name] * 1e6:g} uA; the circuit is not alive")
             print(f"lsb_{name}_ua = {result.lsb * 1e6:.6g}")
             print(f"dnl_{name}_lsb = {result.dnl_max:.6g}")
             print(f"inl_{name}_lsb = {result.inl_max:.6g}")

@@ -4,11 +4,10 @@ from pathlib import Path
 
 import numpy as np
 
+import ibias_tb as tb
 import measure
 
 CODES = 32
-IREF_TARGET = 4e-6
-UNTRIMMED_TOLERANCE = 0.25  # the untrimmed budget, -16.5% to +18%, with margin
 
 
 def main():
@@ -20,7 +19,7 @@ def main():
         if table.shape != (CODES, 2) or not np.allclose(table[:, 0], np.arange(CODES)):
             raise measure.MeasureError(f"{path} does not hold one current for each of codes 0 to 31")
         figures = measure.trim_figures(table[:, 1])
-        if abs(figures.mid / IREF_TARGET - 1) > UNTRIMMED_TOLERANCE:
+        if abs(figures.mid / tb.IREF_TARGET - 1) > tb.UNTRIMMED_TOLERANCE:
             raise measure.MeasureError(f"IREF at code 10000 is {figures.mid * 1e6:.4g} uA, not near 4 uA; "
                                        "the circuit is not alive")
     except (measure.MeasureError, ValueError) as error:
