@@ -64,6 +64,23 @@ restored from its model card unless an entry says otherwise.
   slow VBC, the IREF node ran high and overcharged VBN, and the output overshot 35% at
   ss_cold. The diode's cascode gate now takes the unfiltered generator node.
 
+## Benches and faults
+
+- **A planted fault that stops a bench is not caught.** The first circuit fault drew the PTAT
+  pair 1:1. Its loop then carries about 10% of its design current, every bench stops at its
+  alive check, and signoff counts a bench that stops as a crash rather than a catch (seen on a
+  two-fault test project: the fault whose bench exited 1 was reported as not caught). The
+  fault is now the PTAT output drawn as one unit instead of three. Every loop still runs, the
+  trim still reaches full scale at 27 C, and tc reads 841 ppm/C at tt against 300.
+- **Settling read a ringing tail.** At ss_cold the trapezoidal rule rang by 0.7% from step to
+  step on the low-range output, and settle reported the waveform as still moving. The
+  transient benches now integrate with Gear.
+- **Range window.** The range-switch window ended on the next edge, so its last sample
+  belonged to the next step. It now closes 1 us before the edge.
+- **lin cost.** One linearity run took 140 CPU-s, nearly all of it in about 50 Newton
+  iterations per code step as the bit drivers flip. Stepping the code in Gray order and
+  solving with KLU cut a 16-code sweep from 15.8 to 8.9 CPU-s.
+
 ## Simulator
 
 - **Temperature steps inside one run.** In a control loop, `set temp` changed nothing, and
