@@ -134,7 +134,7 @@ C {devices/lab_pin.sym} 1080 0 0 0 {name=l25 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 1120 30 0 1 {name=l26 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 1120 0 0 1 {name=l27 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1400 0 0 0 {name=R2
-L=1050
+L=1217
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}

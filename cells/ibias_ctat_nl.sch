@@ -4,23 +4,23 @@ K {}
 V {}
 S {}
 E {}
-T {Nonlinear CTAT: I3 = I(MN18) - I(MN19). Both copy the loop diode MNA, so beta and Vth drop out; MN18 sees RD's extra dV = I*RD, and I3 = I19*(exp(dV/(n*VT)) - 1)} 0 -180 0 0 0.3 0.3 {}
-T {dV/(n*VT) falls with temperature because res_xhigh_po and res_high_po have different TCs, so I3 bends down at both ends} 0 -140 0 0 0.25 0.25 {}
-T {unit 4/4 pfet mirror} 120 -60 0 0 0.2 0.2 {}
-T {unit 4/4 pfet, loop diode; KICK is this gate} 420 -60 0 0 0.2 0.2 {}
-T {unit diode of the 1:8 loop pair; K = 8 keeps the positive return ratio near 0.33} 120 260 0 0 0.2 0.2 {}
-T {8 units} 420 260 0 0 0.2 0.2 {}
-T {390 um of res_high_po: about 0.19 uA per branch} 420 420 0 0 0.2 0.2 {}
-T {unit pfet copy of the loop into the shifted diode} 720 -60 0 0 0.2 0.2 {}
-T {unit like MNA, source raised by RD} 720 260 0 0 0.2 0.2 {}
-T {4.1 um of res_xhigh_po (about 30 kohm): dV about 6 mV, outside the loop so it cannot add a second operating point} 720 420 0 0 0.2 0.2 {}
-T {3 units each: MN19 copies MNA, MN18 copies MNC, so I3 is three times the unit difference} 1020 260 0 0 0.2 0.2 {}
-T {unit pfet mirror MP19 to MP19C moves I19 to node y} 1020 -60 0 0 0.2 0.2 {}
-T {unit pfet diode carries I3 = I18 - I19} 1320 -60 0 0 0.2 0.2 {}
-T {8 units: c*I3 is 0.78 uA of ISUM at 27 C} 1620 -60 0 0 0.2 0.2 {}
+T {Nonlinear CTAT: I3 = I(MN18) - I(MN19). Both copy the loop diode MNA, so beta and Vth drop out. MN18 sees the extra drop dV = I1*RD, so I3 = I19*(5/4*exp(dV/(n*VT)) - 1)} 0 -200 0 0 0.3 0.3 {}
+T {dV/(n*VT) falls with temperature because res_xhigh_po and res_high_po have different TCs, so I3 peaks near 5 C and bends down at both ends} 0 -160 0 0 0.25 0.25 {}
+T {16/16 pfet loop mirror into RD and MNA. A 1 mV offset against MP2 moves I3 by 5%, hence 256 um2} 120 -60 0 0 0.2 0.2 {}
+T {16/16 pfet loop diode, KICK is this gate. A 4/4 unit on KICK carries 0.184 uA at 27 C} 420 -60 0 0 0.2 0.2 {}
+T {38.5 um of res_xhigh_po in series with the output of MP1: dV = I1*RD, about 40 mV, and the loop equation does not see it} 120 440 0 0 0.2 0.2 {}
+T {0.45 x 0.45 clamp, reverse biased in use. It keeps na from running far below VSS in the first Newton steps, where the xhigh body model turns negative and ngspice can settle at hundreds of volts} -260 460 0 0 0.2 0.2 {}
+T {8/8 nfet loop diode, reference of both pair halves} 120 260 0 0 0.2 0.2 {}
+T {8 units of MNA: K = 8 keeps the positive return ratio near 0.33} 420 260 0 0 0.2 0.2 {}
+T {560 um of res_high_po sets I1 = 0.127 uA per branch at 27 C} 420 440 0 0 0.2 0.2 {}
+T {4 units on the loop diode: I19 = 4*I1} 1020 260 0 0 0.2 0.2 {}
+T {5 units on na, dV above MN19. 5:4 with dV about 0.8*n*VT makes I18 about 2.8 times I19} 1320 260 0 0 0.2 0.2 {}
+T {8/8 pfet mirror MP19 to MP19C moves I19 to node y} 1020 -60 0 0 0.2 0.2 {}
+T {8/8 pfet diode carries I3 = I18 - I19} 1320 -60 0 0 0.2 0.2 {}
+T {one unit: c*I3 enters ISUM at gain 1, 0.89 uA at 27 C} 1620 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MP1
-L=4
-W=4
+L=16
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -37,8 +37,8 @@ C {devices/lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=KICK}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l3 sig_type=std_logic lab=na}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l4 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=MP2
-L=4
-W=4
+L=16
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -54,97 +54,25 @@ C {devices/lab_pin.sym} 520 -30 0 1 {name=l5 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l6 sig_type=std_logic lab=KICK}
 C {devices/lab_pin.sym} 520 30 0 1 {name=l7 sig_type=std_logic lab=KICK}
 C {devices/lab_pin.sym} 520 0 0 1 {name=l8 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MNA
-L=4
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 220 170 0 1 {name=l9 sig_type=std_logic lab=na}
-C {devices/lab_pin.sym} 180 200 0 0 {name=l10 sig_type=std_logic lab=na}
-C {devices/lab_pin.sym} 220 230 0 1 {name=l11 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 220 200 0 1 {name=l12 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=MNB[7:0]
-L=4
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 520 170 0 1 {name=l13 sig_type=std_logic lab=KICK}
-C {devices/lab_pin.sym} 480 200 0 0 {name=l14 sig_type=std_logic lab=na}
-C {devices/lab_pin.sym} 520 230 0 1 {name=l15 sig_type=std_logic lab=nbs}
-C {devices/lab_pin.sym} 520 200 0 1 {name=l16 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 500 380 0 0 {name=RN
-L=390
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 500 350 0 0 {name=l17 sig_type=std_logic lab=nbs}
-C {devices/lab_pin.sym} 500 410 0 0 {name=l18 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 480 380 0 0 {name=l19 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MPC
-L=4
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 820 -30 0 1 {name=l20 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 780 0 0 0 {name=l21 sig_type=std_logic lab=KICK}
-C {devices/lab_pin.sym} 820 30 0 1 {name=l22 sig_type=std_logic lab=nc}
-C {devices/lab_pin.sym} 820 0 0 1 {name=l23 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MNC
-L=4
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 820 170 0 1 {name=l24 sig_type=std_logic lab=nc}
-C {devices/lab_pin.sym} 780 200 0 0 {name=l25 sig_type=std_logic lab=nc}
-C {devices/lab_pin.sym} 820 230 0 1 {name=l26 sig_type=std_logic lab=sd}
-C {devices/lab_pin.sym} 820 200 0 1 {name=l27 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 800 380 0 0 {name=RD
-L=4.1
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 400 0 0 {name=RD
+L=38.5
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 800 350 0 0 {name=l28 sig_type=std_logic lab=sd}
-C {devices/lab_pin.sym} 800 410 0 0 {name=l29 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 780 380 0 0 {name=l30 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 200 0 0 {name=MN19[2:0]
-L=4
-W=4
+C {devices/lab_pin.sym} 200 370 0 0 {name=l9 sig_type=std_logic lab=na}
+C {devices/lab_pin.sym} 200 430 0 0 {name=l10 sig_type=std_logic lab=nd}
+C {devices/lab_pin.sym} 180 400 0 0 {name=l11 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/diode.sym} 50 400 0 0 {name=DCL
+model=diode_pw2nd_05v5
+area=0.2025
+perim=1.8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 50 370 0 0 {name=l12 sig_type=std_logic lab=na}
+C {devices/lab_pin.sym} 50 430 0 0 {name=l13 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MNA
+L=8
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -156,13 +84,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1120 170 0 1 {name=l31 sig_type=std_logic lab=d19}
-C {devices/lab_pin.sym} 1080 200 0 0 {name=l32 sig_type=std_logic lab=na}
-C {devices/lab_pin.sym} 1120 230 0 1 {name=l33 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1120 200 0 1 {name=l34 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=MN18[2:0]
-L=4
-W=4
+C {devices/lab_pin.sym} 220 170 0 1 {name=l14 sig_type=std_logic lab=nd}
+C {devices/lab_pin.sym} 180 200 0 0 {name=l15 sig_type=std_logic lab=nd}
+C {devices/lab_pin.sym} 220 230 0 1 {name=l16 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 220 200 0 1 {name=l17 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=MNB[7:0]
+L=8
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -174,13 +102,57 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 170 0 1 {name=l35 sig_type=std_logic lab=y}
-C {devices/lab_pin.sym} 1380 200 0 0 {name=l36 sig_type=std_logic lab=nc}
-C {devices/lab_pin.sym} 1420 230 0 1 {name=l37 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1420 200 0 1 {name=l38 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 520 170 0 1 {name=l18 sig_type=std_logic lab=KICK}
+C {devices/lab_pin.sym} 480 200 0 0 {name=l19 sig_type=std_logic lab=nd}
+C {devices/lab_pin.sym} 520 230 0 1 {name=l20 sig_type=std_logic lab=nbs}
+C {devices/lab_pin.sym} 520 200 0 1 {name=l21 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 500 400 0 0 {name=RN
+L=560
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 500 370 0 0 {name=l22 sig_type=std_logic lab=nbs}
+C {devices/lab_pin.sym} 500 430 0 0 {name=l23 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 480 400 0 0 {name=l24 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 200 0 0 {name=MN19[3:0]
+L=8
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 170 0 1 {name=l25 sig_type=std_logic lab=d19}
+C {devices/lab_pin.sym} 1080 200 0 0 {name=l26 sig_type=std_logic lab=nd}
+C {devices/lab_pin.sym} 1120 230 0 1 {name=l27 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1120 200 0 1 {name=l28 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=MN18[4:0]
+L=8
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 170 0 1 {name=l29 sig_type=std_logic lab=y}
+C {devices/lab_pin.sym} 1380 200 0 0 {name=l30 sig_type=std_logic lab=na}
+C {devices/lab_pin.sym} 1420 230 0 1 {name=l31 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1420 200 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 0 0 0 {name=MP19
-L=4
-W=4
+L=8
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -192,13 +164,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1120 -30 0 1 {name=l39 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1080 0 0 0 {name=l40 sig_type=std_logic lab=d19}
-C {devices/lab_pin.sym} 1120 30 0 1 {name=l41 sig_type=std_logic lab=d19}
-C {devices/lab_pin.sym} 1120 0 0 1 {name=l42 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1120 -30 0 1 {name=l33 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1080 0 0 0 {name=l34 sig_type=std_logic lab=d19}
+C {devices/lab_pin.sym} 1120 30 0 1 {name=l35 sig_type=std_logic lab=d19}
+C {devices/lab_pin.sym} 1120 0 0 1 {name=l36 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1250 0 0 0 {name=MP19C
-L=4
-W=4
+L=8
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -210,13 +182,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1270 -30 0 1 {name=l43 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1230 0 0 0 {name=l44 sig_type=std_logic lab=d19}
-C {devices/lab_pin.sym} 1270 30 0 1 {name=l45 sig_type=std_logic lab=y}
-C {devices/lab_pin.sym} 1270 0 0 1 {name=l46 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1270 -30 0 1 {name=l37 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1230 0 0 0 {name=l38 sig_type=std_logic lab=d19}
+C {devices/lab_pin.sym} 1270 30 0 1 {name=l39 sig_type=std_logic lab=y}
+C {devices/lab_pin.sym} 1270 0 0 1 {name=l40 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MPY
-L=4
-W=4
+L=8
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -228,13 +200,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 -30 0 1 {name=l47 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1380 0 0 0 {name=l48 sig_type=std_logic lab=y}
-C {devices/lab_pin.sym} 1420 30 0 1 {name=l49 sig_type=std_logic lab=y}
-C {devices/lab_pin.sym} 1420 0 0 1 {name=l50 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 0 0 0 {name=MPO[7:0]
-L=4
-W=4
+C {devices/lab_pin.sym} 1420 -30 0 1 {name=l41 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1380 0 0 0 {name=l42 sig_type=std_logic lab=y}
+C {devices/lab_pin.sym} 1420 30 0 1 {name=l43 sig_type=std_logic lab=y}
+C {devices/lab_pin.sym} 1420 0 0 1 {name=l44 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 0 0 0 {name=MPO
+L=8
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -246,11 +218,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1720 -30 0 1 {name=l51 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1680 0 0 0 {name=l52 sig_type=std_logic lab=y}
-C {devices/lab_pin.sym} 1720 30 0 1 {name=l53 sig_type=std_logic lab=ISUM}
-C {devices/lab_pin.sym} 1720 0 0 1 {name=l54 sig_type=std_logic lab=VDD}
-C {devices/iopin.sym} 0 -300 0 0 {name=p1 lab=VDD}
-C {devices/iopin.sym} 0 -270 0 0 {name=p2 lab=VSS}
-C {devices/iopin.sym} 0 -240 0 0 {name=p3 lab=ISUM}
-C {devices/iopin.sym} 0 -210 0 0 {name=p4 lab=KICK}
+C {devices/lab_pin.sym} 1720 -30 0 1 {name=l45 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1680 0 0 0 {name=l46 sig_type=std_logic lab=y}
+C {devices/lab_pin.sym} 1720 30 0 1 {name=l47 sig_type=std_logic lab=ISUM}
+C {devices/lab_pin.sym} 1720 0 0 1 {name=l48 sig_type=std_logic lab=VDD}
+C {devices/iopin.sym} 0 -320 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} 0 -290 0 0 {name=p2 lab=VSS}
+C {devices/iopin.sym} 0 -260 0 0 {name=p3 lab=ISUM}
+C {devices/iopin.sym} 0 -230 0 0 {name=p4 lab=KICK}
