@@ -46,7 +46,7 @@ def stimulus(trim):
     trims = [(trim >> (4 - k)) & 1 for k in range(5)]
     text += "".join(tb.static_pin(source, f"T{4 - k}", trims[k])
                     for k, source in enumerate(tb.TRIM_SOURCES))
-    return text + tb.sink() + tb.loop_replicas("xdut.xcore.")
+    return text + tb.sink() + tb.loop_replicas("xdut.xcore.") + tb.startup_nodeset("xdut.xcore.")
 
 
 def control(times):

@@ -122,7 +122,8 @@ def sink(volts=SINK_VOLTS):
 def top(code=63, high_range=True, trim=TRIM_CODE_MID, ramp=None, volts=SINK_VOLTS):
     return (supply(ramp)
             + "xdut VDD 0 IOUT D5 D4 D3 D2 D1 D0 RNG T4 T3 T2 T1 T0 ibias_top\n"
-            + pins(code, high_range, trim) + sink(volts) + loop_replicas("xdut.xcore."))
+            + pins(code, high_range, trim) + sink(volts) + loop_replicas("xdut.xcore.")
+            + startup_nodeset("xdut.xcore."))
 
 
 def core(trim=TRIM_CODE_MID, ramp=None):
@@ -133,7 +134,16 @@ def core(trim=TRIM_CODE_MID, ramp=None):
     text += "xbias VDD 0 IREF VBN VBC ibias_dac_bias\n"
     trims = [(trim >> (4 - k)) & 1 for k in range(5)]
     text += "".join(static_pin(source, f"T{4 - k}", trims[k]) for k, source in enumerate(TRIM_SOURCES))
-    return text + loop_replicas("xcore.")
+    return text + loop_replicas("xcore.") + startup_nodeset("xcore.")
+
+
+def startup_nodeset(prefix):
+    """Start the solver with the kicks off; a dead core is no solution there.
+
+    A fresh operating point at ss, 1.62 V and 100 C otherwise settled on a stray point with S
+    at 0.41 V and the PTAT loop at 4% of its current, which a power-up transient never visits.
+    """
+    return f".nodeset v({prefix}xstartup.s)=0\n"
 
 
 def loop_replicas(prefix):
@@ -159,20 +169,21 @@ def loop_lines():
 
 # CHECKS
 
-def loop_design(loop, temp):
+def loop_design(loop, temp, restored=True):
+    """Design current of a loop's replica; without the restored body TC, res_xhigh_po is flat."""
     kelvin = (temp + 273.15) / 300.15
     delta = temp - 27.0
     if loop == "ptat":
-        resistor = 1 + XHIGH_TC1 * delta + XHIGH_TC2 * delta ** 2
+        resistor = 1 + XHIGH_TC1 * delta + XHIGH_TC2 * delta ** 2 if restored else 1.0
     else:
         resistor = 1 + HIGH_PO_TC1 * delta + HIGH_PO_TC2 * delta ** 2
     return LOOP_DESIGN_27[loop] * kelvin / resistor
 
 
-def check_loops(figures, temp, label):
+def check_loops(figures, temp, label, restored=True):
     for loop in LOOPS:
         value = figure(figures, f"loop_{loop}_ua") * 1e-6
-        design = loop_design(loop, temp)
+        design = loop_design(loop, temp, restored)
         if not abs(value / design - 1) <= LOOP_TOLERANCE:
             raise BenchError(f"{label}: loop {loop} carries {value * 1e6:.4g} uA, "
                              f"{design * 1e6:.4g} uA by design at {temp:g} C; the circuit is not alive")
@@ -227,7 +238,7 @@ def core_point(env, temp, vdd, trim, restore=True, label=None):
             includes(top=False), core(trim=trim), ".control", "op",
             "let iref_ua = i(viref)*1e6", 'echo "iref_ua = $&iref_ua"', loop_lines(), ".endc", ".end"]
     figures = spice.run_deck(Path(env.folder) / label, "\n".join(deck), name=label, expect=("iref_ua",))
-    check_loops(figures, temp, label)
+    check_loops(figures, temp, label, restore)
     return figure(figures, "iref_ua") * 1e-6
 
 
@@ -247,7 +258,7 @@ def top_points(env, temp, vdd, trim, points, restore=True, label=None):
     currents = figures["point"]
     if len(currents) != len(points):
         raise BenchError(f"{label}: {len(currents)} operating points printed, {len(points)} expected")
-    check_loops(figures, temp, label)
+    check_loops(figures, temp, label, restore)
     return currents
 
 

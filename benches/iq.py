@@ -27,7 +27,7 @@ def stimulus(trim):
     text += tb.static_pin("vrng", "RNG", True)
     trims = [(trim >> (4 - k)) & 1 for k in range(5)]
     text += "".join(tb.static_pin(source, f"T{4 - k}", trims[k]) for k, source in enumerate(tb.TRIM_SOURCES))
-    return text + tb.sink() + tb.loop_replicas("xdut.xcore."), ends
+    return text + tb.sink() + tb.loop_replicas("xdut.xcore.") + tb.startup_nodeset("xdut.xcore."), ends
 
 
 def run(env):

@@ -16,7 +16,7 @@ def spectrum(env, trim, restore):
             "* .noise wants an input source with an AC value; this one drives nothing of the IP",
             "Vnoise_in noise_in 0 dc 0 ac 1",
             "Rnoise_in noise_in 0 1meg",
-            ".control", "op", f"let iout = {tb.iout_expression()}", 'echo "iout_ua = $&iout"',
+            ".control", "op", f"let iout = {tb.iout_expression()}", 'echo "iout = $&iout"',
             tb.loop_lines(),
             "noise v(sense) vnoise_in dec 10 10k 1meg",
             "setplot noise1",
@@ -25,9 +25,11 @@ def spectrum(env, trim, restore):
             'echo "noise_freq = $&in_freq"', 'echo "noise_pa = $&in_pa"',
             ".endc", ".end"]
     figures = spice.run_deck(Path(env.folder) / label, "\n".join(deck), name=label,
-                             expect=("iout_ua", "noise_freq", "noise_pa"))
-    tb.check_loops(figures, env.temp, label)
-    tb.check_alive(tb.figure(figures, "iout_ua"), tb.FULL_SCALE["high"], label)
+                             expect=("iout", "noise_freq", "noise_pa"))
+    tb.check_loops(figures, env.temp, label, restore)
+    # without the body TC the output at -40 or 105 C is several percent off by design
+    tolerance = tb.ALIVE_TOLERANCE if restore else tb.UNTRIMMED_TOLERANCE
+    tb.check_alive(tb.figure(figures, "iout"), tb.FULL_SCALE["high"], label, tolerance)
     frequency = tb.figure(figures, "noise_freq")
     if abs(frequency / 1e5 - 1) > 1e-6:
         raise tb.BenchError(f"{label}: noise read at {frequency:g} Hz, not 100 kHz")

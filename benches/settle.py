@@ -21,7 +21,7 @@ def range_stimulus(trim):
              f"{up:.9g} 0 {up + tb.EDGE:.9g} {{vdd}})\nRvrng vrng_s RNG {tb.PIN_OHMS:g}\n")
     trims = [(trim >> (4 - k)) & 1 for k in range(5)]
     text += "".join(tb.static_pin(source, f"T{4 - k}", trims[k]) for k, source in enumerate(tb.TRIM_SOURCES))
-    return text + tb.sink() + tb.loop_replicas("xdut.xcore.")
+    return text + tb.sink() + tb.loop_replicas("xdut.xcore.") + tb.startup_nodeset("xdut.xcore.")
 
 
 def transient(env, label, stimulus, stop, restore=True):

@@ -7,6 +7,8 @@ Vsup vsup 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 Rsup vsup VDD 1
 xcore VDD 0 IREF T4 T3 T2 T1 T0 ibias_core
 xbias VDD 0 IREF VBN VBC ibias_dac_bias
+* the solver starts with the kicks off, where a dead core is no solution
+.nodeset v(xcore.xstartup.s)=0
 Vt4 t4_s 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 Rt4 t4_s T4 1k
 Rt3 0 T3 1k
