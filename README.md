@@ -37,27 +37,30 @@ Power Applications" (sections II.A to II.D).
 
 ## Results
 
-Every figure below is from the schematic netlists in ngspice at the typical corner (tt, 1.8 V,
-27 C), with the res_xhigh_po body TC restored from its model card, from the bench named in the
-last column (`signoff sim signoff/ibias.toml BENCH --corner tt --samples 0`). Corners, mismatch
-and the extracted core are not closed yet, and each open row is listed in `signoff/pending`.
+Figures are from ngspice on the schematic netlists, with the res_xhigh_po body TC restored
+from its model card, from the bench named in the last column. The tt, ss_cold and ff_hot
+columns come from `signoff run signoff/ibias.toml` on this tree. A figure marked * comes from
+`signoff sim signoff/ibias.toml BENCH --corner C --samples 0` on the tree before the nonlinear
+CTAT was redesigned. No figure comes from an extracted layout or from the model, because
+neither exists yet. Every unmet row is listed in `signoff/pending` with its reason.
 
-| Row | Limit | tt, schematic | Bench |
-|---|---|---|---|
-| function_tt: worst code error | at most 7% | 0.078% | function |
-| tc_ref: box TC of IREF, -40 to 105 C | at most 300 ppm/C (stretch 150) | 25 ppm/C | tc |
-| fs_low: full scale at -40, 27, 105 C | 117.18 to 134.82 uA | 125.8 to 126.3 uA | fs |
-| fs_high: full scale at -40, 27, 105 C | 937.44 to 1078.56 uA | 1006.5 to 1010.2 uA | fs |
-| noise at 100 kHz, 1.008 mA | at most 40 pA/rtHz (stretch 25) | 44.2 pA/rtHz, missed | noise |
-| line_low, line_high | at most 1.5% | 1.28%, 1.28% | line |
-| settle_ramp (high code 63, low code 1) | at most 1000 us | 464 and 499 us | settle |
-| settle_range (both directions) | at most 1000 us | 231 and 236 us | settle |
-| iq, high range, codes 0, 32, 63 | at most 50 uA | 18.1 uA | iq |
-| trim span down, up; largest step | at least 20%, 20%; at most 1.5% | 22.5%, 21.1%; 1.41% | trim |
-| startup, 10 us and 1 ms ramps | at least 90% | 100% | startup |
-| loop_margin | at least 6 dB | 9.1 dB | loops |
-| DNL, INL (nominal, no mismatch) | 0.5 LSB, 1 LSB | below 0.001 LSB | lin |
-| untrimmed full scale (reported) | none | +2.8% | fs |
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| function: worst code error | at most 7% | 0.088% | 2.05% | 2.58% | function |
+| tc_ref: box TC of IREF, -40 to 105 C | at most 300 ppm/C | 22.3 | 40.2 | 22.7 | tc |
+| tc_ref_mismatch: worst of 20 samples | at most 300 ppm/C | 174.5 | | | tc |
+| fs_low at -40, 27, 105 C | 117.18 to 134.82 uA | 125.6 to 126.0 | 123.7 to 124.4 | 128.3 to 128.6 | fs |
+| fs_high at -40, 27, 105 C | 937.44 to 1078.56 uA | 1005.0 to 1007.6 | 989.5 to 994.8 | 1026.5 to 1028.4 | fs |
+| untrimmed full scale (reported) | none | +2.8% | -5.1% | +15.2% | fs |
+| noise at 100 kHz, 1.008 mA | at most 40 pA/rtHz | 34.1 | 29.8 | 42.1, missed | noise |
+| settle_ramp (high code 63, low code 1) | at most 1000 us | 500, 534 | output 7.3% low at 1.5 ms, missed | 311, 336 * | settle |
+| settle_range (both directions) | at most 1000 us | 231, 236 * | 328, 339 * | 162, 188 * | settle |
+| line_low, line_high | at most 1.5% | 1.28% * | 1.21% * | 1.32% * | line |
+| iq, high range, codes 0, 32, 63 | at most 50 uA (tt) | 18.1 uA * | | | iq |
+| trim span down, up; largest step | 20%, 20%; 1.5% | 22.5%, 21.1%; 1.41% * | 21.1% up; 1.41% * | 21.1% up; 1.41% * | trim |
+| startup, 10 us and 1 ms ramps | at least 90% | 100% * | 5.0%, missed | 99.0% | startup |
+| loop_margin | at least 6 dB | 9.06 dB | 8.86 dB | 9.13 dB | loops |
+| DNL, INL over 20 samples, both ranges | 0.5 LSB, 1 LSB | worst 0.17 and 0.11 LSB over the samples that ran | | 4 of 20 samples stop, untrimmed LSB 27% high | lin |
 
 ## Use
 

@@ -30,13 +30,20 @@ restored from its model card unless an entry says otherwise.
   feeding the loops (ISUM 50% high). The sense diodes are now 0.5/8 nfets, whose gates sit
   near 0.7 V, and S falls below 20 mV at every corner.
 
-- **Nonlinear CTAT lost in mismatch.** Its difference current rests on a gate offset of
+- **Nonlinear CTAT lost in mismatch.** Its difference current rested on a gate offset of
   about 6 mV (0.17*n*VT), so a couple of mV of threshold mismatch among its four matched
-  devices wipes it out. In fixed-seed sample 4 at tt it fell to nearly zero, ISUM dropped
+  devices wiped it out. In fixed-seed sample 4 at tt it fell to nearly zero, ISUM dropped
   35% and the trim search could not reach full scale (9 of 20 samples failed the fs bench).
-  The same small difference, mirrored out eight times, makes the reference path add about
-  30 pA/rtHz to the output at 100 kHz. The cell is being redesigned with a larger offset,
-  larger devices and a smaller output gain.
+  The same small difference, mirrored out eight times, made the reference path add about
+  30 pA/rtHz to the output at 100 kHz (44.2 pA/rtHz in all at tt). The cell now raises the
+  gate of MN18 by I1*RD, about 40 mV (0.8*n*VT), with 5:4 units against MN19, 8/8 and 16/16
+  devices where an offset moves I3, and the difference enters ISUM at unit gain. tc over 20
+  mismatch samples at tt is now at most 174.5 ppm/C (sample 4) and the output noise at tt is
+  34.1 pA/rtHz (tc and noise benches, schematic).
+- **Nonlinear-CTAT start-up at ss_cold.** The redesigned loop runs on 0.09 uA at -40 C with
+  16/16 pfets. Once the kick lets go it charges its gates slowly, and 100 us after a 10 us
+  ramp it carries 5.0% of its intended current (81.5% after a 1 ms ramp, startup bench,
+  ss_cold). The kick must hold until the loop is near its operating point. This is open.
 
 ## Trim mirror
 
@@ -80,6 +87,15 @@ restored from its model card unless an entry says otherwise.
 - **lin cost.** One linearity run took 140 CPU-s, nearly all of it in about 50 Newton
   iterations per code step as the bit drivers flip. Stepping the code in Gray order and
   solving with KLU cut a 16-code sweep from 15.8 to 8.9 CPU-s.
+
+- **Stray operating point with the kicks half on.** At ss, 1.62 V and 100 C a fresh `op`
+  settled with the start-up node S at 0.41 V and the PTAT loop at 4% of its current. A power-up
+  transient of the same netlist reaches S = 4.5 mV, the PTAT loop at 0.171 uA and IREF at
+  3.939 uA. Every bench netlist now carries `.nodeset` S = 0, which gives the transient's point
+  exactly (3.93947 uA), because a dead core is no solution with the kicks off.
+- **Unrestored notes against restored laws.** The loop check compared the unrestored runs
+  with a PTAT design current that follows the restored xhigh TC, which differs by 30% at
+  105 C. Unrestored runs are now checked against the unrestored law.
 
 ## Simulator
 
