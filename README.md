@@ -41,7 +41,7 @@ Figures are from ngspice on the schematic netlists, with the res_xhigh_po body T
 from its model card, from the bench named in the last column. The tt, ss_cold and ff_hot
 columns come from `signoff run signoff/ibias.toml` on this tree. A figure marked * comes from
 `signoff sim signoff/ibias.toml BENCH --corner C --samples 0` on the tree before the nonlinear
-CTAT was redesigned. No figure comes from an extracted layout or from the model, because
+CTAT was redesigned, and one marked † comes from the same command on this tree. No figure comes from an extracted layout or from the model, because
 neither exists yet. Every unmet row is listed in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
@@ -58,8 +58,8 @@ neither exists yet. Every unmet row is listed in `signoff/pending` with its reas
 | line_low, line_high | at most 1.5% | 1.28% * | 1.21% * | 1.32% * | line |
 | iq, high range, codes 0, 32, 63 | at most 50 uA (tt) | 18.1 uA * | | | iq |
 | trim span down, up; largest step | 20%, 20%; 1.5% | 22.5%, 21.1%; 1.41% * | 21.1% up; 1.41% * | 21.1% up; 1.41% * | trim |
-| startup, 10 us and 1 ms ramps | at least 90% | 100% * | 5.0%, missed | 99.0% | startup |
-| loop_margin | at least 6 dB | 9.06 dB | 8.86 dB | 9.13 dB | loops |
+| startup, 10 us and 1 ms ramps | at least 90% | 100% * | 5.0% †, missed | 99.0% † | startup |
+| loop_margin | at least 6 dB | 9.06 dB † | 8.86 dB † | 9.13 dB † | loops |
 | DNL, INL over 20 samples, both ranges | 0.5 LSB, 1 LSB | worst 0.17 and 0.11 LSB over the samples that ran | | 4 of 20 samples stop, untrimmed LSB 27% high | lin |
 
 ## Use
