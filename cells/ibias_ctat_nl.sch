@@ -5,48 +5,19 @@ V {}
 S {}
 E {}
 T {Nonlinear CTAT: I3 = I(MN18) - I(MN19). Both copy the loop diode MNA, so beta and Vth drop out. MN18 sees the extra drop dV = I1*RD, so I3 = I19*(5/4*exp(dV/(n*VT)) - 1)} 0 -200 0 0 0.3 0.3 {}
-T {dV/(n*VT) falls with temperature because res_xhigh_po and res_high_po have different TCs, so I3 peaks near 10 C and bends down at both ends} 0 -160 0 0 0.25 0.25 {}
-T {16/16 pfet loop mirror into RD and MNA.
-A 1 mV offset against MP2 moves I3
-by 5%, hence 256 um2} 120 -100 0 0 0.2 0.2 {}
-T {16/16 pfet loop diode, KICK is this gate.
-A 4/4 unit on KICK carries 0.184 uA at 27 C} 420 -80 0 0 0.2 0.2 {}
-T {38.5 um of res_xhigh_po in series with the
-output of MP1, so dV = I1*RD (36 mV at 27 C)
-stays out of the loop equation} 120 440 0 0 0.2 0.2 {}
-T {0.45 x 0.45 clamp, reverse biased in use.
-It keeps na from running far below VSS in the
-first Newton steps, where the xhigh body model
-turns negative and ngspice can settle at
-hundreds of volts} -260 460 0 0 0.2 0.2 {}
-T {8/8 nfet loop diode,
-reference of both pair halves} 120 260 0 0 0.2 0.2 {}
-T {8 units of MNA. K = 8 keeps the
-positive return ratio near 0.33} 420 260 0 0 0.2 0.2 {}
-T {560 um of res_high_po sets
-I1 = 0.128 uA per branch at 27 C} 420 440 0 0 0.2 0.2 {}
-T {1/8 pfet copy of the
-loop pulls ks up} 720 -80 0 0 0.2 0.2 {}
-T {8/8 copy of MNA holds ks
-near 20 mV once MNA carries
-its share of the loop} 720 260 0 0 0.2 0.2 {}
-T {2/1 nfet charger. The 8/8 loop devices hang
-about 7 pF on nd, and the shared start-up lets
-go of KICK before nd catches up, so at ss_cold
-the loop stalled near 5% of its current. While
-nd lags, ks is high and MSC drives nd up. In
-operation ks sits near 20 mV and MSC is off} 920 260 0 0 0.2 0.2 {}
-T {4 units on the loop diode,
-I19 = 4*I1} 1320 260 0 0 0.2 0.2 {}
-T {5 units on na, dV above MN19.
-5:4 with dV about 0.8*n*VT
-makes I18 about 2.8 times I19} 1620 260 0 0 0.2 0.2 {}
-T {8/8 pfet mirror MP19 to MP19C
-moves I19 to node y} 1320 -80 0 0 0.2 0.2 {}
-T {8/8 pfet diode carries
-I3 = I18 - I19} 1620 -80 0 0 0.2 0.2 {}
-T {one unit, so c*I3 enters ISUM
-at gain 1 (0.91 uA at 27 C)} 1920 -80 0 0 0.2 0.2 {}
+T {dV/(n*VT) falls with temperature because res_xhigh_po and res_high_po have different TCs, so I3 peaks near 5 C and bends down at both ends} 0 -160 0 0 0.25 0.25 {}
+T {16/16 pfet loop mirror into RD and MNA. A 1 mV offset against MP2 moves I3 by 5%, hence 256 um2} 120 -60 0 0 0.2 0.2 {}
+T {16/16 pfet loop diode, KICK is this gate. A 4/4 unit on KICK carries 0.184 uA at 27 C} 420 -60 0 0 0.2 0.2 {}
+T {38.5 um of res_xhigh_po in series with the output of MP1: dV = I1*RD, about 40 mV, and the loop equation does not see it} 120 440 0 0 0.2 0.2 {}
+T {0.45 x 0.45 clamp, reverse biased in use. It keeps na from running far below VSS in the first Newton steps, where the xhigh body model turns negative and ngspice can settle at hundreds of volts} -260 460 0 0 0.2 0.2 {}
+T {8/8 nfet loop diode, reference of both pair halves} 120 260 0 0 0.2 0.2 {}
+T {8 units of MNA: K = 8 keeps the positive return ratio near 0.33} 420 260 0 0 0.2 0.2 {}
+T {560 um of res_high_po sets I1 = 0.127 uA per branch at 27 C} 420 440 0 0 0.2 0.2 {}
+T {4 units on the loop diode: I19 = 4*I1} 1020 260 0 0 0.2 0.2 {}
+T {5 units on na, dV above MN19. 5:4 with dV about 0.8*n*VT makes I18 about 2.8 times I19} 1320 260 0 0 0.2 0.2 {}
+T {8/8 pfet mirror MP19 to MP19C moves I19 to node y} 1020 -60 0 0 0.2 0.2 {}
+T {8/8 pfet diode carries I3 = I18 - I19} 1320 -60 0 0 0.2 0.2 {}
+T {one unit: c*I3 enters ISUM at gain 1, 0.89 uA at 27 C} 1620 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MP1
 L=16
 W=16
@@ -143,25 +114,7 @@ mult=1}
 C {devices/lab_pin.sym} 500 370 0 0 {name=l22 sig_type=std_logic lab=nbs}
 C {devices/lab_pin.sym} 500 430 0 0 {name=l23 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 480 400 0 0 {name=l24 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MSU
-L=8
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 820 -30 0 1 {name=l25 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 780 0 0 0 {name=l26 sig_type=std_logic lab=KICK}
-C {devices/lab_pin.sym} 820 30 0 1 {name=l27 sig_type=std_logic lab=ks}
-C {devices/lab_pin.sym} 820 0 0 1 {name=l28 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MSD
+C {sky130_fd_pr/nfet_01v8.sym} 1100 200 0 0 {name=MN19[3:0]
 L=8
 W=8
 nf=1
@@ -175,29 +128,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 170 0 1 {name=l29 sig_type=std_logic lab=ks}
-C {devices/lab_pin.sym} 780 200 0 0 {name=l30 sig_type=std_logic lab=nd}
-C {devices/lab_pin.sym} 820 230 0 1 {name=l31 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 820 200 0 1 {name=l32 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=MSC
-L=1
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1020 170 0 1 {name=l33 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 980 200 0 0 {name=l34 sig_type=std_logic lab=ks}
-C {devices/lab_pin.sym} 1020 230 0 1 {name=l35 sig_type=std_logic lab=nd}
-C {devices/lab_pin.sym} 1020 200 0 1 {name=l36 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=MN19[3:0]
+C {devices/lab_pin.sym} 1120 170 0 1 {name=l25 sig_type=std_logic lab=d19}
+C {devices/lab_pin.sym} 1080 200 0 0 {name=l26 sig_type=std_logic lab=nd}
+C {devices/lab_pin.sym} 1120 230 0 1 {name=l27 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1120 200 0 1 {name=l28 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=MN18[4:0]
 L=8
 W=8
 nf=1
@@ -211,29 +146,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 170 0 1 {name=l37 sig_type=std_logic lab=d19}
-C {devices/lab_pin.sym} 1380 200 0 0 {name=l38 sig_type=std_logic lab=nd}
-C {devices/lab_pin.sym} 1420 230 0 1 {name=l39 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1420 200 0 1 {name=l40 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 200 0 0 {name=MN18[4:0]
-L=8
-W=8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1720 170 0 1 {name=l41 sig_type=std_logic lab=y}
-C {devices/lab_pin.sym} 1680 200 0 0 {name=l42 sig_type=std_logic lab=na}
-C {devices/lab_pin.sym} 1720 230 0 1 {name=l43 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1720 200 0 1 {name=l44 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MP19
+C {devices/lab_pin.sym} 1420 170 0 1 {name=l29 sig_type=std_logic lab=y}
+C {devices/lab_pin.sym} 1380 200 0 0 {name=l30 sig_type=std_logic lab=na}
+C {devices/lab_pin.sym} 1420 230 0 1 {name=l31 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1420 200 0 1 {name=l32 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 0 0 0 {name=MP19
 L=8
 W=8
 nf=1
@@ -247,11 +164,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 -30 0 1 {name=l45 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1380 0 0 0 {name=l46 sig_type=std_logic lab=d19}
-C {devices/lab_pin.sym} 1420 30 0 1 {name=l47 sig_type=std_logic lab=d19}
-C {devices/lab_pin.sym} 1420 0 0 1 {name=l48 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1550 0 0 0 {name=MP19C
+C {devices/lab_pin.sym} 1120 -30 0 1 {name=l33 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1080 0 0 0 {name=l34 sig_type=std_logic lab=d19}
+C {devices/lab_pin.sym} 1120 30 0 1 {name=l35 sig_type=std_logic lab=d19}
+C {devices/lab_pin.sym} 1120 0 0 1 {name=l36 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1250 0 0 0 {name=MP19C
 L=8
 W=8
 nf=1
@@ -265,11 +182,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1570 -30 0 1 {name=l49 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1530 0 0 0 {name=l50 sig_type=std_logic lab=d19}
-C {devices/lab_pin.sym} 1570 30 0 1 {name=l51 sig_type=std_logic lab=y}
-C {devices/lab_pin.sym} 1570 0 0 1 {name=l52 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 0 0 0 {name=MPY
+C {devices/lab_pin.sym} 1270 -30 0 1 {name=l37 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1230 0 0 0 {name=l38 sig_type=std_logic lab=d19}
+C {devices/lab_pin.sym} 1270 30 0 1 {name=l39 sig_type=std_logic lab=y}
+C {devices/lab_pin.sym} 1270 0 0 1 {name=l40 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MPY
 L=8
 W=8
 nf=1
@@ -283,11 +200,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1720 -30 0 1 {name=l53 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1680 0 0 0 {name=l54 sig_type=std_logic lab=y}
-C {devices/lab_pin.sym} 1720 30 0 1 {name=l55 sig_type=std_logic lab=y}
-C {devices/lab_pin.sym} 1720 0 0 1 {name=l56 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MPO
+C {devices/lab_pin.sym} 1420 -30 0 1 {name=l41 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1380 0 0 0 {name=l42 sig_type=std_logic lab=y}
+C {devices/lab_pin.sym} 1420 30 0 1 {name=l43 sig_type=std_logic lab=y}
+C {devices/lab_pin.sym} 1420 0 0 1 {name=l44 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 0 0 0 {name=MPO
 L=8
 W=8
 nf=1
@@ -301,10 +218,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2020 -30 0 1 {name=l57 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1980 0 0 0 {name=l58 sig_type=std_logic lab=y}
-C {devices/lab_pin.sym} 2020 30 0 1 {name=l59 sig_type=std_logic lab=ISUM}
-C {devices/lab_pin.sym} 2020 0 0 1 {name=l60 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1720 -30 0 1 {name=l45 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1680 0 0 0 {name=l46 sig_type=std_logic lab=y}
+C {devices/lab_pin.sym} 1720 30 0 1 {name=l47 sig_type=std_logic lab=ISUM}
+C {devices/lab_pin.sym} 1720 0 0 1 {name=l48 sig_type=std_logic lab=VDD}
 C {devices/iopin.sym} 0 -320 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} 0 -290 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} 0 -260 0 0 {name=p3 lab=ISUM}
