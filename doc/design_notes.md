@@ -45,6 +45,15 @@ restored from its model card unless an entry says otherwise.
   ramp it carries 5.0% of its intended current (81.5% after a 1 ms ramp, startup bench,
   ss_cold). The kick must hold until the loop is near its operating point. This is open.
 
+- **Line after the redesign.** With the redesigned nonlinear CTAT the full scale moves 4.7%
+  over the sink and supply grid at -40 C (tt), 5.3% at ss_cold and 4.2% at ff_hot, where the
+  first cell moved at most 1.32% (line bench, signoff run). The spread is largest at -40 C
+  and falls to 1.2 to 1.5% at 105 C. The cause is not found yet. This is open.
+- **Untrimmed spread at ff_hot.** The untrimmed full scale is +15.2% at ff_hot (fs bench), and
+  mismatch takes it to +25% to +29% in 6 of 20 lin samples, beyond the trim's reach of
+  -22.5%, so those samples stop at lin's liveness check. The untrimmed budget is -16.5% to
+  +18%. This is open.
+
 ## Trim mirror
 
 - **Unit length.** A single pfet of L = 60 to 80 um has no model in the combined kit models,
@@ -96,6 +105,35 @@ restored from its model card unless an entry says otherwise.
 - **Unrestored notes against restored laws.** The loop check compared the unrestored runs
   with a PTAT design current that follows the restored xhigh TC, which differs by 30% at
   105 C. Unrestored runs are now checked against the unrestored law.
+
+- **Overflow in three linearity sweeps.** At ss_cold, mismatch samples 4, 10 and 17 stopped
+  in the lin sweep with ngspice reporting values of 1e155 to 1e286 out of range for a power.
+  The res_xhigh_po body model raises a node voltage to a power, and this kit resistor is known
+  to find false operating points of hundreds of volts. A clamp or a continuation step is the
+  next thing to try. This is open.
+
+## Bench time
+
+Wall-clock seconds summed over the runs of one `signoff run signoff/ibias.toml`, on 8 cores
+that were shared with other simulations at the time, so the figures overstate CPU time. The
+spec check took 2,762 s of wall-clock time.
+
+| Bench | Runs | Seconds |
+|---|---|---|
+| lin | 60 | 16,519 |
+| tc | 23 | 1,533 |
+| line | 3 | 1,046 |
+| settle | 3 | 612 |
+| fs | 23 | 548 |
+| function | 3 | 539 |
+| noise | 3 | 512 |
+| trim | 3 | 84 |
+| iq | 1 | 69 |
+| loops | 3 | 59 |
+| startup | 3 | 50 |
+
+lin alone is far over the budget of 2,000 CPU-s for every bench together. Each code step
+still takes about 50 Newton iterations on about 2,000 devices.
 
 ## Simulator
 
