@@ -43,9 +43,7 @@ def stimulus(trim):
         levels = ["{vdd}" if (code >> bit) & 1 else "0" for _, code in PROBES]
         text += pwl_pin(source, f"D{bit}", levels, times)
     text += pwl_pin("vrng", "RNG", ["{vdd}" if high else "0" for high, _ in PROBES], times)
-    trims = [(trim >> (4 - k)) & 1 for k in range(5)]
-    text += "".join(tb.static_pin(source, f"T{4 - k}", trims[k])
-                    for k, source in enumerate(tb.TRIM_SOURCES))
+    text += tb.trim_pins(trim)
     return text + tb.sink() + tb.loop_replicas("xdut.xcore.") + tb.startup_nodeset("xdut.xcore.")
 
 

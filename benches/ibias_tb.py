@@ -105,13 +105,15 @@ def static_pin(name, pin, high):
     return f"{name} {name}_s 0 dc {level}\nR{name} {name}_s {pin} {PIN_OHMS:g}\n"
 
 
+def trim_pins(trim):
+    return "".join(static_pin(source, f"T{4 - k}", (trim >> (4 - k)) & 1)
+                   for k, source in enumerate(TRIM_SOURCES))
+
+
 def pins(code, high_range, trim):
-    bits = [(code >> (5 - k)) & 1 for k in range(6)]
-    trims = [(trim >> (4 - k)) & 1 for k in range(5)]
-    text = "".join(static_pin(source, f"D{5 - k}", bits[k]) for k, source in enumerate(CODE_SOURCES))
-    text += static_pin("vrng", "RNG", high_range)
-    text += "".join(static_pin(source, f"T{4 - k}", trims[k]) for k, source in enumerate(TRIM_SOURCES))
-    return text
+    text = "".join(static_pin(source, f"D{5 - k}", (code >> (5 - k)) & 1)
+                   for k, source in enumerate(CODE_SOURCES))
+    return text + static_pin("vrng", "RNG", high_range) + trim_pins(trim)
 
 
 def sink(volts=SINK_VOLTS):
@@ -131,9 +133,7 @@ def core(trim=TRIM_CODE_MID, ramp=None):
     text = supply(ramp)
     text += "xcore VDD 0 IREF_CORE T4 T3 T2 T1 T0 ibias_core\n"
     text += "Viref IREF_CORE IREF 0\n"
-    text += "xbias VDD 0 IREF VBN VBC ibias_dac_bias\n"
-    trims = [(trim >> (4 - k)) & 1 for k in range(5)]
-    text += "".join(static_pin(source, f"T{4 - k}", trims[k]) for k, source in enumerate(TRIM_SOURCES))
+    text += "xbias VDD 0 IREF VBN VBC ibias_dac_bias\n" + trim_pins(trim)
     return text + loop_replicas("xcore.") + startup_nodeset("xcore.")
 
 

@@ -25,8 +25,7 @@ def stimulus(trim):
             level = new
         text += f"{source} {source}_s 0 pwl({' '.join(points)})\nR{source} {source}_s D{bit} {tb.PIN_OHMS:g}\n"
     text += tb.static_pin("vrng", "RNG", True)
-    trims = [(trim >> (4 - k)) & 1 for k in range(5)]
-    text += "".join(tb.static_pin(source, f"T{4 - k}", trims[k]) for k, source in enumerate(tb.TRIM_SOURCES))
+    text += tb.trim_pins(trim)
     return text + tb.sink() + tb.loop_replicas("xdut.xcore.") + tb.startup_nodeset("xdut.xcore."), ends
 
 

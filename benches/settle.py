@@ -19,8 +19,7 @@ def range_stimulus(trim):
     down, up = RANGE_START, RANGE_START + RANGE_HOLD
     text += (f"vrng vrng_s 0 pwl(0 {{vdd}} {down:.9g} {{vdd}} {down + tb.EDGE:.9g} 0 "
              f"{up:.9g} 0 {up + tb.EDGE:.9g} {{vdd}})\nRvrng vrng_s RNG {tb.PIN_OHMS:g}\n")
-    trims = [(trim >> (4 - k)) & 1 for k in range(5)]
-    text += "".join(tb.static_pin(source, f"T{4 - k}", trims[k]) for k, source in enumerate(tb.TRIM_SOURCES))
+    text += tb.trim_pins(trim)
     return text + tb.sink() + tb.loop_replicas("xdut.xcore.") + tb.startup_nodeset("xdut.xcore.")
 
 
