@@ -60,7 +60,7 @@ neither exists yet. Every unmet row is listed in `signoff/pending` with its reas
 | trim span down, up; largest step | 20%, 20%; 1.5% | 22.5%, 21.1%; 1.41% | 22.5%, 21.1%; 1.41% | 22.5%, 21.1%; 1.41% | trim |
 | startup, 10 us and 1 ms ramps | at least 90% | 67%, missed | 4.9%, missed | 100% | startup |
 | loop_margin | at least 6 dB | 9.06 dB † | 8.86 dB † | 9.13 dB † | loops |
-| DNL, INL over 20 samples, both ranges | 0.5 LSB, 1 LSB | worst 0.17 and 0.11 LSB over the samples that ran | | 4 of 20 samples stop, untrimmed LSB 27% high | lin |
+| DNL, INL over 20 samples, both ranges | 0.5 LSB, 1 LSB | worst 0.17 and 0.11 LSB over the samples that ran | | 6 of 20 samples stop, untrimmed LSB 25% to 29% high; 3 ss_cold samples stop on an ngspice overflow | lin |
 
 ## Use
 
