@@ -11,8 +11,8 @@ import spice
 # pair's diode side. A gate draws no current, so driving it at its own operating
 # voltage leaves the operating point unchanged.
 BREAKS = {
-    "ptat": ("ibias_ptat", "xptat", "vn1"),
-    "ctat_lin": ("ibias_ctat_lin", "xctat_lin", "wn1"),
+    "ptat": ("ibias_ptat", "xptat", "sense"),
+    "ctat_lin": ("ibias_ctat_lin", "xctat_lin", "sense"),
     "ctat_nl": ("ibias_ctat_nl", "xctat_nl", "na"),
 }
 BROKEN_NET = "loop_break"

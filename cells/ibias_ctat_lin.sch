@@ -33,7 +33,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 -30 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=KICK}
-C {devices/lab_pin.sym} 220 30 0 1 {name=l3 sig_type=std_logic lab=wn1}
+C {devices/lab_pin.sym} 220 30 0 1 {name=l3 sig_type=std_logic lab=SENSE}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l4 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=MP2
 L=4
@@ -67,8 +67,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 170 0 1 {name=l9 sig_type=std_logic lab=wn1}
-C {devices/lab_pin.sym} 180 200 0 0 {name=l10 sig_type=std_logic lab=wn1}
+C {devices/lab_pin.sym} 220 170 0 1 {name=l9 sig_type=std_logic lab=SENSE}
+C {devices/lab_pin.sym} 180 200 0 0 {name=l10 sig_type=std_logic lab=SENSE}
 C {devices/lab_pin.sym} 220 230 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 220 200 0 1 {name=l12 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=MN2[7:0]
@@ -86,7 +86,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 520 170 0 1 {name=l13 sig_type=std_logic lab=KICK}
-C {devices/lab_pin.sym} 480 200 0 0 {name=l14 sig_type=std_logic lab=wn1}
+C {devices/lab_pin.sym} 480 200 0 0 {name=l14 sig_type=std_logic lab=SENSE}
 C {devices/lab_pin.sym} 520 230 0 1 {name=l15 sig_type=std_logic lab=ws}
 C {devices/lab_pin.sym} 520 200 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 500 380 0 0 {name=RW
@@ -112,7 +112,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 820 170 0 1 {name=l20 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} 780 200 0 0 {name=l21 sig_type=std_logic lab=wn1}
+C {devices/lab_pin.sym} 780 200 0 0 {name=l21 sig_type=std_logic lab=SENSE}
 C {devices/lab_pin.sym} 820 230 0 1 {name=l22 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 200 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 0 0 0 {name=MP17[4:0]
@@ -217,3 +217,4 @@ C {devices/iopin.sym} 0 -260 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} 0 -230 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} 0 -200 0 0 {name=p3 lab=ISUM}
 C {devices/iopin.sym} 0 -170 0 0 {name=p4 lab=KICK}
+C {devices/iopin.sym} 0 -290 0 0 {name=p5 lab=SENSE}

@@ -60,7 +60,7 @@ model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 200 370 0 0 {name=l9 sig_type=std_logic lab=na}
-C {devices/lab_pin.sym} 200 430 0 0 {name=l10 sig_type=std_logic lab=nd}
+C {devices/lab_pin.sym} 200 430 0 0 {name=l10 sig_type=std_logic lab=SENSE}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/diode.sym} 50 400 0 0 {name=DCL
 model=diode_pw2nd_05v5
@@ -84,8 +84,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 170 0 1 {name=l14 sig_type=std_logic lab=nd}
-C {devices/lab_pin.sym} 180 200 0 0 {name=l15 sig_type=std_logic lab=nd}
+C {devices/lab_pin.sym} 220 170 0 1 {name=l14 sig_type=std_logic lab=SENSE}
+C {devices/lab_pin.sym} 180 200 0 0 {name=l15 sig_type=std_logic lab=SENSE}
 C {devices/lab_pin.sym} 220 230 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 220 200 0 1 {name=l17 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=MNB[7:0]
@@ -103,7 +103,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 520 170 0 1 {name=l18 sig_type=std_logic lab=KICK}
-C {devices/lab_pin.sym} 480 200 0 0 {name=l19 sig_type=std_logic lab=nd}
+C {devices/lab_pin.sym} 480 200 0 0 {name=l19 sig_type=std_logic lab=SENSE}
 C {devices/lab_pin.sym} 520 230 0 1 {name=l20 sig_type=std_logic lab=nbs}
 C {devices/lab_pin.sym} 520 200 0 1 {name=l21 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 500 400 0 0 {name=RN
@@ -129,7 +129,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1120 170 0 1 {name=l25 sig_type=std_logic lab=d19}
-C {devices/lab_pin.sym} 1080 200 0 0 {name=l26 sig_type=std_logic lab=nd}
+C {devices/lab_pin.sym} 1080 200 0 0 {name=l26 sig_type=std_logic lab=SENSE}
 C {devices/lab_pin.sym} 1120 230 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1120 200 0 1 {name=l28 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=MN18[4:0]
@@ -226,3 +226,4 @@ C {devices/iopin.sym} 0 -320 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} 0 -290 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} 0 -260 0 0 {name=p3 lab=ISUM}
 C {devices/iopin.sym} 0 -230 0 0 {name=p4 lab=KICK}
+C {devices/iopin.sym} 0 -350 0 0 {name=p5 lab=SENSE}

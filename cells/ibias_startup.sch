@@ -268,3 +268,6 @@ C {devices/iopin.sym} 0 -270 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} 0 -240 0 0 {name=p3 lab=KP}
 C {devices/iopin.sym} 0 -210 0 0 {name=p4 lab=KL}
 C {devices/iopin.sym} 0 -180 0 0 {name=p5 lab=KN}
+C {devices/iopin.sym} 0 -390 0 0 {name=p6 lab=SP}
+C {devices/iopin.sym} 0 -420 0 0 {name=p7 lab=SL}
+C {devices/iopin.sym} 0 -450 0 0 {name=p8 lab=SN}

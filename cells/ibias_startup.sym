@@ -5,7 +5,7 @@ template="name=x1"
 }
 T {@symname} -76.5 -6 0 0 0.3 0.3 {}
 T {@name} 135 -62 0 0 0.2 0.2 {}
-P 4 5 130 -50 -130 -50 -130 50 130 50 130 -50 {}
+P 4 5 130 -50 -130 -50 -130 110 130 110 130 -50 {}
 B 5 147.5 -42.5 152.5 -37.5 {name=VDD dir=inout}
 L 7 130 -40 150 -40 {}
 T {VDD} 125 -44 0 1 0.2 0.2 {}
@@ -21,3 +21,12 @@ T {KL} 125 16 0 1 0.2 0.2 {}
 B 5 147.5 37.5 152.5 42.5 {name=KN dir=inout}
 L 7 130 40 150 40 {}
 T {KN} 125 36 0 1 0.2 0.2 {}
+B 5 147.5 57.5 152.5 62.5 {name=SP dir=inout}
+L 7 130 60 150 60 {}
+T {SP} 125 56 0 1 0.2 0.2 {}
+B 5 147.5 77.5 152.5 82.5 {name=SL dir=inout}
+L 7 130 80 150 80 {}
+T {SL} 125 76 0 1 0.2 0.2 {}
+B 5 147.5 97.5 152.5 102.5 {name=SN dir=inout}
+L 7 130 100 150 100 {}
+T {SN} 125 96 0 1 0.2 0.2 {}
