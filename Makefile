@@ -1,3 +1,5 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -6,12 +8,17 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; s
 LEAVES := ibias_ptat ibias_ctat_lin ibias_ctat_nl ibias_startup ibias_trim ibias_dac_bias ibias_dac
 CELLS := $(filter $(LEAVES),$(basename $(notdir $(wildcard cells/*.sch))))
 NETLISTS := $(CELLS:%=build/%.spice)
+CORE_LEAVES := ibias_ptat ibias_ctat_lin ibias_ctat_nl ibias_startup ibias_trim
 
-.PHONY: all netlists typical test check clean
+.PHONY: all netlists typical test check clean lin-sweep trim-mismatch crossings
 
 all: typical
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/ibias_core.spice
+
+# the core's schematic netlist: its five leaves, then the hand-written level that joins them
+build/ibias_core.spice: $(CORE_LEAVES:%=build/%.spice) spice/ibias_core.spice
+	cat $^ > $@
 
 # xschem exits 1 on a fresh HOME without this folder
 build/%.spice: cells/%.sch | build
@@ -40,6 +47,25 @@ check: test
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \
 	done
+
+# RECORDED RUNS OUTSIDE CI
+# Each leaves signoff's spec/table.md and spec/values.csv under build/, and the console output
+# beside them; doc/crossings.md and doc/trim_mismatch.md quote them.
+CORNER ?= tt
+CROSSINGS := ss_cold,ff_hot_low_supply,ss_rc_low_cold,ss_rc_low_hot,ff_rc_high_cold,ff_rc_high_hot
+RECORDS := signoff sim benches/records.toml
+
+lin-sweep: netlists
+	$(RECORDS) lin -D lin=lin_sweep --corner $(CORNER) --samples 0 --out build/lin_sweep \
+	  | tee build/lin_sweep.txt
+
+trim-mismatch: netlists
+	$(RECORDS) trim_mismatch --corner ss_cold,ff_hot --samples 20 --out build/trim_mismatch \
+	  | tee build/trim_mismatch.txt
+
+crossings: netlists
+	$(RECORDS) startup trim loops fs --corner $(CROSSINGS) --samples 0 --out build/crossings \
+	  | tee build/crossings.txt
 
 clean:
 	rm -rf build

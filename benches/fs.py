@@ -15,13 +15,8 @@ def print_untrimmed(current):
     print(f"untrimmed_err_pct = {(current / tb.FULL_SCALE['high'] - 1) * 100:.6g}")
 
 
-def run(env):
-    if env.seed is not None:
-        # a mismatch sample judges only the untrimmed spread
-        print("note: mismatch sample, untrimmed figures only")
-        print_untrimmed(untrimmed(env))
-        return
-
+def trimmed(env):
+    """Trim at 27 C, then both full scales at each of TEMPS."""
     trim = tb.trim(env)
     low, high = [], []
     for temp in TEMPS:
@@ -29,7 +24,17 @@ def run(env):
         low.append(fs_low)
         high.append(fs_high)
     tb.check_alive(high[1], tb.FULL_SCALE["high"], "fs at 27 C")
+    return trim, low, high
 
+
+def run(env):
+    if env.seed is not None:
+        # a mismatch sample judges only the untrimmed spread
+        print("note: mismatch sample, untrimmed figures only")
+        print_untrimmed(untrimmed(env))
+        return
+
+    trim, low, high = trimmed(env)
     untrimmed_high = untrimmed(env)
     unrestored = [tb.top_points(env, temp, env.vdd, trim, POINTS, restore=False)
                   for temp in (TEMPS[0], TEMPS[2])]

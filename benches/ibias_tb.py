@@ -21,7 +21,8 @@ LSB = {"low": 2e-6, "high": 16e-6}
 FULL_SCALE = {"low": 126e-6, "high": 1008e-6}
 IREF_TARGET = 4e-6
 ALIVE_TOLERANCE = 0.07
-UNTRIMMED_TOLERANCE = 0.25  # the untrimmed budget, -16.5% to +18%, with margin
+UNTRIMMED_TOLERANCE = 0.25  # alive window of an untrimmed figure
+UNTRIMMED_BUDGET = (-0.16, 0.27)  # untrimmed full scale with 3 sigma, inside the trim's reach
 LOOP_TOLERANCE = 0.30
 
 PIN_OHMS = 1e3  # static pins, as from a register bank's output
@@ -82,8 +83,11 @@ def cells(env, temp, restore=True, noise=False):
     return text
 
 
-def includes(top=True):
-    lines = [f".include {CORE_SPICE}"]
+def includes(top=True, core=True):
+    """The hand-written levels above the netlisted cells; a drawn or assembled core brings its own."""
+    lines = []
+    if core:
+        lines.append(f".include {CORE_SPICE}")
     if top:
         lines.append(f".include {TOP_SPICE}")
     return "\n".join(lines) + "\n"
@@ -128,12 +132,23 @@ def top(code=63, high_range=True, trim=TRIM_CODE_MID, ramp=None, volts=SINK_VOLT
             + startup_nodeset("xdut.xcore."))
 
 
-def core(trim=TRIM_CODE_MID, ramp=None):
-    """The core sourcing IREF into its real load, the DAC bias, through a 0 V ammeter."""
+# The DAC bias diode is two DAC units, W = 2.5 um and L = 6.5 um each.
+BIAS_DIODE = "".join(f"Xdiode{k} IREF IREF 0 0 sky130_fd_pr__nfet_01v8 W=2.5 L=6.5 nf=1 "
+                     "ad=0.725 as=0.725 pd=5.58 ps=5.58\n" for k in range(2))
+
+
+def core(trim=TRIM_CODE_MID, ramp=None, load="bias"):
+    """The core sourcing IREF through a 0 V ammeter into the DAC bias, or into its diode alone."""
     text = supply(ramp)
     text += "xcore VDD 0 IREF_CORE T4 T3 T2 T1 T0 ibias_core\n"
     text += "Viref IREF_CORE IREF 0\n"
-    text += "xbias VDD 0 IREF VBN VBC ibias_dac_bias\n" + trim_pins(trim)
+    if load == "bias":
+        text += "xbias VDD 0 IREF VBN VBC ibias_dac_bias\n"
+    elif load == "diode":
+        text += BIAS_DIODE
+    else:
+        raise BenchError(f"unknown core load {load!r}")
+    text += trim_pins(trim)
     return text + loop_replicas("xcore.") + startup_nodeset("xcore.")
 
 
@@ -218,10 +233,10 @@ def trim(env, label="trim"):
     return code
 
 
-def trim_core(env, label="trim_core"):
+def trim_core(env, label="trim_core", load="bias", core_included=True):
     """Search T4..T0 for IREF nearest 4 uA at 27 C and 1.8 V, the core loaded by the DAC bias."""
     deck = ["* core trim search at 27 C", header(env, TRIM_TEMP, TRIM_VDD), cells(env, TRIM_TEMP),
-            includes(top=False), core(trim=0), ".control", "op",
+            includes(top=False, core=core_included), core(trim=0, load=load), ".control", "op",
             measure.trim_search_control(TRIM_SOURCES, "i(viref)", IREF_TARGET, TRIM_VDD),
             loop_lines(), ".endc", ".end"]
     figures = spice.run_deck(Path(env.folder) / label, "\n".join(deck), name=label,
@@ -231,11 +246,11 @@ def trim_core(env, label="trim_core"):
     return int(round(figure(figures, "trim_code")))
 
 
-def core_point(env, temp, vdd, trim, restore=True, label=None):
+def core_point(env, temp, vdd, trim, restore=True, label=None, load="bias", core_included=True):
     """IREF of the trimmed core at one temperature and supply, from a fresh operating point."""
     label = label or f"core_{temp:g}_{vdd:g}{'' if restore else '_unrestored'}"
     deck = [f"* core at {temp:g} C", header(env, temp, vdd), cells(env, temp, restore=restore),
-            includes(top=False), core(trim=trim), ".control", "op",
+            includes(top=False, core=core_included), core(trim=trim, load=load), ".control", "op",
             "let iref_ua = i(viref)*1e6", 'echo "iref_ua = $&iref_ua"', loop_lines(), ".endc", ".end"]
     figures = spice.run_deck(Path(env.folder) / label, "\n".join(deck), name=label, expect=("iref_ua",))
     check_loops(figures, temp, label, restore)

@@ -6,35 +6,59 @@ import numpy as np
 
 import ibias_tb as tb
 import measure
+import spice
 
-CODES = 64
+BITS = 6
+POINTS = BITS + 2
+CHECK_LSB = 0.01
 
 
 def read(path):
-    """Currents in code order from a sweep that stepped through the codes in Gray order."""
+    """Output currents at the all-off point, each bit alone (LSB first) and the all-on point."""
     if not path.is_file():
         raise measure.MeasureError(f"{path} was not written")
     table = np.loadtxt(path, ndmin=2)
-    steps = np.arange(CODES)
-    if table.shape != (CODES, 2) or not np.allclose(table[:, 0], steps):
-        raise measure.MeasureError(f"{path} does not hold one current for each of steps 0 to {CODES - 1}")
-    currents = np.empty(CODES)
-    currents[steps ^ (steps >> 1)] = table[:, 1]
-    return currents
+    if table.shape != (POINTS, 2) or not np.allclose(table[:, 0], np.arange(POINTS)):
+        raise measure.MeasureError(f"{path} does not hold one current for each of steps 0 to {POINTS - 1}")
+    return table[:, 1]
+
+
+def check_untrimmed(figures):
+    """The untrimmed high-range full scale at 27 C must lie inside the untrimmed budget.
+
+    The sweeps run at the corner's temperature without the restored body TC, so their LSB
+    follows another law; the budget is held at 27 C, where restoring changes little.
+    """
+    current = tb.figure(figures, "untrimmed_fs_27_ua") * 1e-6
+    low, high = tb.UNTRIMMED_BUDGET
+    error = current / tb.FULL_SCALE["high"] - 1
+    if not low <= error <= high:
+        raise measure.MeasureError(f"untrimmed full scale at 27 C {current * 1e6:.5g} uA is "
+                                   f"{100 * error:+.1f}% from {tb.FULL_SCALE['high'] * 1e6:g} uA, outside "
+                                   f"the untrimmed budget ({100 * low:+g}% to {100 * high:+g}%)")
+    return error
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
+        temp = float(os.environ["SIGNOFF_TEMP"])
+        figures, garbled = spice.parse_figures(spice.check_run_log(folder))
+        if garbled:
+            raise measure.MeasureError(f"run.log holds unreadable figures: {garbled}")
+        tb.check_loops(figures, temp, "lin, every bit off", restored=False)
+        print(f"untrimmed_fs_27_err_pct = {100 * check_untrimmed(figures):.6g}")
         for name in ("low", "high"):
-            result = measure.dnl_inl(read(folder / f"lin_{name}.txt"))
-            if abs(result.lsb / tb.LSB[name] - 1) > tb.UNTRIMMED_TOLERANCE:
-                raise measure.MeasureError(f"{name} range LSB {result.lsb * 1e6:.4g} uA is not near "
-                                           f"{tb.LSB[name] * 1e6:g} uA; the circuit is not alive")
+            built = measure.superpose(read(folder / f"lin_{name}.txt"), BITS)
+            if abs(built.check_lsb) > CHECK_LSB:
+                raise measure.MeasureError(f"{name} range: the all-on point differs from the sum of its "
+                                           f"bits by {built.check_lsb:.4g} LSB (limit {CHECK_LSB:g})")
+            result = measure.dnl_inl(built.currents)
             print(f"lsb_{name}_ua = {result.lsb * 1e6:.6g}")
+            print(f"sum_check_{name}_lsb = {built.check_lsb:.6g}")
             print(f"dnl_{name}_lsb = {result.dnl_max:.6g}")
             print(f"inl_{name}_lsb = {result.inl_max:.6g}")
-    except (measure.MeasureError, ValueError) as error:
+    except (KeyError, OSError, ValueError, tb.BenchError, spice.SpiceError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
 

@@ -69,6 +69,29 @@ def dnl_inl(currents):
     return Linearity(float(np.max(np.abs(dnl))), float(np.max(np.abs(inl))), dnl, inl, float(lsb))
 
 
+class Superposition(NamedTuple):
+    currents: np.ndarray
+    check_lsb: float
+
+
+def superpose(points, bits=6):
+    """Every code from the all-off point, each bit alone (LSB first) and the all-on point.
+
+    check_lsb is the all-on point less the sum built for the last code, in LSB.
+    """
+    points = _vector(points, "points")
+    if len(points) != bits + 2:
+        raise MeasureError(f"superposition of {bits} bits needs {bits + 2} points, got {len(points)}")
+    off, alone, all_on = points[0], points[1:bits + 1], points[-1]
+    codes = np.arange(2 ** bits)
+    pattern = (codes[:, None] >> np.arange(bits)) & 1
+    currents = off + pattern @ (alone - off)
+    lsb = (currents[-1] - off) / (2 ** bits - 1)
+    if not lsb > 0:
+        raise MeasureError(f"LSB is {lsb:.4g}; the DAC is dead or reversed")
+    return Superposition(currents, float((all_on - currents[-1]) / lsb))
+
+
 # SETTLING
 
 def settling_time(t, y, t0, tol=0.01, target=None, target_tol=0.07, tail=0.1):

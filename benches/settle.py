@@ -38,10 +38,19 @@ def transient(env, label, stimulus, stop, restore=True):
 
 
 def ramp_time(env, trim, high, code, restore=True):
+    """Settling after the supply ramp, against the trimmed target.
+
+    Without the restored body TC the output follows another law, so the note run is held to
+    its own operating point at this corner instead of the trimmed target.
+    """
     label = f"ramp_{'high' if high else 'low'}_{code}{'' if restore else '_unrestored'}"
     t, y = transient(env, label, tb.top(code=code, high_range=high, trim=trim, ramp=RAMP),
                      RAMP_WINDOW, restore)
-    target = code * tb.LSB["high" if high else "low"]
+    if restore:
+        target = code * tb.LSB["high" if high else "low"]
+    else:
+        target, = tb.top_points(env, env.temp, env.vdd, trim, [(high, code, tb.SINK_VOLTS)],
+                                restore=False, label=f"{label}_point")
     return measure.settling_time(t, y, 0.0, tol=0.01, target=target)
 
 

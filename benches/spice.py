@@ -23,6 +23,8 @@ ERROR_LINES = (
     re.compile(r"no such vector", re.IGNORECASE),
     re.compile(r"is not available or has zero length"),
     re.compile(r"\bmeas(?:ure)?\b.*\bfailed", re.IGNORECASE),
+    # ngspice only warns and goes on without a nodeset or initial condition on a missing node
+    re.compile(r"\b(?:nodeset|ic) on non-existent node", re.IGNORECASE),
 )
 
 
@@ -75,6 +77,18 @@ def run_deck(folder, deck, expect=(), name="deck", may_fail=(), init=()):
         if figure not in figures:
             raise SpiceError(f"figure {figure} is missing from {log_path}")
     return figures
+
+
+def check_run_log(folder, may_fail=()):
+    """Read a plain deck's run.log and fail on any line that error_lines picks out."""
+    path = Path(folder) / "run.log"
+    if not path.is_file():
+        raise SpiceError(f"{path} was not written")
+    log = path.read_text(errors="replace")
+    errors = error_lines(log, may_fail)
+    if errors:
+        raise SpiceError(f"ngspice reported errors in {path}:\n" + "\n".join(errors))
+    return log
 
 
 def error_lines(log, may_fail=()):

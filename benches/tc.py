@@ -6,9 +6,11 @@ import measure
 TEMPS = [-40.0 + 10.0 * k for k in range(15)] + [105.0]
 
 
-def run(env):
-    trim = tb.trim_core(env)
-    restored = [tb.core_point(env, temp, env.vdd, trim) for temp in TEMPS]
+def measure_tc(env, load="bias", core_included=True):
+    """Trim at 27 C, then the box TC of IREF over TEMPS with the body TC restored."""
+    options = {"load": load, "core_included": core_included}
+    trim = tb.trim_core(env, **options)
+    restored = [tb.core_point(env, temp, env.vdd, trim, **options) for temp in TEMPS]
     tb.check_alive(np.interp(27.0, TEMPS, restored), tb.IREF_TARGET, "tc at 27 C")
     for temp, current in zip(TEMPS, restored):
         print(f"note: {temp:g} C: IREF {current * 1e6:.5f} uA")
@@ -16,10 +18,14 @@ def run(env):
     print(f"tc_ppm = {measure.box_tc_ppm(TEMPS, restored):.6g}")
 
     if env.seed is None:
-        unrestored = [tb.core_point(env, temp, env.vdd, trim, restore=False) for temp in TEMPS]
+        unrestored = [tb.core_point(env, temp, env.vdd, trim, restore=False, **options) for temp in TEMPS]
         print(f"tc_unrestored_ppm = {measure.box_tc_ppm(TEMPS, unrestored):.6g}")
     else:
         print("note: mismatch sample, the unrestored figure is printed on the nominal run only")
+
+
+def run(env):
+    measure_tc(env)
 
 
 if __name__ == "__main__":

@@ -6,13 +6,16 @@ import numpy as np
 
 import ibias_tb as tb
 import measure
+import spice
 
 CODES = 32
 
 
 def main():
-    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / "trim_codes.txt"
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    path = folder / "trim_codes.txt"
     try:
+        spice.check_run_log(folder)
         if not path.is_file():
             raise measure.MeasureError(f"{path} was not written")
         table = np.loadtxt(path, ndmin=2)
@@ -22,7 +25,7 @@ def main():
         if abs(figures.mid / tb.IREF_TARGET - 1) > tb.UNTRIMMED_TOLERANCE:
             raise measure.MeasureError(f"IREF at code 10000 is {figures.mid * 1e6:.4g} uA, not near 4 uA; "
                                        "the circuit is not alive")
-    except (measure.MeasureError, ValueError) as error:
+    except (measure.MeasureError, ValueError, OSError, spice.SpiceError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
     print(f"iref_mid_ua = {figures.mid * 1e6:.6g}")

@@ -8,27 +8,34 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 POST = ROOT / "benches" / "lin_post.py"
+LOOPS_27 = "loop_ptat_ua = 0.132\nloop_ctat_lin_ua = 0.328\nloop_ctat_nl_ua = 0.184\n"
+FS_27 = "untrimmed_fs_27_ua = 1020.5\n"
 
 
-def write_sweep(folder, name, currents_by_code):
-    steps = np.arange(64)
-    codes = steps ^ (steps >> 1)
-    table = np.column_stack([steps, np.asarray(currents_by_code)[codes]])
-    np.savetxt(folder / f"lin_{name}.txt", table)
+def points(lsb, offset=0.0, bit_errors=None):
+    alone = [lsb * 2 ** k for k in range(6)]
+    for bit, error in (bit_errors or {}).items():
+        alone[bit] += error * lsb
+    return [offset] + [offset + current for current in alone] + [offset + sum(alone)]
 
 
-def run_post(folder):
+def write(folder, low, high, log=LOOPS_27 + FS_27):
+    for name, currents in (("low", low), ("high", high)):
+        np.savetxt(folder / f"lin_{name}.txt", np.column_stack([np.arange(len(currents)), currents]))
+    (folder / "run.log").write_text(log + "points = 8\n")
+
+
+def run_post(folder, temp="27"):
     return subprocess.run([sys.executable, str(POST)], capture_output=True, text=True,
-                          env={**os.environ, "SIGNOFF_DIR": str(folder)})
+                          env={**os.environ, "SIGNOFF_DIR": str(folder), "SIGNOFF_TEMP": temp})
 
 
 def figures(output):
     return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in output.splitlines()}
 
 
-def test_ideal_dac_in_gray_order_reads_as_linear(tmp_path):
-    write_sweep(tmp_path, "low", 2e-6 * np.arange(64))
-    write_sweep(tmp_path, "high", 16e-6 * np.arange(64))
+def test_ideal_bits_read_as_linear(tmp_path):
+    write(tmp_path, points(2e-6, 1e-9), points(16e-6, 1e-9))
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
@@ -37,27 +44,51 @@ def test_ideal_dac_in_gray_order_reads_as_linear(tmp_path):
     assert values["dnl_high_lsb"] == pytest.approx(0, abs=1e-9)
 
 
-def test_a_wide_code_shows_as_dnl_in_code_order(tmp_path):
-    # the step into code 32 is half an LSB wide; read in sweep order it would land at step 48
-    currents = 16e-6 * np.arange(64)
-    currents[32:] += 8e-6
-    lsb = (currents[63] - currents[0]) / 63
-    write_sweep(tmp_path, "low", 2e-6 * np.arange(64))
-    write_sweep(tmp_path, "high", currents)
+def test_a_wide_msb_shows_as_dnl_at_midcode(tmp_path):
+    # the MSB half an LSB wide: the step from code 31 to 32 is 1.5 LSB before the end-point fit
+    high = points(16e-6, bit_errors={5: 0.5})
+    write(tmp_path, points(2e-6), high)
     values = figures(run_post(tmp_path).stdout)
-    assert values["dnl_high_lsb"] == pytest.approx((24e-6 / lsb) - 1, rel=1e-6)
+    lsb = (high[-1] - high[0]) / 63
+    assert values["dnl_high_lsb"] == pytest.approx((16e-6 * 1.5) / lsb - 1, rel=1e-6)
 
 
-def test_a_dead_range_fails(tmp_path):
-    write_sweep(tmp_path, "low", np.zeros(64))
-    write_sweep(tmp_path, "high", 16e-6 * np.arange(64))
+def test_an_all_on_point_off_the_sum_fails(tmp_path):
+    high = points(16e-6)
+    high[-1] += 0.02 * 16e-6
+    write(tmp_path, points(2e-6), high)
     result = run_post(tmp_path)
     assert result.returncode != 0
-    assert "not alive" in result.stderr or "LSB" in result.stderr
+    assert "sum of its bits" in result.stderr
 
 
-def test_a_missing_or_short_sweep_fails(tmp_path):
-    write_sweep(tmp_path, "high", 16e-6 * np.arange(64))
+def test_an_untrimmed_full_scale_outside_the_budget_fails_either_way(tmp_path):
+    write(tmp_path, points(2e-6), points(16e-6), LOOPS_27 + "untrimmed_fs_27_ua = 1290\n")
+    assert "untrimmed budget" in run_post(tmp_path).stderr
+    write(tmp_path, points(2e-6), points(16e-6), LOOPS_27 + "untrimmed_fs_27_ua = 840\n")
+    assert "untrimmed budget" in run_post(tmp_path).stderr
+    write(tmp_path, points(2e-6), points(16e-6), LOOPS_27 + "untrimmed_fs_27_ua = 1275\n")
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["untrimmed_fs_27_err_pct"] == pytest.approx(100 * (1275 / 1008 - 1))
+
+
+def test_a_dead_loop_fails(tmp_path):
+    write(tmp_path, points(2e-6), points(16e-6), LOOPS_27.replace("0.328", "0.0003") + FS_27)
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "ctat_lin" in result.stderr
+
+
+def test_a_missing_short_or_garbled_input_fails(tmp_path):
+    write(tmp_path, points(2e-6), points(16e-6))
+    (tmp_path / "lin_low.txt").unlink()
     assert run_post(tmp_path).returncode != 0
-    np.savetxt(tmp_path / "lin_low.txt", np.column_stack([np.arange(10), np.arange(10)]))
+    write(tmp_path, points(2e-6)[:5], points(16e-6))
+    assert run_post(tmp_path).returncode != 0
+    write(tmp_path, points(2e-6), points(16e-6), LOOPS_27.replace("0.184", "nan") + FS_27)
+    assert run_post(tmp_path).returncode != 0
+    write(tmp_path, points(2e-6), points(16e-6), LOOPS_27)
+    assert run_post(tmp_path).returncode != 0
+    write(tmp_path, points(2e-6), points(16e-6), "")
     assert run_post(tmp_path).returncode != 0

@@ -92,6 +92,45 @@ def test_dnl_inl_bad_input(currents):
         measure.dnl_inl(currents)
 
 
+# SUPERPOSITION OF BIT CURRENTS
+
+def test_superpose_ideal_bits_with_offset():
+    points = [1e-9] + [1e-9 + 2e-6 * 2 ** k for k in range(6)] + [1e-9 + 126e-6]
+    built = measure.superpose(points)
+    assert built.currents == pytest.approx(1e-9 + 2e-6 * np.arange(64), rel=1e-12, abs=1e-15)
+    assert built.check_lsb == pytest.approx(0, abs=1e-9)
+
+
+def test_superpose_bits_land_on_their_codes():
+    # bit 5 a quarter LSB wide and bit 0 a tenth narrow
+    alone = [2e-6 * 2 ** k for k in range(6)]
+    alone[5] += 0.5e-6
+    alone[0] -= 0.2e-6
+    built = measure.superpose([0.0] + alone + [sum(alone)])
+    assert built.currents[32] - built.currents[31] == pytest.approx(2.7e-6)
+    assert built.currents[1] == pytest.approx(1.8e-6)
+    assert built.currents[33] == pytest.approx(alone[5] + alone[0])
+
+
+def test_superpose_all_on_check_sign_and_scale():
+    points = [0.0] + [16e-6 * 2 ** k for k in range(6)] + [1008e-6 + 0.32e-6]
+    assert measure.superpose(points).check_lsb == pytest.approx(0.02)
+    points[-1] = 1008e-6 - 0.32e-6
+    assert measure.superpose(points).check_lsb == pytest.approx(-0.02)
+
+
+@pytest.mark.parametrize("points", [
+    [0.0] * 8,
+    [0.0] + [-2e-6 * 2 ** k for k in range(6)] + [-126e-6],
+    [0.0, 2e-6, 4e-6],
+    [0.0] + [2e-6 * 2 ** k for k in range(6)] + [float("nan")],
+    [[0.0, 1.0]] * 8,
+])
+def test_superpose_bad_input(points):
+    with pytest.raises(MeasureError):
+        measure.superpose(points)
+
+
 # SETTLING TIME
 
 def exponential(tau, t0, final, start, stop, count=20001):

@@ -67,6 +67,23 @@ def test_timestep_abort_lines():
     assert len(spice.error_lines(log)) == 2
 
 
+def test_nodeset_on_a_missing_node_fails(tmp_path):
+    deck = "* nodeset\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.nodeset v(xcore.xstartup.s)=0\n" \
+           ".control\nop\nlet mid = v(b)\necho \"mid = $&mid\"\n.endc\n.end\n"
+    with pytest.raises(SpiceError, match="non-existent node"):
+        spice.run_deck(tmp_path / "deck", deck)
+    (tmp_path / "deck" / "run.log").write_text((tmp_path / "deck" / "deck.log").read_text())
+    with pytest.raises(SpiceError, match="xcore.xstartup.s"):
+        spice.check_run_log(tmp_path / "deck")
+    present = deck.replace("xcore.xstartup.s", "b")
+    assert spice.run_deck(tmp_path / "present", present, expect=["mid"])["mid"] == [pytest.approx(0.5)]
+
+
+def test_check_run_log_missing(tmp_path):
+    with pytest.raises(SpiceError, match="not written"):
+        spice.check_run_log(tmp_path)
+
+
 def test_missing_figure(tmp_path):
     with pytest.raises(SpiceError, match="missing"):
         spice.run_deck(tmp_path, divider(), expect=["mid_voltage", "full_scale"])

@@ -9,7 +9,9 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def run_post(folder, currents=None):
+def run_post(folder, currents=None, log="Note: Simulation executed from .control section\n"):
+    if log is not None:
+        (folder / "run.log").write_text(log)
     if currents is not None:
         np.savetxt(folder / "trim_codes.txt", np.column_stack([np.arange(len(currents)), currents]))
     return subprocess.run([sys.executable, str(ROOT / "benches" / "trim_post.py")], capture_output=True,
@@ -33,3 +35,12 @@ def test_a_dead_reference_fails(tmp_path):
 def test_a_missing_or_short_file_fails(tmp_path):
     assert run_post(tmp_path).returncode == 1
     assert run_post(tmp_path, 4e-6 * np.ones(31)).returncode == 1
+
+
+def test_a_warned_nodeset_or_missing_log_fails(tmp_path):
+    ideal = 4e-6 * (55 + np.arange(32)) / 71
+    warned = "Warning : Nodeset on non-existent node - xcore.xstartup.s, ignored\n"
+    result = run_post(tmp_path, ideal, log=warned)
+    assert result.returncode == 1 and "non-existent node" in result.stderr
+    (tmp_path / "run.log").unlink()
+    assert run_post(tmp_path, ideal, log=None).returncode == 1
