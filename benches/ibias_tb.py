@@ -41,6 +41,8 @@ LOOPS = {
 # Replica current of each loop at tt, 27 C and 1.8 V, from the schematic's operating point.
 # The PTAT loop runs on res_xhigh_po, whose restored TC the current follows; the other
 # two run on res_high_po.
+STARTUP_NODE = "xstartup.s"
+
 LOOP_DESIGN_27 = {"ptat": 0.132e-6, "ctat_lin": 0.328e-6, "ctat_nl": 0.184e-6}
 XHIGH_TC1 = -1.47e-3 - 5e-7 * 2000
 XHIGH_TC2 = 2.7e-6
@@ -158,7 +160,7 @@ def startup_nodeset(prefix):
     A fresh operating point at ss, 1.62 V and 100 C otherwise settled on a stray point with S
     at 0.41 V and the PTAT loop at 4% of its current, which a power-up transient never visits.
     """
-    return f".nodeset v({prefix}xstartup.s)=0\n"
+    return f".nodeset v({prefix}{STARTUP_NODE})=0\n"
 
 
 def loop_replicas(prefix):
@@ -277,10 +279,23 @@ def top_points(env, temp, vdd, trim, points, restore=True, label=None):
     return currents
 
 
+def check_probes(env):
+    """Fail when a node that the benches probe or set inside the core is not in the netlist.
+
+    ngspice would make a new, floating node for a replica gate, and only warns on a nodeset.
+    """
+    text = CORE_SPICE.read_text() + "\n" + Path(env.netlist).read_text()
+    paths = [f"xcore.{node}" for node in LOOPS.values()] + [f"xcore.{STARTUP_NODE}"]
+    missing = spice.missing_nodes(text, {"xcore": "ibias_core"}, paths)
+    if missing:
+        raise BenchError(f"the netlist has no node {', '.join(missing)}, which the benches probe")
+
+
 def main(run):
     """Run a bench body, turning any failure into a clear message and a non-zero exit."""
     try:
         env = spice.signoff_env()
+        check_probes(env)
         run(env)
     except (BenchError, spice.SpiceError, spice.SignoffEnvError, measure.MeasureError,
             xhigh.XhighError, OSError) as error:

@@ -228,3 +228,68 @@ def kit_header(process="tt", temp=27, vdd=1.8, res="typical", cap="typical", see
         f".param vdd={vdd:g}",
     ]
     return "\n".join(lines) + "\n"
+
+
+# NODES OF A NETLIST
+
+def subcircuits(text):
+    """{name: (ports, nodes, instances)} for every .subckt in text, names in lower case.
+
+    instances maps an X instance name to its subcircuit name. Continuation lines are joined.
+    """
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    found = {}
+    current = None
+    for line in lines:
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            ports = [word.lower() for word in words[2:] if "=" not in word]
+            current = (ports, set(ports), {})
+            found[words[1].lower()] = current
+        elif head.startswith(".ends"):
+            current = None
+        elif current is not None and not head.startswith("."):
+            positional = [word for word in words[1:] if "=" not in word and word.lower() != "params:"]
+            if head[0] == "x":
+                nodes, model = positional[:-1], positional[-1].lower()
+                current[2][head] = model
+            elif head[0] in "rcldvi":
+                nodes = positional[:2]
+            elif head[0] in "efgh":
+                nodes = positional[:4] if head[0] in "eg" else positional[:2]
+            elif head[0] == "m":
+                nodes = positional[:4]
+            elif head[0] == "b":
+                nodes = positional[:2]
+            else:
+                nodes = positional
+            current[1].update(node.lower() for node in nodes)
+    return found
+
+
+def missing_nodes(text, top_instances, paths):
+    """The dotted node paths (xcore.xstartup.s) that name no node of the netlist in text.
+
+    top_instances maps each top-level instance name to its subcircuit.
+    """
+    cells = subcircuits(text)
+    missing = []
+    for path in paths:
+        parts = path.lower().split(".")
+        cell = top_instances.get(parts[0])
+        ok = cell in cells
+        for part in parts[1:-1]:
+            if not ok:
+                break
+            cell = cells[cell][2].get(part)
+            ok = cell in cells
+        if not ok or parts[-1] not in cells[cell][1]:
+            missing.append(path)
+    return missing

@@ -23,3 +23,15 @@ def test_noise_on_a_dead_core_fails(tmp_path):
     assert result.returncode != 0
     assert "not alive" in result.stderr
     assert "in_100k_pa" not in result.stdout
+
+
+def test_a_bench_fails_on_a_start_up_node_the_netlist_lacks(tmp_path):
+    environment = signoff_environment(tmp_path)
+    cells = (ROOT / "tests" / "cases" / "dead_cells.spice").read_text()
+    stripped = tmp_path / "no_start_node.spice"
+    stripped.write_text(cells.replace("rs S VSS 1meg\n", ""))
+    environment["SIGNOFF_NETLIST"] = str(stripped)
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "noise.py")], cwd=ROOT,
+                            capture_output=True, text=True, env=environment)
+    assert result.returncode != 0
+    assert "xcore.xstartup.s" in result.stderr

@@ -231,3 +231,29 @@ def test_header_loads(tmp_path):
     figures = spice.run_deck(tmp_path, deck, expect=["current"])
     # rsheet 1700 at res low: (1700*34.9408/0.271152 + two heads) at 1 V
     assert figures["current"][0] == pytest.approx(4.56e-6, rel=0.02)
+
+
+NESTED = """\
+.subckt ibias_core VDD VSS IREF
+xstartup VDD VSS KP ibias_startup
+xptat VDD VSS ISUM KP
++ SP ibias_ptat
+.ends
+.subckt ibias_startup VDD VSS KP
+XM1 KP S VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4
+R1 S VDD 1meg
+.ends
+.subckt ibias_ptat VDD VSS ISUM KICK SENSE
+.ends
+"""
+
+
+def test_missing_nodes_resolves_every_level():
+    paths = ["xcore.kp", "xcore.xstartup.s", "xcore.sp", "xcore.xptat.sense", "xcore.iref"]
+    assert spice.missing_nodes(NESTED, {"xcore": "ibias_core"}, paths) == []
+
+
+@pytest.mark.parametrize("path", ["xcore.kn", "xcore.xstartup.sense", "xcore.xnothere.s", "xdut.kp",
+                                  "xcore.xstartup.s.deeper"])
+def test_missing_nodes_names_what_is_absent(path):
+    assert spice.missing_nodes(NESTED, {"xcore": "ibias_core"}, [path, "xcore.kp"]) == [path]
