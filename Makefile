@@ -66,6 +66,8 @@ trim-mismatch: netlists
 crossings: netlists
 	$(RECORDS) startup trim loops fs --corner $(CROSSINGS) --samples 0 --out build/crossings \
 	  | tee build/crossings.txt
+	$(RECORDS) tc fs --corner tt_xhigh_low,tt_xhigh_high --samples 0 --out build/crossings_ratio \
+	  | tee build/crossings_ratio.txt
 
 clean:
 	rm -rf build

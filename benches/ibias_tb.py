@@ -1,4 +1,5 @@
 import math
+import os
 import re
 import sys
 from pathlib import Path
@@ -78,6 +79,13 @@ def header(env, temp, vdd):
 
 def cells(env, temp, restore=True, noise=False):
     text = Path(env.netlist).read_text()
+    # a corner parameter that moves the res_xhigh_po sheet apart from res_high_po's (crossings)
+    scale = os.environ.get("SIGNOFF_XHIGH_SHEET_SCALE", "").strip()
+    if scale:
+        try:
+            text = xhigh.scale_sheet(text, float(scale))
+        except ValueError as error:
+            raise BenchError(f"SIGNOFF_XHIGH_SHEET_SCALE={scale!r}: {error}") from None
     if restore:
         text = xhigh.restore_tc(text, temp)
     if noise:

@@ -65,6 +65,24 @@ def restore_tc(netlist_text, temp, sheet=None):
     return _edit(netlist_text, rewrite)
 
 
+def scale_sheet(netlist_text, factor):
+    """Scale the body of every res_xhigh_po instance by factor, as a sheet resistance apart from
+    the corner's would, while every other resistor stays at its corner."""
+    if isinstance(factor, bool) or not isinstance(factor, (int, float)) or not math.isfinite(factor) \
+            or factor <= 0:
+        raise XhighError(f"sheet factor {factor!r} must be a positive number")
+
+    def rewrite(instance):
+        key, length = instance.parameter("l")
+        if NUMBER.match(length):
+            instance.set(key, f"{LENGTH_TRIM + (float(length) - LENGTH_TRIM) * factor:.10g}")
+        else:
+            instance.set(key, f"{{{LENGTH_TRIM:g}+({_bare(length)}-{LENGTH_TRIM:g})*{factor:.10g}}}")
+        return [instance.line()]
+
+    return _edit(netlist_text, rewrite)
+
+
 def add_body_noise(netlist_text, sheet=None):
     """Place a DC-free 4kT/R_body generator across every res_xhigh_po instance, in its subcircuit."""
     names = _element_names(netlist_text)

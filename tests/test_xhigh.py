@@ -263,3 +263,17 @@ def test_kit_restore_with_alterparam(tmp_path):
 def test_kit_drops_body_noise(tmp_path):
     resistance, density = run_lone(tmp_path, 27, restore=True, noise=False)
     assert density < 0.1 * math.sqrt(4 * BOLTZMANN * 300.15 * resistance)
+
+
+def test_scale_sheet_moves_only_xhigh_bodies():
+    scaled = xhigh.scale_sheet(XSCHEM, 0.85)
+    lengths = [float(value) for value in re.findall(r"res_xhigh_po_0p35 L=(\S+)", scaled)]
+    trim = xhigh.LENGTH_TRIM
+    assert lengths == pytest.approx([trim + (35 - trim) * 0.85, trim + (17.5 - trim) * 0.85])
+    assert "res_high_po_0p35 L=20" in scaled
+
+
+@pytest.mark.parametrize("factor", [0, -1.2, float("nan"), "0.9", True])
+def test_scale_sheet_bad_factor(factor):
+    with pytest.raises(XhighError):
+        xhigh.scale_sheet(XSCHEM, factor)
