@@ -77,15 +77,25 @@ def header(env, temp, vdd):
     return "\n".join(lines) + "\n"
 
 
+def xhigh_sheet_scale():
+    """A crossing corner's parameter that moves the res_xhigh_po sheet apart from res_high_po's."""
+    text = os.environ.get("SIGNOFF_XHIGH_SHEET_SCALE", "").strip()
+    if not text:
+        return 1.0
+    try:
+        scale = float(text)
+    except ValueError:
+        scale = math.nan
+    if not (math.isfinite(scale) and scale > 0):
+        raise BenchError(f"SIGNOFF_XHIGH_SHEET_SCALE={text!r} is not a positive number")
+    return scale
+
+
 def cells(env, temp, restore=True, noise=False):
     text = Path(env.netlist).read_text()
-    # a corner parameter that moves the res_xhigh_po sheet apart from res_high_po's (crossings)
-    scale = os.environ.get("SIGNOFF_XHIGH_SHEET_SCALE", "").strip()
-    if scale:
-        try:
-            text = xhigh.scale_sheet(text, float(scale))
-        except ValueError as error:
-            raise BenchError(f"SIGNOFF_XHIGH_SHEET_SCALE={scale!r}: {error}") from None
+    scale = xhigh_sheet_scale()
+    if scale != 1.0:
+        text = xhigh.scale_sheet(text, scale)
     if restore:
         text = xhigh.restore_tc(text, temp)
     if noise:
@@ -200,6 +210,7 @@ def loop_design(loop, temp, restored=True):
     delta = temp - 27.0
     if loop == "ptat":
         resistor = 1 + XHIGH_TC1 * delta + XHIGH_TC2 * delta ** 2 if restored else 1.0
+        resistor *= xhigh_sheet_scale()
     else:
         resistor = 1 + HIGH_PO_TC1 * delta + HIGH_PO_TC2 * delta ** 2
     return LOOP_DESIGN_27[loop] * kelvin / resistor
