@@ -138,12 +138,13 @@ def core(trim=TRIM_CODE_MID, ramp=None):
 
 
 def startup_nodeset(prefix):
-    """Start the solver with the kicks off; a dead core is no solution there.
+    """Start the solver with every kick off; a dead core is no solution there.
 
-    A fresh operating point at ss, 1.62 V and 100 C otherwise settled on a stray point with S
-    at 0.41 V and the PTAT loop at 4% of its current, which a power-up transient never visits.
+    A fresh operating point at ss, 1.62 V and 100 C once settled on a stray point with the kicks
+    half on and the PTAT loop at 4% of its current, which a power-up transient never visits.
     """
-    return f".nodeset v({prefix}xstartup.s)=0\n"
+    gates = " ".join(f"v({prefix}xstartup.g{node})=0" for node in LOOPS.values())
+    return f".nodeset {gates}\n"
 
 
 def loop_replicas(prefix):
