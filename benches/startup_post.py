@@ -101,7 +101,11 @@ def release_points(wave, intended):
 
 
 def probe_failures(probes):
-    """A loop held high, or a kick still on once its loop is past its release window, fails."""
+    """A loop held high, or a kick still on once its loop is past its release window, fails.
+
+    A kick on below the window belongs to a loop that is still starting, which start_pct
+    reports. Stopping the bench there would turn the caught fault kick_cut into a crash.
+    """
     failures = []
     for ramp, loops in probes.items():
         for loop, (pct, gate) in loops.items():

@@ -7,7 +7,7 @@ E {}
 T {Start-up: one kick for each loop, held on until that loop carries about two thirds of its own operating current} 0 -260 0 0 0.3 0.3 {}
 T {SENSE, the gate of the loop's nfet diode, is a node that no kick drives. It gates a copy of the loop's degenerated branch and two plain diode units. The branch copy, mirrored 2:3, pulls GK up and the plain units pull it down} 0 -220 0 0 0.25 0.25 {}
 T {The branch copy carries 8 times a diode unit at low current and exactly one at the operating point, so GK falls where that ratio passes 4/3. This is near 65% of the loop's own current at every corner and supply, because the copy uses the loop's own devices and resistor} 0 -190 0 0 0.25 0.25 {}
-T {While a loop is dead both copies are empty. Then d, pulled up weakly, lifts GK through the follower MF, and 8 diode units pull d down long before the loop reaches its release point} 0 -160 0 0 0.25 0.25 {}
+T {While a loop is dead both copies are empty. Then d, pulled up weakly, lifts GK through the follower MF, and 12 diode units pull d down long before the loop reaches its release point} 0 -160 0 0 0.25 0.25 {}
 T {PTAT loop: SENSE is SP, its pfet gate line KP} 0 80 0 0 0.25 0.25 {}
 T {2 units of 4/4 pfet take the branch copy} 120 130 0 0 0.2 0.2 {}
 T {copy of the degenerated branch: 8 units of the loop's 4/4 nfet on the same gate} 120 330 0 0 0.2 0.2 {}
@@ -16,8 +16,8 @@ T {3 units of 4/4 pfet: 3/2 of the copy against 2 plain units puts the crossing 
 T {2 plain units of the loop's 4/4 diode} 420 330 0 0 0.2 0.2 {}
 T {1/4 nfet kick pulls the pfet gate line low while GK is high. L = 4 keeps its leakage at VGS near 0 below a nA at 105 C} 720 480 0 0 0.2 0.2 {}
 T {1/1 nfet follower lifts GK to about VDD - VT while d is high, and is off once d falls} 720 130 0 0 0.2 0.2 {}
-T {two 0.42/20 pfets in series: 0.17 to 0.39 uA over the supply at tt, weak against 8 diode units} 1020 130 0 0 0.2 0.2 {}
-T {8 units of the loop's 4/4 diode pull d low once the loop carries a fraction of its current} 1020 330 0 0 0.2 0.2 {}
+T {two 0.42/20 pfets in series: 0.17 to 0.39 uA over the supply at tt, weak against 12 diode units} 1020 130 0 0 0.2 0.2 {}
+T {12 units of the loop's 4/4 diode pull d low below half the loop current, under the release point} 1020 330 0 0 0.2 0.2 {}
 T {Linear-CTAT (Widlar) loop: SENSE is SL, its pfet gate line KL} 0 780 0 0 0.25 0.25 {}
 T {2 units of 4/4 pfet take the branch copy} 120 830 0 0 0.2 0.2 {}
 T {copy of the degenerated branch: 8 units of the loop's 4/4 nfet on the same gate} 120 1030 0 0 0.2 0.2 {}
@@ -26,8 +26,8 @@ T {3 units of 4/4 pfet: 3/2 of the copy against 2 plain units puts the crossing 
 T {2 plain units of the loop's 4/4 diode} 420 1030 0 0 0.2 0.2 {}
 T {1/4 nfet kick pulls the pfet gate line low while GK is high. L = 4 keeps its leakage at VGS near 0 below a nA at 105 C} 720 1180 0 0 0.2 0.2 {}
 T {1/1 nfet follower lifts GK to about VDD - VT while d is high, and is off once d falls} 720 830 0 0 0.2 0.2 {}
-T {two 0.42/20 pfets in series: 0.17 to 0.39 uA over the supply at tt, weak against 8 diode units} 1020 830 0 0 0.2 0.2 {}
-T {8 units of the loop's 4/4 diode pull d low once the loop carries a fraction of its current} 1020 1030 0 0 0.2 0.2 {}
+T {two 0.42/20 pfets in series: 0.17 to 0.39 uA over the supply at tt, weak against 12 diode units} 1020 830 0 0 0.2 0.2 {}
+T {12 units of the loop's 4/4 diode pull d low below half the loop current, under the release point} 1020 1030 0 0 0.2 0.2 {}
 T {Nonlinear-CTAT loop: SENSE is SN, its pfet gate line KN} 0 1480 0 0 0.25 0.25 {}
 T {2 units of 4/4 pfet take the branch copy} 120 1530 0 0 0.2 0.2 {}
 T {copy of the degenerated branch: 8 units of the loop's 8/8 nfet on the same gate} 120 1730 0 0 0.2 0.2 {}
@@ -36,8 +36,8 @@ T {3 units of 4/4 pfet: 3/2 of the copy against 2 plain units puts the crossing 
 T {2 plain units of the loop's 8/8 diode} 420 1730 0 0 0.2 0.2 {}
 T {1/4 nfet kick pulls the pfet gate line low while GK is high. L = 4 keeps its leakage at VGS near 0 below a nA at 105 C} 720 1880 0 0 0.2 0.2 {}
 T {1/1 nfet follower lifts GK to about VDD - VT while d is high, and is off once d falls} 720 1530 0 0 0.2 0.2 {}
-T {two 0.42/20 pfets in series: 0.17 to 0.39 uA over the supply at tt, weak against 8 diode units} 1020 1530 0 0 0.2 0.2 {}
-T {8 units of the loop's 8/8 diode pull d low once the loop carries a fraction of its current} 1020 1730 0 0 0.2 0.2 {}
+T {two 0.42/20 pfets in series: 0.17 to 0.39 uA over the supply at tt, weak against 12 diode units} 1020 1530 0 0 0.2 0.2 {}
+T {12 units of the loop's 8/8 diode pull d low below half the loop current, under the release point} 1020 1730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=MAP[1:0]
 L=4
 W=4
@@ -154,7 +154,7 @@ C {devices/lab_pin.sym} 1120 170 0 1 {name=l24 sig_type=std_logic lab=VDD,up[1:1
 C {devices/lab_pin.sym} 1080 200 0 0 {name=l25 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1120 230 0 1 {name=l26 sig_type=std_logic lab=up[1:1],dp}
 C {devices/lab_pin.sym} 1120 200 0 1 {name=l27 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 400 0 0 {name=MDP[7:0]
+C {sky130_fd_pr/nfet_01v8.sym} 1100 400 0 0 {name=MDP[11:0]
 L=4
 W=4
 nf=1
@@ -306,7 +306,7 @@ C {devices/lab_pin.sym} 1120 870 0 1 {name=l59 sig_type=std_logic lab=VDD,ul[1:1
 C {devices/lab_pin.sym} 1080 900 0 0 {name=l60 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1120 930 0 1 {name=l61 sig_type=std_logic lab=ul[1:1],dl}
 C {devices/lab_pin.sym} 1120 900 0 1 {name=l62 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 1100 0 0 {name=MDL[7:0]
+C {sky130_fd_pr/nfet_01v8.sym} 1100 1100 0 0 {name=MDL[11:0]
 L=4
 W=4
 nf=1
@@ -458,7 +458,7 @@ C {devices/lab_pin.sym} 1120 1570 0 1 {name=l94 sig_type=std_logic lab=VDD,un[1:
 C {devices/lab_pin.sym} 1080 1600 0 0 {name=l95 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1120 1630 0 1 {name=l96 sig_type=std_logic lab=un[1:1],dn}
 C {devices/lab_pin.sym} 1120 1600 0 1 {name=l97 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 1800 0 0 {name=MDN[7:0]
+C {sky130_fd_pr/nfet_01v8.sym} 1100 1800 0 0 {name=MDN[11:0]
 L=8
 W=8
 nf=1

@@ -51,8 +51,7 @@ First review
      - serious
      - startup compares each loop with an operating point found apart. Settling fails when
        the final value is more than 7% from its target.
-     - startup, the fault ``kick_cut`` (open while startup misses at ss_cold and tt without
-       it), tests of ``settling_time``
+     - startup, the fault ``kick_cut``, tests of ``settling_time``
    * - R6
      - .noise at a dead operating point reads near 0 pA, i(VDD) is negative for a draw, and
        a unit slip can meet a lone maximum.

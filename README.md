@@ -53,12 +53,12 @@ neither exists yet. Every unmet row is listed in `signoff/pending` with its reas
 | fs_high at -40, 27, 105 C | 937.44 to 1078.56 uA | 1005.0 to 1007.6 | 989.5 to 994.8 | 1026.5 to 1028.4 | fs |
 | untrimmed full scale (reported) | none | +2.8% | -5.1% | +15.2% | fs |
 | noise at 100 kHz, 1.008 mA | at most 40 pA/rtHz | 34.1 | 29.8 | 42.1, missed | noise |
-| settle_ramp (high code 63, low code 1) | at most 1000 us | 500, 534 | output 7.3% low at 1.5 ms, missed | 332, 358 | settle |
+| settle_ramp (high code 63, low code 1) | at most 1000 us | 500, 534 | 641, 688 †, then the bench stops on its unrestored note run | 332, 358 | settle |
 | settle_range (both directions) | at most 1000 us | 230, 234 | 328, 339 * | 162, 188 * | settle |
 | line_low, line_high (worst temperature) | at most 1.5% | 4.68%, missed | 5.25%, missed | 4.15%, missed | line |
-| iq, high range, codes 0, 32, 63 | at most 50 uA (tt) | 18.8 uA | | | iq |
+| iq, high range, codes 0, 32, 63 | at most 50 uA (tt) | 20.4 uA † | | | iq |
 | trim span down, up; largest step | 20%, 20%; 1.5% | 22.5%, 21.1%; 1.41% | 22.5%, 21.1%; 1.41% | 22.5%, 21.1%; 1.41% | trim |
-| startup, 10 us and 1 ms ramps | at least 90% | 67%, missed | 4.9%, missed | 100% | startup |
+| startup, 10 us and 1 ms ramps | at least 90% | 100% † | 100% † | 99.0% † | startup |
 | loop_margin | at least 6 dB | 9.06 dB † | 8.86 dB † | 9.13 dB † | loops |
 | DNL, INL over 20 samples, both ranges | 0.5 LSB, 1 LSB | worst 0.17 and 0.11 LSB over the samples that ran | | 6 of 20 samples stop, untrimmed LSB 25% to 29% high; 3 ss_cold samples stop on an ngspice overflow | lin |
 

@@ -41,9 +41,10 @@ restored from its model card unless an entry says otherwise.
   mismatch samples at tt is now at most 174.5 ppm/C (sample 4) and the output noise at tt is
   34.1 pA/rtHz (tc and noise benches, schematic).
 - **Nonlinear-CTAT start-up at ss_cold.** The redesigned loop runs on 0.09 uA at -40 C with
-  16/16 pfets. Once the kick lets go it charges its gates slowly, and 100 us after a 10 us
-  ramp it carries 5.0% of its intended current (81.5% after a 1 ms ramp, startup bench,
-  ss_cold). The kick must hold until the loop is near its operating point. This is open.
+  16/16 pfets. Once the kick let go it charged its gates slowly, and 100 us after a 10 us
+  ramp it carried 5.0% of its intended current (81.5% after a 1 ms ramp, startup bench,
+  ss_cold). The kick now holds until the loop is near two thirds of its current (see
+  Start-up), and the loop reaches 100% at the probe.
 
 - **Line after the redesign.** With the redesigned nonlinear CTAT the full scale moves 4.7%
   over the sink and supply grid at -40 C (tt), 5.3% at ss_cold and 4.2% at ff_hot, where the
@@ -53,6 +54,71 @@ restored from its model card unless an entry says otherwise.
   mismatch takes it to +25% to +29% in 6 of 20 lin samples, beyond the trim's reach of
   -22.5%, so those samples stop at lin's liveness check. The untrimmed budget is -16.5% to
   +18%. This is open.
+
+## Start-up
+
+Each self-biased loop has its own kick, a 1/4 nfet from the loop's pfet gate line (KP, KL,
+KN) to VSS, whose gate is the net GKP, GKL or GKN. The kick is judged on the gate of the
+loop's nfet diode (SP, SL, SN), a node that no kick drives. That node gates a copy of the
+loop's degenerated branch (8 units of the loop's own nfet on a resistor of the same kind and
+length) and two plain diode units. The copy is mirrored 2:3 onto GK and pulls it up, and the
+plain units pull it down, so the kick is on while the copy carries more than 4/3 of a diode
+unit. The copy carries 8 times a diode unit at low current and exactly one at the operating
+point, so the kick lets go at a fixed fraction of the loop's own current, near 65% in weak
+inversion, whatever the corner, temperature or supply.
+
+A dead loop leaves both copies empty. A weak pull-up (two 0.42/20 pfets in series) then holds
+a node d high, which lifts GK through a 1/1 nfet follower. Twelve diode units pull d low once
+they carry the pull-up's current. The worst case is ss at -40 C and 1.98 V, where the pull-up
+carries 393 nA and a PTAT diode unit 92 nA, so d falls at 36% of that loop's current, well
+under its release point. With eight units it fell at 53%.
+
+The start-up draws 1.62 uA at tt, which takes the core from 16.45 to 18.07 uA (IREF
+included, operating point of the startup deck with an ammeter in the core's supply). iq at
+tt reads 20.4 uA.
+
+- **Release on an absolute threshold.** The first start-up had one node S, held up by an
+  absolute pull-up and pulled down once pfet replicas on the loops' kick nodes outweighed it.
+  The nonlinear-CTAT replica watched KN, which its own kick pulls low, so S let go when that
+  loop carried about 5% of its 91 nA at ss_cold, and the loop crawled for 150 us (startup
+  read 4.9%). The pull-up carried 174 nA at 1.62 V and 391 nA at 1.98 V while the loops
+  moved under 0.6%, so a release set at 50% at the low supply would sit above 100% at the
+  high one and hold its loop high. The per-loop ratio release replaces it.
+- **A pfet kick is too weak.** A pfet kick from the gate line to VSS was tried first,
+  because its on state (GK low) is the state every node starts in. As a follower it cannot
+  pull the gate line much below its own threshold. KP stayed at 0.95 V at tt, where a 4/4
+  loop pfet carries 6 nA against 132 nA, and the loops crawled. With no pull-up on GK, leakage
+  also set GK (0.68 V after a 10 us ramp at tt). The kick is therefore an nfet with d as its
+  default.
+- **Body effect in the pull-up.** With six 0.42/20 pfets in series, d rose only when the
+  ramp passed 1.5 V at tt, because the lower devices sit far below their well. Two in series
+  raise d from about 1.2 V.
+- **Release point.** The startup bench measures it in a third run. After a 10 us ramp, a
+  current fed into each loop's pfet gate line rises from 0 at 60 us to half the loop's intended
+  current at 260 us and drags the loop down. The loop's current when its kick gate rises
+  through 0.2 V is the release point. The comparator has no positive feedback, so the kick
+  lets go at the same point on the way up. Under a larger load the kick holds its loop at the
+  release point, and the nonlinear-CTAT loop, whose diode node lags behind RD, then relaxes in
+  bursts. That happens only under the test load.
+
+Release points in percent of each loop's intended current, from `signoff sim
+signoff/ibias.toml startup --corner C --samples 0`, with `--at vdd=V` where a supply is given,
+on the schematic:
+
+| Corner | Supply | PTAT | Linear CTAT | Nonlinear CTAT |
+|---|---|---|---|---|
+| tt, 27 C | 1.8 V | 67.8 | 67.6 | 62.6 |
+| tt, 27 C | 1.62 V | 67.7 | 67.6 | 63.5 |
+| tt, 27 C | 1.98 V | 67.9 | 67.7 | 61.7 |
+| ss_cold | 1.62 V | 69.4 | 69.1 | 65.7 |
+| ss_cold | 1.98 V | 69.6 | 69.3 | 63.1 |
+| ff_hot | 1.98 V | 66.9 | 66.8 | 61.0 |
+| ff_hot | 1.62 V | 66.7 | 66.6 | 62.4 |
+
+The same runs read every loop at 98.5 to 100.1% of its intended current at both probes, with
+every kick off. With the PTAT kick cut (the planted fault `kick_cut`) that loop reads 0.001
+to 0.06% after a 10 us ramp at tt, ss_cold and ff_hot while the other two reach 100%, and the
+bench runs to the end.
 
 ## Trim mirror
 
@@ -98,10 +164,15 @@ restored from its model card unless an entry says otherwise.
   solving with KLU cut a 16-code sweep from 15.8 to 8.9 CPU-s.
 
 - **Stray operating point with the kicks half on.** At ss, 1.62 V and 100 C a fresh `op`
-  settled with the start-up node S at 0.41 V and the PTAT loop at 4% of its current. A power-up
-  transient of the same netlist reaches S = 4.5 mV, the PTAT loop at 0.171 uA and IREF at
-  3.939 uA. Every bench netlist now carries `.nodeset` S = 0, which gives the transient's point
-  exactly (3.93947 uA), because a dead core is no solution with the kicks off.
+  settled with the first start-up's node S at 0.41 V and the PTAT loop at 4% of its current.
+  A power-up transient of the same netlist reached S = 4.5 mV, the PTAT loop at 0.171 uA and
+  IREF at 3.939 uA. Every bench netlist carried `.nodeset` S = 0, which gave the transient's
+  point exactly (3.93947 uA), because a dead core is no solution with the kicks off. With the
+  per-loop start-up the nodeset holds each kick gate (GKP, GKL, GKN) at 0 instead. A fresh
+  `op` at ss, 1.62 V and 100 C now gives the transient's point with or without it (PTAT
+  replica 0.13925 uA in both), and trim at tt reads the normal point (IREF 4.119 uA at
+  code 10000).
+
 - **Unrestored notes against restored laws.** The loop check compared the unrestored runs
   with a PTAT design current that follows the restored xhigh TC, which differs by 30% at
   105 C. Unrestored runs are now checked against the unrestored law.
