@@ -42,7 +42,8 @@ LOOPS = {
 # Replica current of each loop at tt, 27 C and 1.8 V, from the schematic's operating point.
 # The PTAT loop runs on res_xhigh_po, whose restored TC the current follows; the other
 # two run on res_high_po.
-STARTUP_NODE = "xstartup.s"
+# the gate of each loop's kick, held low by the nodeset
+STARTUP_NODES = tuple(f"xstartup.g{node}" for node in LOOPS.values())
 
 LOOP_DESIGN_27 = {"ptat": 0.132e-6, "ctat_lin": 0.328e-6, "ctat_nl": 0.184e-6}
 XHIGH_TC1 = -1.47e-3 - 5e-7 * 2000
@@ -173,12 +174,13 @@ def core(trim=TRIM_CODE_MID, ramp=None, load="bias"):
 
 
 def startup_nodeset(prefix):
-    """Start the solver with the kicks off; a dead core is no solution there.
+    """Start the solver with every kick off; a dead core is no solution there.
 
-    A fresh operating point at ss, 1.62 V and 100 C otherwise settled on a stray point with S
-    at 0.41 V and the PTAT loop at 4% of its current, which a power-up transient never visits.
+    A fresh operating point at ss, 1.62 V and 100 C once settled on a stray point with the kicks
+    half on and the PTAT loop at 4% of its current, which a power-up transient never visits.
     """
-    return f".nodeset v({prefix}{STARTUP_NODE})=0\n"
+    gates = " ".join(f"v({prefix}{node})=0" for node in STARTUP_NODES)
+    return f".nodeset {gates}\n"
 
 
 def loop_replicas(prefix):
@@ -304,7 +306,7 @@ def check_probes(env):
     ngspice would make a new, floating node for a replica gate, and only warns on a nodeset.
     """
     text = CORE_SPICE.read_text() + "\n" + Path(env.netlist).read_text()
-    paths = [f"xcore.{node}" for node in LOOPS.values()] + [f"xcore.{STARTUP_NODE}"]
+    paths = [f"xcore.{node}" for node in (*LOOPS.values(), *STARTUP_NODES)]
     missing = spice.missing_nodes(text, {"xcore": "ibias_core"}, paths)
     if missing:
         raise BenchError(f"the netlist has no node {', '.join(missing)}, which the benches probe")

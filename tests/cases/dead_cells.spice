@@ -12,7 +12,9 @@ rkick KICK VSS 1meg
 rsense SENSE VSS 1meg
 .ends ibias_ctat_nl
 .subckt ibias_startup VDD VSS KP KL KN SP SL SN
-rs S VSS 1meg
+rgkp GKP VSS 1meg
+rgkl GKL VSS 1meg
+rgkn GKN VSS 1meg
 .ends ibias_startup
 .subckt ibias_trim VDD VSS ISUM IREF T4 T3 T2 T1 T0
 risum ISUM VSS 1meg
