@@ -43,6 +43,8 @@ LOOPS = {
 # The PTAT loop runs on res_xhigh_po, whose restored TC the current follows; the other
 # two run on res_high_po.
 # the gate of each loop's kick, held low by the nodeset
+CORE_SUBCKT = re.compile(r"^\s*\.subckt\s+ibias_core\s", re.I | re.M)
+
 STARTUP_NODES = tuple(f"xstartup.g{node}" for node in LOOPS.values())
 
 LOOP_DESIGN_27 = {"ptat": 0.132e-6, "ctat_lin": 0.328e-6, "ctat_nl": 0.184e-6}
@@ -101,17 +103,15 @@ def cells(env, temp, restore=True, noise=False):
         text = xhigh.restore_tc(text, temp)
     if noise:
         text = xhigh.add_body_noise(text)
+    # the hand-written core joins the leaves until the core's own netlist (drawn) is listed
+    if not CORE_SUBCKT.search(text):
+        text += f"\n.include {CORE_SPICE}\n"
     return text
 
 
-def includes(top=True, core=True):
-    """The hand-written levels above the netlisted cells; a drawn or assembled core brings its own."""
-    lines = []
-    if core:
-        lines.append(f".include {CORE_SPICE}")
-    if top:
-        lines.append(f".include {TOP_SPICE}")
-    return "\n".join(lines) + "\n"
+def includes(top=True):
+    """The hand-written level above the core, which the benches of the whole IP include."""
+    return f".include {TOP_SPICE}\n" if top else "\n"
 
 
 # STIMULUS
@@ -256,10 +256,10 @@ def trim(env, label="trim"):
     return code
 
 
-def trim_core(env, label="trim_core", load="bias", core_included=True):
+def trim_core(env, label="trim_core", load="bias"):
     """Search T4..T0 for IREF nearest 4 uA at 27 C and 1.8 V, the core loaded by the DAC bias."""
     deck = ["* core trim search at 27 C", header(env, TRIM_TEMP, TRIM_VDD), cells(env, TRIM_TEMP),
-            includes(top=False, core=core_included), core(trim=0, load=load), ".control", "op",
+            includes(top=False), core(trim=0, load=load), ".control", "op",
             measure.trim_search_control(TRIM_SOURCES, "i(viref)", IREF_TARGET, TRIM_VDD),
             loop_lines(), ".endc", ".end"]
     figures = spice.run_deck(Path(env.folder) / label, "\n".join(deck), name=label,
@@ -269,11 +269,11 @@ def trim_core(env, label="trim_core", load="bias", core_included=True):
     return int(round(figure(figures, "trim_code")))
 
 
-def core_point(env, temp, vdd, trim, restore=True, label=None, load="bias", core_included=True):
+def core_point(env, temp, vdd, trim, restore=True, label=None, load="bias"):
     """IREF of the trimmed core at one temperature and supply, from a fresh operating point."""
     label = label or f"core_{temp:g}_{vdd:g}{'' if restore else '_unrestored'}"
     deck = [f"* core at {temp:g} C", header(env, temp, vdd), cells(env, temp, restore=restore),
-            includes(top=False, core=core_included), core(trim=trim, load=load), ".control", "op",
+            includes(top=False), core(trim=trim, load=load), ".control", "op",
             "let iref_ua = i(viref)*1e6", 'echo "iref_ua = $&iref_ua"', loop_lines(), ".endc", ".end"]
     figures = spice.run_deck(Path(env.folder) / label, "\n".join(deck), name=label, expect=("iref_ua",))
     check_loops(figures, temp, label, restore)
@@ -305,7 +305,9 @@ def check_probes(env):
 
     ngspice would make a new, floating node for a replica gate, and only warns on a nodeset.
     """
-    text = CORE_SPICE.read_text() + "\n" + Path(env.netlist).read_text()
+    text = Path(env.netlist).read_text()
+    if not CORE_SUBCKT.search(text):
+        text = CORE_SPICE.read_text() + "\n" + text
     paths = [f"xcore.{node}" for node in (*LOOPS.values(), *STARTUP_NODES)]
     missing = spice.missing_nodes(text, {"xcore": "ibias_core"}, paths)
     if missing:

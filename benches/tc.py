@@ -6,9 +6,9 @@ import measure
 TEMPS = [-40.0 + 10.0 * k for k in range(15)] + [105.0]
 
 
-def measure_tc(env, load="bias", core_included=True):
+def measure_tc(env, load="bias"):
     """Trim at 27 C, then the box TC of IREF over TEMPS with the body TC restored."""
-    options = {"load": load, "core_included": core_included}
+    options = {"load": load}
     trim = tb.trim_core(env, **options)
     restored = [tb.core_point(env, temp, env.vdd, trim, **options) for temp in TEMPS]
     tb.check_alive(np.interp(27.0, TEMPS, restored), tb.IREF_TARGET, "tc at 27 C")

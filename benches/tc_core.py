@@ -3,8 +3,7 @@ import tc
 
 
 def run(env):
-    # the core's own netlist already holds ibias_core, so spice/ibias_core.spice is left out
-    tc.measure_tc(env, load="diode", core_included=False)
+    tc.measure_tc(env, load="diode")
 
 
 if __name__ == "__main__":
