@@ -4,9 +4,11 @@ from pathlib import Path
 
 BITS = 6
 HIGH_RATIO = 7
-UNIT_PITCH_UM = 8.0
+UNIT_PITCH_UM = 10.5
 ROUTE_START_UM = 40.0
 WIRE_FF_PER_UM = 0.15
+UNIT_WIDTH_UM = 5
+UNIT_LENGTH_UM = 13  # the bias diode in ibias_dac_bias is two of these units
 
 MOS_TEMPLATE = """C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={name}
 L={length}
@@ -115,9 +117,9 @@ def build():
             source_net = f"X{side}{k}"
             gate_line = f"CG{side}{k}"
             sheet.mos(
-                array_name(f"MS{side}{k}", count), "nfet_01v8", x, y + 150, 2.5, 6.5,
+                array_name(f"MS{side}{k}", count), "nfet_01v8", x, y + 150, UNIT_WIDTH_UM, UNIT_LENGTH_UM,
                 source_net, "VBN", "VSS",
-                note="2 uA unit, 16.25 um2 of gate, Vov near 0.21 V at tt",
+                note="2 uA unit, 65 um2 of gate for flicker noise and matching, Vov near 0.21 V at tt",
             )
             sheet.mos(
                 array_name(f"MC{side}{k}", count), "nfet_01v8", x, y, 4, 1,

@@ -6,26 +6,26 @@ S {}
 E {}
 T {DIODE} 140 40 0 0 0.4 0.4 {}
 T {two DAC units in parallel carry IREF, so VBN sits at the array's own VGS} 100 80 0 0 0.2 0.2 {}
-T {unit source device, Vov near 0.21 V at tt} 100 240 0 0 0.2 0.2 {}
+T {unit source device, 5/13 as in the array, Vov near 0.21 V at tt} 100 240 0 0 0.2 0.2 {}
 T {same cascode as the array, so the diode drain node matches the units} 100 100 0 0 0.2 0.2 {}
 T {gate on the unfiltered VBG so that the diode holds IREF low during power-up} 100 120 0 0 0.2 0.2 {}
 T {CASCODE BIAS} 440 40 0 0 0.4 0.4 {}
-T {half a unit from the diode gate, about 1 uA} 400 360 0 0 0.2 0.2 {}
+T {half a unit (2.5/13) from the diode gate, about 1 uA} 400 360 0 0 0.2 0.2 {}
 T {long L keeps VSG low enough for a 1.62 V supply} 400 80 0 0 0.2 0.2 {}
 T {copy of MP1, 1 uA into the cascode bias} 650 80 0 0 0.2 0.2 {}
 T {cascode at the array's current density, so its VGS and body effect match} 640 240 0 0 0.2 0.2 {}
 T {triode, sets the unit drain near 0.29 V at tt, so both unit devices keep 48 mV over vdsat at a 0.5 V sink at every corner} 640 520 0 0 0.2 0.2 {}
 T {VBN FILTER} 940 40 0 0 0.4 0.4 {}
-T {0.5 Mohm at tt, 0.68 Mohm at ss_cold once the card TC is restored} 900 80 0 0 0.2 0.2 {}
-T {40 plates of 30 x 30 um, about 73 pF, beside 48 to 59 pF of array gates} 900 290 0 0 0.2 0.2 {}
+T {0.25 Mohm at tt, 0.34 Mohm at ss_cold once the card TC is restored. Units that are off sit in triode and add 40 pF, so the time constant is longest with every bit off, 77 us at tt and 110 us at ss_cold} 900 80 0 0 0.2 0.2 {}
+T {40 plates of 30 x 30 um, about 73 pF, beside 195 pF of array gates. It lowers R1 and its noise at a fixed time constant} 900 290 0 0 0.2 0.2 {}
 T {estimated wire load, IREF route from the trim block} 1240 290 0 0 0.2 0.2 {}
 T {VBC FILTER} 1440 40 0 0 0.4 0.4 {}
 T {VBC moves every unit drain and the VBN filter cannot undo it at 100 kHz, so the generator noise is filtered here} 1400 80 0 0 0.2 0.2 {}
-T {1 Mohm at tt, pole near 9 kHz with the 0.2 Mohm of the generator} 1400 110 0 0 0.2 0.2 {}
-T {8 plates, about 14.5 pF, also the charge for cascode gates at a range switch} 1400 290 0 0 0.2 0.2 {}
+T {1 Mohm at tt, pole near 4.5 kHz with the 0.2 Mohm of the generator} 1400 110 0 0 0.2 0.2 {}
+T {16 plates, about 29 pF, because the 5 um units couple VBC noise into VBN through their drain nodes. Also the charge for cascode gates at a range switch} 1400 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=MD[1:0]
-L=6.5
-W=2.5
+L=13
+W=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -60,8 +60,8 @@ C {devices/lab_pin.sym} 180 160 0 0 {name=p6 sig_type=std_logic lab=VBG}
 C {devices/lab_pin.sym} 220 190 0 1 {name=p7 sig_type=std_logic lab=XD}
 C {devices/lab_pin.sym} 220 160 0 1 {name=p8 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 450 300 0 0 {name=MN
-L=6.5
-W=1.25
+L=13
+W=2.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -150,7 +150,7 @@ C {devices/lab_pin.sym} 680 450 0 0 {name=p26 sig_type=std_logic lab=VBG}
 C {devices/lab_pin.sym} 720 480 0 1 {name=p27 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 720 450 0 1 {name=p28 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 960 200 0 0 {name=R1
-L=68
+L=34.2
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -180,7 +180,7 @@ mult=1}
 C {devices/lab_pin.sym} 1460 170 0 0 {name=p41 sig_type=std_logic lab=VBG}
 C {devices/lab_pin.sym} 1460 230 0 0 {name=p42 sig_type=std_logic lab=VBC}
 C {devices/lab_pin.sym} 1440 200 0 0 {name=p43 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1660 200 0 0 {name=C3[7:0]
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1660 200 0 0 {name=C3[15:0]
 model=cap_mim_m3_1
 W=30
 L=30

@@ -80,6 +80,72 @@ restored from its model card unless an entry says otherwise.
   slow VBC, the IREF node ran high and overcharged VBN, and the output overshot 35% at
   ss_cold. The diode's cascode gate now takes the unfiltered generator node.
 
+- **Noise at ff_hot.** With 2.5/6.5 units (16.25 um2 of gate) and a VBN filter of 0.5 Mohm and
+  73 pF, the output noise at 100 kHz on the 1.008 mA setting was 42.1 pA/rtHz at ff_hot (noise
+  bench, schematic), against the budget of 34 at every corner. A per-device listing of the
+  same deck put R1's body at 24.4 pA, the array's source devices at 22.3 (18.7 of it thermal),
+  the diode at 15.1 and IREF from the core at 19.8. At ff_hot R1 falls to 0.35 Mohm and the
+  VBN time constant to 40 us, so the filter passed most of what sits behind it, and a larger
+  MIM alone lowers only the R1 term. The units are now 5/13 (65 um2), with the same W/L so
+  that Vov stays at 0.21 V at tt. Their flicker noise halves, and their gates put 195 pF on
+  VBN, which lets the filter use the whole time-constant budget with a much smaller R1. The
+  diode is still two units (5/13) and MN still half a unit (2.5/13). The array's thermal noise
+  does not change with area and is now the largest term.
+- **Old resistor with the new units.** With the 5/13 units, R1 still 68 um and the 40 MIM
+  plates on VBN, the noise at ff_hot was 29.0 pA, but R1 times the VBN capacitance was
+  134 us at tt and 195 us at ss_cold against 80 and 120 us (AC deck at the noise bench's
+  operating point, card TC restored).
+- **MIM on the diode node, not taken.** We moved the 40 plates from VBN to the IREF node,
+  where they form a pole near 80 kHz with the diode's 27 kohm ahead of R1. With R1 at 53 um
+  (76 us at tt) the noise at ff_hot was 30.4 pA, against 30.7 pA with the plates on VBN and
+  the same time constant. The range switch at tt then took 399 us against 366 us, because
+  the kick lands on the gates alone. The plates stay on VBN.
+- **VBC noise through the larger units.** With the 5 um units the source devices' drain
+  diffusion and overlap couple the cascode-gate noise onto VBN. With 8 VBC plates, MN, MB,
+  MP1, MP2 and R2 gave 14 pA of the 33.0 pA at ff_hot (MIM on the diode node). The VBC
+  filter now has 16 plates (29 pF, a pole near 4.5 kHz), which brought the total to 30.4 pA.
+- **Time constant with every bit off.** An off unit sits in triode with its whole channel
+  under the gate, so with every bit off the array adds 40 pF (307 pF on VBN at tt against
+  268 pF at full scale). With R1 at 38.6 um the time constant was 76 us at full scale but
+  87 us at tt and 124 us at ss_cold with every bit off. R1 is now 34.2 um, sized for the
+  all-off state, and the noise at ff_hot rose from 30.7 to 31.9 pA.
+- **Larger range kick.** Because a 5/13 unit gives up four times the channel charge of the old
+  one, the range switch at code 63 now steps the output by -43% and +35% at tt (-44% and +33%
+  at ss_cold), against about 30% before. High to low and back, it clears in 328 and 314 us at
+  tt (settle bench) and in 451 and 439 us at ss_cold. The ss_cold figure comes from a
+  transient that starts from the operating point, because the ss_cold supply ramp still waits
+  on the start-up repair. The function bench holds each code for 0.5 ms. With R1 at 38.6 um
+  that left about 1.3% of the 63-to-1 kick on high-range code 1 at ss_cold (3.1% against 1.8%
+  for the other codes). With R1 at 34.2 um the worst code error at ss_cold is 2.65%, against
+  2.05% with the old units, inside the 7% of the function row.
+
+The table gives the DAC and its bias as they now stand. Time constants are R1 times the
+whole VBN capacitance, from an AC deck at the noise bench's operating point with the card TC
+restored. The noise comes from the noise bench.
+
+| Item | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| unit source device, W/L | 5/13 | 5/13 | 5/13 |
+| unit Vov (VGS - Vth) | 0.211 V | 0.161 V | 0.274 V |
+| R1, 34.2 um of res_xhigh_po | 0.251 Mohm | 0.342 Mohm | 0.178 Mohm |
+| MIM on VBN, 40 plates of 30 x 30 um | 73 pF | 82 pF | 63 pF |
+| VBN capacitance, full scale and every bit off | 268, 307 pF | 286, 321 pF | 257, 295 pF |
+| VBN time constant, full scale and every bit off | 67, 77 us | 98, 110 us | 46, 53 us |
+| VBC filter | 1 Mohm, 29 pF | | |
+| noise at 100 kHz, 1.008 mA | 27.2 pA/rtHz | 25.7 pA/rtHz | 31.9 pA/rtHz |
+| array source devices in that noise | 18.8 pA | 17.5 pA | 19.8 pA |
+| R1 body in that noise | 12.6 pA | 11.0 pA | 14.1 pA |
+| off leakage into IOUT, every bit off, 1.6 V sink | 0.9 nA | 0.8 nA | 12.3 nA |
+| output resistance, high range full scale, 0.5 to 1.6 V sink | 1.31 Mohm | 1.48 Mohm | 0.97 Mohm |
+| saturation margin at a 0.5 V sink, source and cascode | 99, 121 mV | 111, 167 mV | 82, 71 mV |
+
+Over 200 instances at tt_mm with one gate voltage, sigma(I)/I is 0.41% for a 5/13 unit and
+0.89% for the old 2.5/6.5 unit. The DAC bias draws 5.9 uA at tt, IREF included. At ss_cold
+the pass pfets that carry VBC to the high-range cascode gates add 13 pA of thermal noise,
+which the total of 25.7 pA already includes. The output resistance at ff_hot was 0.92 Mohm
+with the old units. The array's wire-load estimates now take a unit pitch of 10.5 um for the
+wider units.
+
 ## Benches and faults
 
 - **A planted fault that stops a bench is not caught.** The first circuit fault drew the PTAT
