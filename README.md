@@ -56,9 +56,9 @@ Every unmet row is listed in `signoff/pending` with its reason.
 | noise at 100 kHz, 1.008 mA | at most 40 pA/rtHz | 27.2 † | 25.7 † | 31.9 † | noise |
 | settle_ramp (high code 63, low code 1) | at most 1000 us | 538, 619 † | output 7.3% low at 1.5 ms, missed | 373, 437 † | settle |
 | settle_range (both directions) | at most 1000 us | 328, 314 † | 328, 339 * | 238, 227 † | settle |
-| line_low, line_high (worst temperature) | at most 1.5% | 4.68%, missed | 5.25%, missed | 4.15%, missed | line |
+| line_low, line_high (worst temperature) | at most 1.5% | 4.67%, missed † | 5.25%, missed | 4.15%, missed | line |
 | iq, high range, codes 0, 32, 63 | at most 50 uA (tt) | 18.8 uA † | | | iq |
-| trim span down, up; largest step | 20%, 20%; 1.5% | 22.5%, 21.1%; 1.41% | 22.5%, 21.1%; 1.41% | 22.5%, 21.1%; 1.41% | trim |
+| trim span down, up; largest step | 20%, 20%; 1.5% | 22.5%, 21.1%; 1.41% † | 22.5%, 21.1%; 1.41% | 22.5%, 21.1%; 1.41% | trim |
 | startup, 10 us and 1 ms ramps | at least 90% | 68%, missed † | 4.9%, missed | 100% | startup |
 | loop_margin | at least 6 dB | 9.06 dB † | 8.86 dB † | 9.13 dB † | loops |
 | DNL, INL over 20 samples, both ranges | 0.5 LSB, 1 LSB | worst 0.17 and 0.11 LSB over the samples that ran | | 6 of 20 samples stop, untrimmed LSB 25% to 29% high; 3 ss_cold samples stop on an ngspice overflow | lin |

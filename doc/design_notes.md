@@ -121,7 +121,9 @@ restored from its model card unless an entry says otherwise.
 
 The table gives the DAC and its bias as they now stand. Time constants are R1 times the
 whole VBN capacitance, from an AC deck at the noise bench's operating point with the card TC
-restored. The noise comes from the noise bench.
+restored. After a range switch the VBN waveform decays with 73 to 84 us at tt and 104 to
+115 us at ss_cold, which also counts the diode's 1/gm in series with R1. The noise comes
+from the noise bench.
 
 | Item | tt | ss_cold | ff_hot |
 |---|---|---|---|
