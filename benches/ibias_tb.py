@@ -153,9 +153,9 @@ def top(code=63, high_range=True, trim=TRIM_CODE_MID, ramp=None, volts=SINK_VOLT
             + startup_nodeset("xdut.xcore."))
 
 
-# The DAC bias diode is two DAC units, W = 2.5 um and L = 6.5 um each.
-BIAS_DIODE = "".join(f"Xdiode{k} IREF IREF 0 0 sky130_fd_pr__nfet_01v8 W=2.5 L=6.5 nf=1 "
-                     "ad=0.725 as=0.725 pd=5.58 ps=5.58\n" for k in range(2))
+# The DAC bias diode is two DAC units, W = 5 um and L = 13 um each.
+BIAS_DIODE = "".join(f"Xdiode{k} IREF IREF 0 0 sky130_fd_pr__nfet_01v8 W=5 L=13 nf=1 "
+                     "ad=1.45 as=1.45 pd=10.58 ps=10.58\n" for k in range(2))
 
 
 def core(trim=TRIM_CODE_MID, ramp=None, load="bias"):

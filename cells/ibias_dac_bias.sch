@@ -193,3 +193,22 @@ C {devices/iopin.sym} 60 450 0 0 {name=p37 lab=VSS}
 C {devices/iopin.sym} 60 480 0 0 {name=p38 lab=IREF}
 C {devices/iopin.sym} 60 510 0 0 {name=p39 lab=VBN}
 C {devices/iopin.sym} 60 540 0 0 {name=p40 lab=VBC}
+C {sky130_fd_pr/diode.sym} 1100 500 0 0 {name=DCN
+model=diode_pw2nd_05v5
+area=0.2025
+perim=1.8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1100 470 0 0 {name=p90 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 1100 530 0 0 {name=p91 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/diode.sym} 1250 500 0 0 {name=DCC
+model=diode_pw2nd_05v5
+area=0.2025
+perim=1.8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1250 470 0 0 {name=p92 sig_type=std_logic lab=VBC}
+C {devices/lab_pin.sym} 1250 530 0 0 {name=p93 sig_type=std_logic lab=VSS}
+T {smallest pw2nd diodes: VBN and VBC are held at DC only through
+res_xhigh_po bodies, whose conductance falls at large voltage, so
+without a clamp Newton steps ran them out to 1e164 V (lin, tt)} 1080 560 0 0 0.2 0.2 {}
