@@ -45,7 +45,7 @@ LOOPS = {
 # the gate of each loop's kick, held low by the nodeset
 CORE_SUBCKT = re.compile(r"^\s*\.subckt\s+ibias_core\s", re.I | re.M)
 
-STARTUP_NODES = tuple(f"xstartup.g{node}" for node in LOOPS.values())
+STARTUP_NODES = tuple(f"g{node}" for node in LOOPS.values())
 
 LOOP_DESIGN_27 = {"ptat": 0.132e-6, "ctat_lin": 0.328e-6, "ctat_nl": 0.184e-6}
 XHIGH_TC1 = -1.47e-3 - 5e-7 * 2000

@@ -8,7 +8,7 @@ Vsup vsup 0 dc {vdd}
 Rsup vsup VDD 1
 xdut VDD 0 IOUT D5 D4 D3 D2 D1 D0 RNG T4 T3 T2 T1 T0 ibias_top
 * the solver starts with the kicks off, where a dead core is no solution
-.nodeset v(xdut.xcore.xstartup.gkp)=0 v(xdut.xcore.xstartup.gkl)=0 v(xdut.xcore.xstartup.gkn)=0
+.nodeset v(xdut.xcore.gkp)=0 v(xdut.xcore.gkl)=0 v(xdut.xcore.gkn)=0
 
 * LOOP REPLICAS: A 4/4 PFET UNIT ON EACH LOOP'S KICK NODE
 Xrep_ptat rep_ptat xdut.xcore.kp VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -8,7 +8,7 @@ Vsup vsup 0 dc {vdd}
 Rsup vsup VDD 1
 xdut VDD 0 IOUT D5 D4 D3 D2 D1 D0 RNG T4 T3 T2 T1 T0 ibias_top
 * the solver starts with the kicks off, where a dead core is no solution
-.nodeset v(xdut.xcore.xstartup.s)=0
+.nodeset v(xdut.xcore.gkp)=0 v(xdut.xcore.gkl)=0 v(xdut.xcore.gkn)=0
 
 * CODE RAMP IN GRAY ORDER ONTO D5..D0, EACH PIN THROUGH 1 KOHM
 * One bit moves at each step, which saves a fifth of the Newton iterations.

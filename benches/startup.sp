@@ -9,7 +9,7 @@ Rsup vsup VDD 1
 xcore VDD 0 IREF T4 T3 T2 T1 T0 ibias_core
 xbias VDD 0 IREF VBN VBC ibias_dac_bias
 * the solver starts with the kicks off, where a dead core is no solution
-.nodeset v(xcore.xstartup.gkp)=0 v(xcore.xstartup.gkl)=0 v(xcore.xstartup.gkn)=0
+.nodeset v(xcore.gkp)=0 v(xcore.gkl)=0 v(xcore.gkn)=0
 Vt4 t4_s 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 Rt4 t4_s T4 1k
 Rt3 0 T3 1k
@@ -71,7 +71,7 @@ let start_pct = 100*ctat_lin_10u/$intended_ctat_lin
 echo "start_pct = $&start_pct"
 let start_pct = 100*ctat_nl_10u/$intended_ctat_nl
 echo "start_pct = $&start_pct"
-wrdata startup_10u.txt v(vsup) vrep_ptat#branch vrep_ctat_lin#branch vrep_ctat_nl#branch v(xcore.xstartup.gkp) v(xcore.xstartup.gkl) v(xcore.xstartup.gkn)
+wrdata startup_10u.txt v(vsup) vrep_ptat#branch vrep_ctat_lin#branch vrep_ctat_nl#branch v(xcore.gkp) v(xcore.gkl) v(xcore.gkn)
 
 * 1 MS RAMP
 alterparam tramp=1m
@@ -88,7 +88,7 @@ let start_pct = 100*ctat_lin_1m/$intended_ctat_lin
 echo "start_pct = $&start_pct"
 let start_pct = 100*ctat_nl_1m/$intended_ctat_nl
 echo "start_pct = $&start_pct"
-wrdata startup_1m.txt v(vsup) vrep_ptat#branch vrep_ctat_lin#branch vrep_ctat_nl#branch v(xcore.xstartup.gkp) v(xcore.xstartup.gkl) v(xcore.xstartup.gkn)
+wrdata startup_1m.txt v(vsup) vrep_ptat#branch vrep_ctat_lin#branch vrep_ctat_nl#branch v(xcore.gkp) v(xcore.gkl) v(xcore.gkn)
 
 * RELEASE POINT: 10 US RAMP, THEN THE LOADS
 alterparam tramp=10u
@@ -97,6 +97,6 @@ alterparam load_ctat_lin = $load_ctat_lin
 alterparam load_ctat_nl = $load_ctat_nl
 reset
 tran 0.5u 260u 0 1u
-wrdata startup_release.txt v(vsup) vrep_ptat#branch vrep_ctat_lin#branch vrep_ctat_nl#branch v(xcore.xstartup.gkp) v(xcore.xstartup.gkl) v(xcore.xstartup.gkn)
+wrdata startup_release.txt v(vsup) vrep_ptat#branch vrep_ctat_lin#branch vrep_ctat_nl#branch v(xcore.gkp) v(xcore.gkl) v(xcore.gkn)
 .endc
 .end

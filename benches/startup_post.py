@@ -24,7 +24,7 @@ def kick_gate(loop):
 
 def columns():
     return (["time", "v(vsup)"] + [f"vrep_{loop}#branch" for loop in tb.LOOPS]
-            + [f"v(xcore.xstartup.{kick_gate(loop)})" for loop in tb.LOOPS])
+            + [f"v(xcore.{kick_gate(loop)})" for loop in tb.LOOPS])
 
 
 # WAVEFORMS
@@ -76,7 +76,7 @@ def probe(wave, intended):
         raise tb.BenchError(f"the supply never reaches {SUPPLY_REACHED} V")
     when = reached + PROBE_DELAY
     return {loop: (100 * value_at(wave, f"vrep_{loop}#branch", when) / intended[loop],
-                   value_at(wave, f"v(xcore.xstartup.{kick_gate(loop)})", when))
+                   value_at(wave, f"v(xcore.{kick_gate(loop)})", when))
             for loop in tb.LOOPS}
 
 
@@ -88,7 +88,7 @@ def release_points(wave, intended):
     """
     points = {}
     for loop in tb.LOOPS:
-        name = f"v(xcore.xstartup.{kick_gate(loop)})"
+        name = f"v(xcore.{kick_gate(loop)})"
         if value_at(wave, name, LOAD_START) >= KICK_ON_VOLTS:
             points[loop] = "its kick is already on when the load starts"
             continue

@@ -8,7 +8,7 @@ xcore VDD 0 IREF_CORE T4 T3 T2 T1 T0 ibias_core
 Viref IREF_CORE IREF 0
 xbias VDD 0 IREF VBN VBC ibias_dac_bias
 * the solver starts with the kicks off, where a dead core is no solution
-.nodeset v(xcore.xstartup.gkp)=0 v(xcore.xstartup.gkl)=0 v(xcore.xstartup.gkn)=0
+.nodeset v(xcore.gkp)=0 v(xcore.gkl)=0 v(xcore.gkn)=0
 
 * TRIM CODE DECODED ONTO T4..T0, EACH PIN THROUGH 1 KOHM
 Vcode code 0 dc 0

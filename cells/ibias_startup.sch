@@ -502,3 +502,7 @@ C {devices/iopin.sym} -300 -180 0 0 {name=p5 lab=KN}
 C {devices/iopin.sym} -300 -150 0 0 {name=p6 lab=SP}
 C {devices/iopin.sym} -300 -120 0 0 {name=p7 lab=SL}
 C {devices/iopin.sym} -300 -90 0 0 {name=p8 lab=SN}
+C {devices/iopin.sym} -300 -60 0 0 {name=p9 lab=GKP}
+C {devices/iopin.sym} -300 -30 0 0 {name=p10 lab=GKL}
+C {devices/iopin.sym} -300 0 0 0 {name=p11 lab=GKN}
+T {kick gates brought out, so that benches set and probe them by name on the drawn core} -300 30 0 0 0.2 0.2 {}

@@ -29,9 +29,10 @@ def test_a_bench_fails_on_a_start_up_node_the_netlist_lacks(tmp_path):
     environment = signoff_environment(tmp_path)
     cells = (ROOT / "tests" / "cases" / "dead_cells.spice").read_text()
     stripped = tmp_path / "no_start_node.spice"
-    stripped.write_text(cells.replace("rgkl GKL VSS 1meg\n", ""))
+    core = (ROOT / "spice" / "ibias_core.spice").read_text()
+    stripped.write_text(cells + core.replace("SN GKP GKL GKN ibias_startup", "SN GKP GKX GKN ibias_startup"))
     environment["SIGNOFF_NETLIST"] = str(stripped)
     result = subprocess.run([sys.executable, str(ROOT / "benches" / "noise.py")], cwd=ROOT,
                             capture_output=True, text=True, env=environment)
     assert result.returncode != 0
-    assert "xcore.xstartup.gkl" in result.stderr
+    assert "xcore.gkl" in result.stderr

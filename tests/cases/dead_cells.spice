@@ -11,7 +11,7 @@ rsense SENSE VSS 1meg
 rkick KICK VSS 1meg
 rsense SENSE VSS 1meg
 .ends ibias_ctat_nl
-.subckt ibias_startup VDD VSS KP KL KN SP SL SN
+.subckt ibias_startup VDD VSS KP KL KN SP SL SN GKP GKL GKN
 rgkp GKP VSS 1meg
 rgkl GKL VSS 1meg
 rgkn GKN VSS 1meg
