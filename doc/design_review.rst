@@ -123,3 +123,111 @@ Second review
      - settle ramps the supply in the high range at code 63 and in the low range at code 1,
        and both figures are judged.
      - settle (t_ramp_us, both ranges)
+
+Review of the first whole circuit
+---------------------------------
+
+The first whole circuit was measured bench by bench at tt and ss_cold, with waveforms of the
+start-up and the supply ramp, a supply sweep of each generator, per-block mismatch runs and a
+comparison of the linearity sweep with the sum of the bit currents.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - ss_cold, 10 us ramp. The nonlinear-CTAT kick watched KN, which it pulled low
+       itself, so it let go at about 5% of the loop current and IREF stayed at zero
+       until about 150 us.
+     - serious
+     - Each loop has its own kick, judged on the loop's SENSE node, which no kick drives.
+       SENSE gates a copy of the loop's degenerated branch against two plain units, so the
+       kick lets go near 65% of the loop's own current at every corner and supply.
+     - startup at every corner and at the crossings; the fault ``kick_cut``
+   * - F2
+     - tt, -40 C, 1.62 to 1.98 V. Full scale moved 4.6%, mostly from the nonlinear-CTAT
+       loop pfet running at a VSD far from its diode's.
+     - serious
+     - Loop mirrors with equal VDS, as described in the design notes (generators).
+     - line at every corner; the supply sweep of each generator in the design notes
+   * - F3
+     - ss_cold, settle. The unrestored note run was held to the window of the trimmed
+       target and stopped the bench.
+     - serious
+     - The note run is judged against its own operating point, found by a separate
+       unrestored DC run at the same corner and trim code.
+     - settle at every corner
+   * - F4
+     - tt, untrimmed IREF over mismatch, sigma/mean about 5.3%, most of it in the linear
+       CTAT's output formed as a difference of large mirrored currents.
+     - serious
+     - Direct copies and larger devices in the generators, as described in the design
+       notes (generators).
+     - spread_mismatch; ``make trim-mismatch`` (doc/trim_mismatch.md)
+   * - F5
+     - lin spent 16,500 CPU-s in 60 runs.
+     - serious
+     - lin takes, per range, every bit off, each bit alone and every bit on, builds all 64
+       codes and fails when the all-on point is more than 0.01 LSB from the sum. The full
+       sweep stays as ``make lin-sweep``.
+     - lin at every corner and sample; its CPU time in the design notes
+   * - F6
+     - lin at ff_hot and ss_cold. The alive check held an untrimmed, unrestored sweep to
+       the trimmed window, and the res_xhigh_po bodies of the VBN and VBC filters ran to
+       false points of up to 1e286 V.
+     - serious
+     - The loops are held to their unrestored laws and the untrimmed full scale at 27 C to
+       the untrimmed budget. Small pw2nd diodes clamp VBN and VBC.
+     - lin at every corner and sample
+   * - F7
+     - ff_hot, noise 42.1 pA/rtHz against 40.
+     - serious
+     - DAC units of W = 5 um and L = 13 um (65 um2), the VBN filter resistor shortened so
+       that R*C stays in budget with the larger gate load, and the VBC filter doubled.
+     - noise at every corner
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - G1
+     - The first run with the core drawn. Faults patched schematics that no simulation
+       read, nodesets named nodes of the flat extraction that no longer existed, and the
+       loop breaks named leaf subcircuits.
+     - serious
+     - A core fault patches the schematic and the layout script together. The kick gates,
+       kicks and sense nodes are nets of the core's top cell, labelled in the layout.
+       Every bench fails on a probe or nodeset node that its netlist lacks.
+     - the faults at every corner on the extracted core; loops and startup on the
+       extraction; tests/test_alive.py and tests/test_spice.py
+   * - G2
+     - tt, 27 C, 1.62 against 1.98 V. A release set by an absolute pull-up sat above 100%
+       of the loop current at the high supply, so the kick never let go.
+     - serious
+     - The release comes from a ratioed replica of each loop. startup fails a loop above
+       110% or a kick still on at its probe.
+     - startup at every corner, both supply ends and the crossings
+   * - G3
+     - Passives against transistors. ss devices with low resistors read about +27%
+       untrimmed, at the edge of the trim's reach.
+     - serious
+     - The crossings are run outside CI and recorded, with the yield over mismatch.
+     - ``make crossings`` (doc/crossings.md), ``make trim-mismatch``
+   * - G4
+     - CI time with faults, two extractions and the model bench.
+     - minor
+     - CPU seconds of each bench are recorded from the CI run.
+     - per-bench CPU times in the design notes
