@@ -7,22 +7,24 @@ import ibias_tb as tb
 import measure
 import spice
 
-# Each loop is broken at the gate of the pfet that mirrors the loop diode into the
-# pair's diode side. A gate draws no current, so driving it at its own operating
-# voltage leaves the operating point unchanged.
+# Each loop is broken at the gates of the pfet stack that mirrors the loop diode into the
+# pair's diode side. A gate draws no current, so driving it at its own operating voltage
+# leaves the operating point unchanged. On the drawn core the stack is found in Magic's flat
+# extraction by the labelled nets of the core's top cell; on the schematic, in its leaf.
+# Each entry: (subcircuit, stack's low net, gate net, where the broken net lands).
 BREAKS = {
-    "ptat": ("ibias_ptat", "xptat", "sense"),
-    "ctat_lin": ("ibias_ctat_lin", "xctat_lin", "sense"),
-    "ctat_nl": ("ibias_ctat_nl", "xctat_nl", "na"),
+    "ptat": [("ibias_core", "sp", "kp", "xcore."), ("ibias_ptat", "sense", "kick", "xcore.xptat.")],
+    "ctat_lin": [("ibias_core", "sl", "kl", "xcore."), ("ibias_ctat_lin", "sense", "kick", "xcore.xctat_lin.")],
+    "ctat_nl": [("ibias_core", "nl_na", "kn", "xcore."), ("ibias_ctat_nl", "na", "kick", "xcore.xctat_nl.")],
 }
 BROKEN_NET = "loop_break"
+MAX_STACK = 4
 
 
-def break_loop(netlist, subckt, drain):
-    """Move the gate of the pfet with drain on `drain` and gate on KICK to a new net."""
-    lines = netlist.splitlines()
+def pfets_on(lines, subckt, gate):
+    """Line index and (drain, source) of every pfet of subckt whose gate is on net gate."""
+    found = {}
     inside = False
-    found = 0
     for index, line in enumerate(lines):
         words = line.split()
         if not words:
@@ -34,17 +36,46 @@ def break_loop(netlist, subckt, drain):
             inside = False
             continue
         if inside and words[0][0] in "xX" and len(words) > 5 and "pfet" in words[5].lower() \
-                and words[1].lower() == drain and words[2].lower() == "kick":
+                and words[2].lower() == gate:
+            found[index] = (words[1].lower(), words[3].lower())
+    return found
+
+
+def break_loop(netlist, loop):
+    """Move the gates of the pfet stack from the loop's low net up to VDD onto a new net.
+
+    Returns the netlist and the full name of the new net. Magic may swap drain and source, so
+    the stack is followed through either terminal, one level at a time.
+    """
+    lines = netlist.splitlines()
+    for subckt, low, gate, prefix in BREAKS[loop]:
+        pfets = pfets_on(lines, subckt, gate)
+        if not pfets:
+            continue
+        net, moved = low, []
+        for _ in range(MAX_STACK):
+            level = [index for index, ends in pfets.items() if net in ends and index not in moved]
+            others = {ends[1] if ends[0] == net else ends[0] for index, ends in pfets.items() if index in level}
+            if not level or len(others) != 1:
+                raise tb.BenchError(f"{loop}: no single pfet stack on {gate} runs from {low} to VDD "
+                                    f"in {subckt} ({len(level)} pfets at {net})")
+            moved += level
+            net = others.pop()
+            if net == "vdd":
+                break
+        else:
+            raise tb.BenchError(f"{loop}: the pfet stack on {gate} from {low} does not reach VDD "
+                                f"within {MAX_STACK} devices in {subckt}")
+        for index in moved:
+            words = lines[index].split()
             words[2] = BROKEN_NET
             lines[index] = " ".join(words)
-            found += 1
-    if found != 1:
-        raise tb.BenchError(f"{subckt}: expected one pfet from KICK to {drain}, found {found}")
-    return "\n".join(lines) + "\n"
+        return "\n".join(lines) + "\n", prefix + BROKEN_NET
+    raise tb.BenchError(f"{loop}: the netlist holds no pfet on the loop's gate net in "
+                        f"{' or '.join(entry[0] for entry in BREAKS[loop])}")
 
 
 def loop_ratio(env, loop):
-    subckt, instance, drain = BREAKS[loop]
     kick_node = f"xcore.{tb.LOOPS[loop]}"
     cells = tb.cells(env, env.temp)
     closed = ["* loops: closed operating point", tb.header(env, env.temp, env.vdd), cells,
@@ -57,9 +88,10 @@ def loop_ratio(env, loop):
     kick = tb.figure(figures, "kick")
 
     data = "ratio.txt"
+    broken, node = break_loop(cells, loop)
     opened = ["* loops: broken at the mirror gate", tb.header(env, env.temp, env.vdd),
-              break_loop(cells, subckt, drain), tb.includes(top=False), tb.core(),
-              f"Vbreak xcore.{instance}.{BROKEN_NET} 0 dc {kick:.9g} ac 1",
+              broken, tb.includes(top=False), tb.core(),
+              f"Vbreak {node} 0 dc {kick:.9g} ac 1",
               ".control", "op", f"let kick_open = v({kick_node})", 'echo "kick_open = $&kick_open"',
               "ac dec 10 1 1g", f"let ratio = v({kick_node})",
               f"wrdata {data} real(ratio) imag(ratio)", "let points = length(ratio)", 'echo "points = $&points"', ".endc", ".end"]
