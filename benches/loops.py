@@ -15,7 +15,7 @@ import spice
 BREAKS = {
     "ptat": [("ibias_core", "sp", "kp", "xcore."), ("ibias_ptat", "sense", "kick", "xcore.xptat.")],
     "ctat_lin": [("ibias_core", "sl", "kl", "xcore."), ("ibias_ctat_lin", "sense", "kick", "xcore.xctat_lin.")],
-    "ctat_nl": [("ibias_core", "nl_na", "kn", "xcore."), ("ibias_ctat_nl", "na", "kick", "xcore.xctat_nl.")],
+    "ctat_nl": [("ibias_core", "xctat_nl_na", "kn", "xcore."), ("ibias_ctat_nl", "na", "kick", "xcore.xctat_nl.")],
 }
 BROKEN_NET = "loop_break"
 MAX_STACK = 4
