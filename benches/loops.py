@@ -9,7 +9,8 @@ import spice
 
 # Each loop is broken at the gate of the pfet that mirrors the loop diode into the
 # pair's diode side. A gate draws no current, so driving it at its own operating
-# voltage leaves the operating point unchanged.
+# voltage leaves the operating point unchanged. The mirror is a self-cascode, so the
+# break follows its stack from the named drain up to VDD and moves every gate on KICK.
 BREAKS = {
     "ptat": ("ibias_ptat", "xptat", "sense"),
     "ctat_lin": ("ibias_ctat_lin", "xctat_lin", "sense"),
@@ -19,10 +20,10 @@ BROKEN_NET = "loop_break"
 
 
 def break_loop(netlist, subckt, drain):
-    """Move the gate of the pfet with drain on `drain` and gate on KICK to a new net."""
+    """Move the gates of the pfet stack on KICK whose drain is `drain` to a new net."""
     lines = netlist.splitlines()
     inside = False
-    found = 0
+    pfets = {}
     for index, line in enumerate(lines):
         words = line.split()
         if not words:
@@ -34,12 +35,24 @@ def break_loop(netlist, subckt, drain):
             inside = False
             continue
         if inside and words[0][0] in "xX" and len(words) > 5 and "pfet" in words[5].lower() \
-                and words[1].lower() == drain and words[2].lower() == "kick":
-            words[2] = BROKEN_NET
-            lines[index] = " ".join(words)
-            found += 1
-    if found != 1:
-        raise tb.BenchError(f"{subckt}: expected one pfet from KICK to {drain}, found {found}")
+                and words[2].lower() == "kick":
+            pfets.setdefault(words[1].lower(), []).append(index)
+
+    stack = pfets.get(drain, [])
+    if len(stack) != 1:
+        raise tb.BenchError(f"{subckt}: expected one pfet from KICK to {drain}, found {len(stack)}")
+    moved = 0
+    while len(stack) == 1 and moved < 4:
+        words = lines[stack[0]].split()
+        words[2] = BROKEN_NET
+        lines[stack[0]] = " ".join(words)
+        moved += 1
+        source = words[3].lower()
+        if source == "vdd":
+            break
+        stack = pfets.get(source, [])
+    else:
+        raise tb.BenchError(f"{subckt}: the pfet stack on KICK from {drain} does not reach VDD")
     return "\n".join(lines) + "\n"
 
 
