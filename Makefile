@@ -7,7 +7,7 @@ LEAVES := ibias_ptat ibias_ctat_lin ibias_ctat_nl ibias_startup ibias_trim ibias
 CELLS := $(filter $(LEAVES),$(basename $(notdir $(wildcard cells/*.sch))))
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all netlists typical test check clean
+.PHONY: all netlists typical generators test check clean
 
 all: typical
 
@@ -31,6 +31,10 @@ typical: netlists
 	    || { cat build/typical/$$bench.txt; exit 1; }; \
 	  grep '^row ' build/typical/$$bench.txt; \
 	done
+
+# each generator's own supply sensitivity at -40 and 105 C, tt
+generators: netlists
+	$(PYTHON) benches/generators.py --process tt --temps=-40,105
 
 test: netlists
 	$(PYTHON) -m pytest -q tests

@@ -40,7 +40,7 @@ LOOPS = {
 # Replica current of each loop at tt, 27 C and 1.8 V, from the schematic's operating point.
 # The PTAT loop runs on res_xhigh_po, whose restored TC the current follows; the other
 # two run on res_high_po.
-LOOP_DESIGN_27 = {"ptat": 0.132e-6, "ctat_lin": 0.328e-6, "ctat_nl": 0.184e-6}
+LOOP_DESIGN_27 = {"ptat": 0.1706e-6, "ctat_lin": 0.2997e-6, "ctat_nl": 0.0888e-6}
 XHIGH_TC1 = -1.47e-3 - 5e-7 * 2000
 XHIGH_TC2 = 2.7e-6
 HIGH_PO_TC1 = 0.514e-3

@@ -38,21 +38,18 @@ def break_loop(netlist, subckt, drain):
                 and words[2].lower() == "kick":
             pfets.setdefault(words[1].lower(), []).append(index)
 
-    stack = pfets.get(drain, [])
-    if len(stack) != 1:
-        raise tb.BenchError(f"{subckt}: expected one pfet from KICK to {drain}, found {len(stack)}")
-    moved = 0
-    while len(stack) == 1 and moved < 4:
-        words = lines[stack[0]].split()
-        words[2] = BROKEN_NET
-        lines[stack[0]] = " ".join(words)
-        moved += 1
-        source = words[3].lower()
-        if source == "vdd":
-            break
-        stack = pfets.get(source, [])
-    else:
-        raise tb.BenchError(f"{subckt}: the pfet stack on KICK from {drain} does not reach VDD")
+    net, levels = drain, 0
+    while net != "vdd":
+        stack = pfets.get(net, [])
+        sources = {lines[index].split()[3].lower() for index in stack}
+        if not stack or len(sources) != 1 or levels == 4:
+            raise tb.BenchError(f"{subckt}: no single pfet stack on KICK runs from {drain} to VDD "
+                                f"({len(stack)} pfets from KICK to {net})")
+        for index in stack:
+            words = lines[index].split()
+            words[2] = BROKEN_NET
+            lines[index] = " ".join(words)
+        net, levels = sources.pop(), levels + 1
     return "\n".join(lines) + "\n"
 
 

@@ -11,10 +11,10 @@ T {unit 4/4 pfet, loop diode; KICK is this gate} 420 -60 0 0 0.2 0.2 {}
 T {unit 4/4 nfet diode of the Widlar pair} 120 460 0 0 0.2 0.2 {}
 T {8 units: K = 8 keeps the positive return ratio near 1/(1 + ln 8) = 0.33} 420 460 0 0 0.2 0.2 {}
 T {lvt 4/2 cascodes, gate on SENSE} 420 220 0 0 0.2 0.2 {}
-T {225 um of res_high_po sets 0.3 uA per branch} 420 640 0 0 0.2 0.2 {}
-T {4 units of 8/8 sink about 1.05 uA into A at -40 C, just above VSG17/R2 where the Widlar current is lowest. A small MP17 current keeps the copy of it small} 720 460 0 0 0.2 0.2 {}
+T {236.5 um of res_high_po sets about 0.3 uA per branch} 420 640 0 0 0.2 0.2 {}
+T {4 units of 8/8 sink about 1 uA into A at -40 C, just above VSG17/R2 where the Widlar current is lowest. A small MP17 current keeps the copy of it small} 720 460 0 0 0.2 0.2 {}
 T {5 units of 16/4 pfet: wide, so MP17 sits in weak inversion where VSG falls almost linearly with temperature; 64 um2 a unit for the copy MPC} 1020 -60 0 0 0.2 0.2 {}
-T {1300 um of res_high_po (about 1.1 Mohm); its TC is kept by the kit model} 1320 -160 0 0 0.2 0.2 {}
+T {1366 um of res_high_po (about 1.1 Mohm); its TC is kept by the kit model} 1320 -160 0 0 0.2 0.2 {}
 T {copy of MP17, same 5 units, into Q. Its VSD is the VSG of MPQ, close to that of MP17} 1320 -60 0 0 0.2 0.2 {}
 T {copy of MNB, same 4 units and cascodes, out of Q} 1320 460 0 0 0.2 0.2 {}
 T {4 units of 8/8 pfet with lvt 8/4 cascodes: the diode carries I(MNQ) - I(MPC) = I(R2)} 1620 -60 0 0 0.2 0.2 {}
@@ -146,7 +146,7 @@ C {devices/lab_pin.sym} 480 280 0 0 {name=l26 sig_type=std_logic lab=SENSE}
 C {devices/lab_pin.sym} 520 310 0 1 {name=l27 sig_type=std_logic lab=xw}
 C {devices/lab_pin.sym} 520 280 0 1 {name=l28 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 500 580 0 0 {name=RW
-L=225
+L=236.5
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -208,7 +208,7 @@ C {devices/lab_pin.sym} 1080 0 0 0 {name=l41 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 1120 30 0 1 {name=l42 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 1120 0 0 1 {name=l43 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1400 -100 0 0 {name=R2
-L=1300
+L=1366
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}

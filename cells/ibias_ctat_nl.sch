@@ -7,23 +7,23 @@ E {}
 T {Nonlinear CTAT: I3 = I(MN18) - I(MN19). Both copy the loop diode MNA, so beta and Vth drop out. MN18 sees the extra drop dV = I1*RD, so I3 = I19*(5/4*exp(dV/(n*VT)) - 1)} 0 -240 0 0 0.3 0.3 {}
 T {dV/(n*VT) falls with temperature because res_xhigh_po and res_high_po have different TCs, so I3 peaks near 5 C and bends down at both ends} 0 -200 0 0 0.25 0.25 {}
 T {Every mirror is a self-cascode: a low-Vt device of the same gate sits on the drain of the matched device and holds its VDS near 0.1 to 0.6 V whatever the supply. The exponent of the cell multiplies any loop drift by about 2.8} 0 -170 0 0 0.25 0.25 {}
-T {16/16 pfet loop mirror into RD and MNA. A 1 mV offset against MP2 moves I3 by 5%, hence 256 um2} 120 -60 0 0 0.2 0.2 {}
+T {2 units of 16/16 pfet, loop mirror into RD and MNA. I3 moves 2.8 times as much as the loop current, so the loop devices carry the area} 120 -60 0 0 0.2 0.2 {}
 T {lvt 16/4 cascode of MP1, gate on KICK} 120 80 0 0 0.2 0.2 {}
-T {16/16 pfet loop diode with its lvt cascode, KICK is this gate} 420 -60 0 0 0.2 0.2 {}
-T {38.5 um of res_xhigh_po in series with the output of MP1: dV = I1*RD, about 40 mV, and the loop equation does not see it} 120 640 0 0 0.2 0.2 {}
+T {2 units of 16/16 pfet, loop diode with lvt cascodes; KICK is this gate} 420 -60 0 0 0.2 0.2 {}
+T {40.5 um of res_xhigh_po in series with the output of MP1: dV = I1*RD, about 40 mV, and the loop equation does not see it} 120 640 0 0 0.2 0.2 {}
 T {0.45 x 0.45 clamp, reverse biased in use. It keeps na from running far below VSS in the first Newton steps, where the xhigh body model turns negative and ngspice can settle at hundreds of volts} -260 660 0 0 0.2 0.2 {}
-T {8/8 nfet loop diode, reference of both pair halves} 120 460 0 0 0.2 0.2 {}
+T {16/16 nfet loop diode, reference of both pair halves. 256 um2 holds the loop offset near 0.3 mV} 120 460 0 0 0.2 0.2 {}
 T {8 units of MNA: K = 8 keeps the positive return ratio near 0.33} 420 460 0 0 0.2 0.2 {}
 T {lvt 8/4 cascodes, gate on SENSE: KICK follows the supply, xb does not} 420 220 0 0 0.2 0.2 {}
-T {560 um of res_high_po sets I1 = 0.127 uA per branch at 27 C} 420 640 0 0 0.2 0.2 {}
-T {4 units on the loop diode: I19 = 4*I1} 1020 460 0 0 0.2 0.2 {}
+T {588.6 um of res_high_po sets I1 per branch} 420 640 0 0 0.2 0.2 {}
+T {4 units of 16/16 on the loop diode: I19 = 4*I1. 256 um2 a unit, because an offset against MN18 moves I3 1.6 times} 1020 460 0 0 0.2 0.2 {}
 T {lvt 8/4 cascodes, gate on SENSE} 1020 220 0 0 0.2 0.2 {}
-T {5 units on na, dV above MN19. 5:4 with dV about 0.8*n*VT makes I18 about 2.8 times I19} 1320 460 0 0 0.2 0.2 {}
+T {5 units of 16/16 on na, dV above MN19. 5:4 with dV about 0.8*n*VT makes I18 about 2.8 times I19} 1320 460 0 0 0.2 0.2 {}
 T {lvt 8/4 cascodes, gate on na, so both halves see the same VDS} 1320 220 0 0 0.2 0.2 {}
-T {8/8 pfet mirror MP19 to MP19C moves I19 to node y. Both drains sit one VSG below VDD} 1020 -60 0 0 0.2 0.2 {}
-T {8/8 pfet diode carries I3 = I18 - I19, with an lvt 8/4 cascode} 1320 -60 0 0 0.2 0.2 {}
-T {one unit: c*I3 enters ISUM at gain 1, 0.76 uA at 27 C. The cascode matches its VDS to MPY} 1620 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MP1
+T {4 units of 8/8 pfet each: MP19 to MP19C moves I19 to node y. Both drains sit one VSG below VDD} 1020 -60 0 0 0.2 0.2 {}
+T {4 units of 8/8 pfet diode carry I3 = I18 - I19, each with an lvt 8/4 cascode} 1320 -60 0 0 0.2 0.2 {}
+T {5 units against the 4 of MPY: the weight c of I3 in ISUM. The cascodes match their VDS to MPY} 1620 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MP1[1:0]
 L=16
 W=16
 nf=1
@@ -41,7 +41,7 @@ C {devices/lab_pin.sym} 220 -30 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=KICK}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l3 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l4 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 120 0 0 {name=MCP1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 120 0 0 {name=MCP1[1:0]
 L=4
 W=16
 nf=1
@@ -59,7 +59,7 @@ C {devices/lab_pin.sym} 220 90 0 1 {name=l5 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 180 120 0 0 {name=l6 sig_type=std_logic lab=KICK}
 C {devices/lab_pin.sym} 220 150 0 1 {name=l7 sig_type=std_logic lab=na}
 C {devices/lab_pin.sym} 220 120 0 1 {name=l8 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=MP2
+C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=MP2[1:0]
 L=16
 W=16
 nf=1
@@ -77,7 +77,7 @@ C {devices/lab_pin.sym} 520 -30 0 1 {name=l9 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l10 sig_type=std_logic lab=KICK}
 C {devices/lab_pin.sym} 520 30 0 1 {name=l11 sig_type=std_logic lab=x2}
 C {devices/lab_pin.sym} 520 0 0 1 {name=l12 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 120 0 0 {name=MCP2
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 120 0 0 {name=MCP2[1:0]
 L=4
 W=16
 nf=1
@@ -96,7 +96,7 @@ C {devices/lab_pin.sym} 480 120 0 0 {name=l14 sig_type=std_logic lab=KICK}
 C {devices/lab_pin.sym} 520 150 0 1 {name=l15 sig_type=std_logic lab=KICK}
 C {devices/lab_pin.sym} 520 120 0 1 {name=l16 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 600 0 0 {name=RD
-L=38.5
+L=40.5
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -112,8 +112,8 @@ spiceprefix=X
 C {devices/lab_pin.sym} 50 570 0 0 {name=l20 sig_type=std_logic lab=na}
 C {devices/lab_pin.sym} 50 630 0 0 {name=l21 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=MNA
-L=8
-W=8
+L=16
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -130,8 +130,8 @@ C {devices/lab_pin.sym} 180 400 0 0 {name=l23 sig_type=std_logic lab=SENSE}
 C {devices/lab_pin.sym} 220 430 0 1 {name=l24 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 220 400 0 1 {name=l25 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 500 400 0 0 {name=MNB[7:0]
-L=8
-W=8
+L=16
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -166,7 +166,7 @@ C {devices/lab_pin.sym} 480 280 0 0 {name=l31 sig_type=std_logic lab=SENSE}
 C {devices/lab_pin.sym} 520 310 0 1 {name=l32 sig_type=std_logic lab=xb}
 C {devices/lab_pin.sym} 520 280 0 1 {name=l33 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 500 600 0 0 {name=RN
-L=560
+L=588.6
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -174,8 +174,8 @@ C {devices/lab_pin.sym} 500 570 0 0 {name=l34 sig_type=std_logic lab=nbs}
 C {devices/lab_pin.sym} 500 630 0 0 {name=l35 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 480 600 0 0 {name=l36 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 400 0 0 {name=MN19[3:0]
-L=8
-W=8
+L=16
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -210,8 +210,8 @@ C {devices/lab_pin.sym} 1080 280 0 0 {name=l42 sig_type=std_logic lab=SENSE}
 C {devices/lab_pin.sym} 1120 310 0 1 {name=l43 sig_type=std_logic lab=x19}
 C {devices/lab_pin.sym} 1120 280 0 1 {name=l44 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 400 0 0 {name=MN18[4:0]
-L=8
-W=8
+L=16
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -245,7 +245,7 @@ C {devices/lab_pin.sym} 1420 250 0 1 {name=l49 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 1380 280 0 0 {name=l50 sig_type=std_logic lab=na}
 C {devices/lab_pin.sym} 1420 310 0 1 {name=l51 sig_type=std_logic lab=x18}
 C {devices/lab_pin.sym} 1420 280 0 1 {name=l52 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 0 0 0 {name=MP19
+C {sky130_fd_pr/pfet_01v8.sym} 1100 0 0 0 {name=MP19[3:0]
 L=8
 W=8
 nf=1
@@ -263,7 +263,7 @@ C {devices/lab_pin.sym} 1120 -30 0 1 {name=l53 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1080 0 0 0 {name=l54 sig_type=std_logic lab=d19}
 C {devices/lab_pin.sym} 1120 30 0 1 {name=l55 sig_type=std_logic lab=d19}
 C {devices/lab_pin.sym} 1120 0 0 1 {name=l56 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1250 0 0 0 {name=MP19C
+C {sky130_fd_pr/pfet_01v8.sym} 1250 0 0 0 {name=MP19C[3:0]
 L=8
 W=8
 nf=1
@@ -281,7 +281,7 @@ C {devices/lab_pin.sym} 1270 -30 0 1 {name=l57 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1230 0 0 0 {name=l58 sig_type=std_logic lab=d19}
 C {devices/lab_pin.sym} 1270 30 0 1 {name=l59 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 1270 0 0 1 {name=l60 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MPY
+C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MPY[3:0]
 L=8
 W=8
 nf=1
@@ -299,7 +299,7 @@ C {devices/lab_pin.sym} 1420 -30 0 1 {name=l61 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l62 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 1420 30 0 1 {name=l63 sig_type=std_logic lab=xy}
 C {devices/lab_pin.sym} 1420 0 0 1 {name=l64 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 120 0 0 {name=MCPY
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 120 0 0 {name=MCPY[3:0]
 L=4
 W=8
 nf=1
@@ -317,7 +317,7 @@ C {devices/lab_pin.sym} 1420 90 0 1 {name=l65 sig_type=std_logic lab=xy}
 C {devices/lab_pin.sym} 1380 120 0 0 {name=l66 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 1420 150 0 1 {name=l67 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 1420 120 0 1 {name=l68 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 0 0 0 {name=MPO
+C {sky130_fd_pr/pfet_01v8.sym} 1700 0 0 0 {name=MPO[4:0]
 L=8
 W=8
 nf=1
@@ -335,7 +335,7 @@ C {devices/lab_pin.sym} 1720 -30 0 1 {name=l69 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1680 0 0 0 {name=l70 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 1720 30 0 1 {name=l71 sig_type=std_logic lab=xo}
 C {devices/lab_pin.sym} 1720 0 0 1 {name=l72 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 120 0 0 {name=MCPO
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 120 0 0 {name=MCPO[4:0]
 L=4
 W=8
 nf=1

@@ -5,17 +5,17 @@ V {}
 S {}
 E {}
 T {PTAT beta multiplier: I = n*VT*ln(8)/R1 with the pair in weak inversion} 0 -160 0 0 0.3 0.3 {}
-T {Every mirror is a self-cascode: an lvt 4/2 device with the same gate sits on the drain of each unit and holds its VDS whatever the supply} 0 -120 0 0 0.25 0.25 {}
-T {unit 4/4 pfet: 16 um2 for mirror matching, VSG about 1.05 V at -40 C} 120 -60 0 0 0.2 0.2 {}
-T {unit 4/4 pfet, diode of the loop with its cascode; KICK is this gate} 420 -60 0 0 0.2 0.2 {}
-T {4/4 nfet diode at 0.3 uA: weak inversion, 16 um2 to hold dVGS mismatch near 1 mV} 120 460 0 0 0.2 0.2 {}
+T {Every mirror is a self-cascode: an lvt 8/4 device with the same gate sits on the drain of each unit and holds its VDS whatever the supply} 0 -120 0 0 0.25 0.25 {}
+T {unit 8/8 pfet: 64 um2, because the loop offset reaches the output divided only by ln 8} 120 -60 0 0 0.2 0.2 {}
+T {unit 8/8 pfet, diode of the loop with its cascode; KICK is this gate} 420 -60 0 0 0.2 0.2 {}
+T {8/8 nfet diode: weak inversion, 64 um2 to hold dVGS mismatch near 0.6 mV} 120 460 0 0 0.2 0.2 {}
 T {8 units of the same nfet: K = 8 gives dVGS about 75 mV at 27 C} 420 460 0 0 0.2 0.2 {}
-T {lvt 4/2 cascodes, gate on SENSE} 420 220 0 0 0.2 0.2 {}
-T {73 um of res_xhigh_po (about 0.53 Mohm) sets 0.14 uA per branch at 27 C} 420 640 0 0 0.2 0.2 {}
+T {lvt 8/4 cascodes, gate on SENSE} 420 220 0 0 0.2 0.2 {}
+T {76.7 um of res_xhigh_po (about 0.55 Mohm) sets the loop current} 420 640 0 0 0.2 0.2 {}
 T {3 units with their cascodes: a = 3 sets the PTAT share of ISUM} 720 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MP1
-L=4
-W=4
+L=8
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -32,8 +32,8 @@ C {devices/lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=KICK}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l3 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l4 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 120 0 0 {name=MCP1
-L=2
-W=4
+L=4
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -50,8 +50,8 @@ C {devices/lab_pin.sym} 180 120 0 0 {name=l6 sig_type=std_logic lab=KICK}
 C {devices/lab_pin.sym} 220 150 0 1 {name=l7 sig_type=std_logic lab=SENSE}
 C {devices/lab_pin.sym} 220 120 0 1 {name=l8 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=MP2
-L=4
-W=4
+L=8
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -68,8 +68,8 @@ C {devices/lab_pin.sym} 480 0 0 0 {name=l10 sig_type=std_logic lab=KICK}
 C {devices/lab_pin.sym} 520 30 0 1 {name=l11 sig_type=std_logic lab=x2}
 C {devices/lab_pin.sym} 520 0 0 1 {name=l12 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 120 0 0 {name=MCP2
-L=2
-W=4
+L=4
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -86,8 +86,8 @@ C {devices/lab_pin.sym} 480 120 0 0 {name=l14 sig_type=std_logic lab=KICK}
 C {devices/lab_pin.sym} 520 150 0 1 {name=l15 sig_type=std_logic lab=KICK}
 C {devices/lab_pin.sym} 520 120 0 1 {name=l16 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=MN1
-L=4
-W=4
+L=8
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -104,8 +104,8 @@ C {devices/lab_pin.sym} 180 400 0 0 {name=l18 sig_type=std_logic lab=SENSE}
 C {devices/lab_pin.sym} 220 430 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 220 400 0 1 {name=l20 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 500 400 0 0 {name=MN2[7:0]
-L=4
-W=4
+L=8
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -122,8 +122,8 @@ C {devices/lab_pin.sym} 480 400 0 0 {name=l22 sig_type=std_logic lab=SENSE}
 C {devices/lab_pin.sym} 520 430 0 1 {name=l23 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 520 400 0 1 {name=l24 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 280 0 0 {name=MCN2[7:0]
-L=2
-W=4
+L=4
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -140,7 +140,7 @@ C {devices/lab_pin.sym} 480 280 0 0 {name=l26 sig_type=std_logic lab=SENSE}
 C {devices/lab_pin.sym} 520 310 0 1 {name=l27 sig_type=std_logic lab=x3}
 C {devices/lab_pin.sym} 520 280 0 1 {name=l28 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 500 580 0 0 {name=R1
-L=73
+L=76.7
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -148,8 +148,8 @@ C {devices/lab_pin.sym} 500 550 0 0 {name=l29 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 500 610 0 0 {name=l30 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 480 580 0 0 {name=l31 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MPO[2:0]
-L=4
-W=4
+L=8
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -166,8 +166,8 @@ C {devices/lab_pin.sym} 780 0 0 0 {name=l33 sig_type=std_logic lab=KICK}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l34 sig_type=std_logic lab=xo}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l35 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 120 0 0 {name=MCPO[2:0]
-L=2
-W=4
+L=4
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -12,7 +12,7 @@ def run_post(tmp_path, log, temp="27"):
                           text=True, env={**os.environ, "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_TEMP": temp})
 
 
-def log(ptat=0.132, ctat_lin=0.328, ctat_nl=0.184):
+def log(ptat=0.1706, ctat_lin=0.2997, ctat_nl=0.0888):
     return f"intended_ptat_ua = {ptat}\nintended_ctat_lin_ua = {ctat_lin}\nintended_ctat_nl_ua = {ctat_nl}\n"
 
 
@@ -21,8 +21,8 @@ def test_live_loops_pass(tmp_path):
 
 
 def test_a_dead_loop_fails_whichever_it_is(tmp_path):
-    assert run_post(tmp_path, log(ptat=0.0132)).returncode == 1
-    assert run_post(tmp_path, log(ctat_nl=0.0184)).returncode == 1
+    assert run_post(tmp_path, log(ptat=0.01706)).returncode == 1
+    assert run_post(tmp_path, log(ctat_nl=0.00888)).returncode == 1
 
 
 def test_the_ptat_design_current_follows_temperature(tmp_path):

@@ -1,0 +1,79 @@
+"""Supply sensitivity of each reference generator's own output, from 1.62 to 1.98 V."""
+import argparse
+import subprocess
+import sys
+from pathlib import Path
+
+import spice
+import xhigh
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ("ibias_ptat", "ibias_ctat_lin", "ibias_ctat_nl", "ibias_startup", "ibias_trim", "ibias_dac_bias")
+GENERATORS = (("ptat", "ibias_ptat", "KP", "SP"), ("ctat_lin", "ibias_ctat_lin", "KL", "SL"),
+              ("ctat_nl", "ibias_ctat_nl", "KN", "SN"))
+PASSIVES = {"tt": "typical", "ss": "high", "ff": "low", "sf": "typical", "fs": "typical"}
+SUPPLIES = (1.62, 1.8, 1.98)
+TRIM_CODE = 16
+LIMIT_PCT_PER_V = 1.5
+
+
+def deck(process, temp, netlists):
+    """The core opened at ISUM: each generator feeds the trim through its own 0 V ammeter."""
+    passive = PASSIVES[process]
+    text = "".join((netlists / f"{cell}.spice").read_text() for cell in CELLS)
+    lines = ["* generator supply sweep", spice.kit_header(process, temp, SUPPLIES[1], passive, passive),
+             xhigh.restore_tc(text, temp), "Vsup VDD 0 dc {vdd}"]
+    for name, cell, kick, sense in GENERATORS:
+        lines += [f"x{name} VDD 0 out_{name} {kick} {sense} {cell}", f"Vout_{name} out_{name} ISUM 0"]
+    lines += ["xstartup VDD 0 KP KL KN SP SL SN ibias_startup",
+              "xtrim VDD 0 ISUM IREF T4 T3 T2 T1 T0 ibias_trim",
+              "xbias VDD 0 IREF VBN VBC ibias_dac_bias"]
+    lines += [f"Vt{4 - k} T{4 - k} 0 dc {SUPPLIES[1] if (TRIM_CODE >> (4 - k)) & 1 else 0}" for k in range(5)]
+    lines += [".nodeset v(xstartup.s)=0", ".control"]
+    for index, vdd in enumerate(SUPPLIES):
+        lines += [f"alter vsup dc = {vdd}", "op"]
+        for name, *_ in GENERATORS:
+            lines += [f"let {name}_{index} = i(vout_{name})*1e6", f'echo "{name}_{index} = $&{name}_{index}"']
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def sweep(process, temp, netlists, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    figures = spice.run_deck(folder, deck(process, temp, netlists), name="generators",
+                             expect=tuple(f"{name}_{k}" for name, *_ in GENERATORS for k in range(3)))
+    rows = {}
+    for name, *_ in GENERATORS:
+        low, mid, high = (figures[f"{name}_{k}"][-1] for k in range(3))
+        if not mid > 0:
+            raise spice.SpiceError(f"{name} sources {mid:.4g} uA into ISUM at {process}, {temp:g} C; it is not alive")
+        rows[name] = (mid, (high - low) / mid / (SUPPLIES[-1] - SUPPLIES[0]) * 100)
+    return rows
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--process", default="tt", choices=sorted(PASSIVES))
+    parser.add_argument("--temps", default="-40,105")
+    parser.add_argument("--netlists", default=str(ROOT / "build"))
+    arguments = parser.parse_args()
+
+    worst = 0.0
+    print("| Generator | Corner | Output at 1.8 V (uA) | Supply sensitivity (%/V) |")
+    print("|---|---|---|---|")
+    for temp in map(float, arguments.temps.split(",")):
+        folder = ROOT / "build" / "generators" / f"{arguments.process}_{temp:g}"
+        rows = sweep(arguments.process, temp, Path(arguments.netlists), folder)
+        for name, (current, slope) in rows.items():
+            print(f"| {name} | {arguments.process}, {temp:g} C | {current:.4f} | {slope:+.2f} |")
+            worst = max(worst, abs(slope))
+    print(f"worst_pct_per_v = {worst:.4g}")
+    return 0 if worst <= LIMIT_PCT_PER_V else 1
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SpiceError, xhigh.XhighError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
