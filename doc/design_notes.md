@@ -8,12 +8,14 @@ restored from its model card unless an entry says otherwise.
 
 - **No room for a follower-copied VSG.** The first linear-CTAT plan copied the pfet diode's
   VSG onto its resistor through matched followers. A 4/1 pfet diode needs about 1.05 V at
-  ss_cold and an nfet about 0.54 V, which leaves nothing of a 1.62 V supply. R2 now sits
-  directly across the diode MP17, and the Widlar current sinks both, so the CTAT current is
-  the difference I(MNB) - I(MP17), formed at ISUM by two mirrors.
+  ss_cold and an nfet about 0.54 V, which leaves nothing of a 1.62 V supply. R2 therefore sits
+  directly across the diode MP17, and a Widlar sink at node A feeds both, so I(R2) is
+  I(MNB) - I(MP17). The difference is formed at a second node Q (see the mismatch entry below).
 - **MP17 starved.** With 3 Widlar units into node A, R2 took all the current and MP17 sat at
-  0.64 V VSG, so the output went negative. Seven units keep MP17 conducting at -40 C, where
-  the Widlar current is lowest and I(R2) highest.
+  0.64 V VSG, so the output went negative. The sink must stay above VSG17/R2 at -40 C, where
+  the Widlar current is lowest and I(R2) highest. Four 8/8 units now sink about 1.0 uA there
+  against about 0.85 uA in R2. MP17 cannot turn off, because its VSG falls with its current,
+  but the CTAT slope would flatten at the cold end if the sink fell further.
 - **Scaled devices did not mirror units.** A W = 16 um pfet meant to carry eight times a
   W = 2 um unit carried 4.7 times, because the kit bins by width. Every ratio is now made of
   repeated unit instances.
@@ -45,14 +47,64 @@ restored from its model card unless an entry says otherwise.
   ramp it carries 5.0% of its intended current (81.5% after a 1 ms ramp, startup bench,
   ss_cold). The kick must hold until the loop is near its operating point. This is open.
 
-- **Line after the redesign.** With the redesigned nonlinear CTAT the full scale moves 4.7%
-  over the sink and supply grid at -40 C (tt), 5.3% at ss_cold and 4.2% at ff_hot, where the
-  first cell moved at most 1.32% (line bench, signoff run). The spread is largest at -40 C
-  and falls to 1.2 to 1.5% at 105 C. The cause is not found yet. This is open.
-- **Untrimmed spread at ff_hot.** The untrimmed full scale is +15.2% at ff_hot (fs bench), and
-  mismatch takes it to +25% to +29% in 6 of 20 lin samples, beyond the trim's reach of
-  -22.5%, so those samples stop at lin's liveness check. The untrimmed budget is -16.5% to
-  +18%. This is open.
+- **Every generator followed the supply.** With the redesigned nonlinear CTAT the full scale
+  moved 4.7% over the sink and supply grid at -40 C (tt), 5.3% at ss_cold and 4.2% at
+  ff_hot (line bench). Each loop pfet ran at VSD = VDD - 0.5 V against its diode's VSG, and
+  each Widlar nfet's drain sat on KICK, one VSG below VDD. The nonlinear-CTAT loop current
+  rose 10.7 %/V at -40 C and the cell's exponent multiplied that by 2.8 (+50 %/V of its own
+  output). The old linear CTAT fell 25 %/V, because its sink at A ran with its drain on A and
+  its output was a small difference. The two slopes cancelled only near 105 C. Every mirror
+  in the three cells is now a self-cascode: a low-Vt device (pfet_01v8_lvt or nfet_01v8_lvt)
+  with the same gate sits on the drain of each matched unit and holds that unit's VDS between
+  0.1 and 0.6 V whatever the supply. The lower Vt of the cascode sets the unit's VDS, so no
+  bias line is needed. At ss, -40 C and 1.62 V every matched unit keeps at least 0.1 V of VDS
+  and the lowest cascode VDS is 0.28 V (MCN2 of the linear CTAT). Each generator's own output now moves less than 0.8 %/V at tt
+  from -40 to 105 C (table below).
+- **Linear CTAT lost in mismatch.** Its output was seven Widlar units sourced through the
+  loop pfets minus a copy of the diode MP17 through 1 um pfets and an nfet mirror, about
+  2.3 uA minus 1.55 uA at 27 C. The two 2.3 uA halves came through different mirrors and
+  referred to the single 4/4 nfet diode, so each mirror's error reached the output three
+  times over. Its own output spread 13.5% (sigma/mean over 20 fixed-seed mismatch samples at
+  tt and 27 C, all devices of the core in mismatch, generator currents read at ISUM). Node Q
+  now receives a copy of the sink from four units that match MNB unit for unit, and gives
+  back a copy of MP17 from five matched 16/4 units. Its pfet diode MPQ therefore carries
+  I(R2), and MPO copies that into ISUM with no other term. Both subtracted currents refer to
+  devices beside their own copies, and the sink is only 1.6 times I(R2) at 27 C. The same
+  samples give 1.6%.
+- **Loop offsets of the nonlinear CTAT and the PTAT.** With the linear CTAT mended, the
+  nonlinear CTAT spread 6.1% of its own output. A loop offset moves I1 by the offset over
+  n*VT*ln 8, and I3 moves 2.8 times as much. Two 16/16 loop pfets a side, 16/16 loop nfets
+  and 16/16 pair units brought it to 2.3%. The PTAT cell spread 4.5% with 4/4 units and
+  2.0% with 8/8 units. The W/L of every loop device is unchanged, so each SENSE diode still
+  carries its loop's unit current.
+- **Re-weighting.** The cascodes move each generator's output by a few percent, so the sum
+  was set again: three PTAT units, four MPO units of the linear CTAT against four of MPQ, and
+  five MPO units of the nonlinear CTAT against four of MPY. The unit counts alone gave either
+  71 ppm/C at -4.5% or 42 ppm/C at +5.1% untrimmed, so the second set was kept and every
+  resistor was lengthened by 5.1% (R1 76.7 um, RW 236.5 um, R2 1366 um, RN 588.6 um and
+  RD 40.5 um, which keeps dV = I1*RD). At tt the tc bench reads 44.5 ppm/C and the fs bench
+  reads an untrimmed full scale of -0.04%.
+
+### Supply sensitivity of each generator
+
+Each generator's current into ISUM, swept from 1.62 to 1.98 V with the core at trim code
+10000 (`make generators`, which runs `benches/generators.py` on the schematic netlists), in
+%/V of its own output at 1.8 V. The limit is 1.5 %/V.
+
+| Generator | Corner | Before (%/V) | After (%/V) |
+|---|---|---|---|
+| ptat | tt, -40 C | +8.66 | +0.18 |
+| ptat | tt, 105 C | +5.47 | +0.18 |
+| ptat | ss, -40 C | +8.75 | +0.19 |
+| ptat | ff, 105 C | +5.42 | +0.16 |
+| ctat_lin | tt, -40 C | -24.65 | +0.08 |
+| ctat_lin | tt, 105 C | -37.78 | +0.12 |
+| ctat_lin | ss, -40 C | -24.51 | +0.09 |
+| ctat_lin | ff, 105 C | -37.48 | +0.11 |
+| ctat_nl | tt, -40 C | +50.49 | +0.70 |
+| ctat_nl | tt, 105 C | +29.73 | +0.79 |
+| ctat_nl | ss, -40 C | +52.22 | +0.77 |
+| ctat_nl | ff, 105 C | +28.68 | +0.71 |
 
 ## Trim mirror
 
@@ -87,7 +139,8 @@ restored from its model card unless an entry says otherwise.
   alive check, and signoff counts a bench that stops as a crash rather than a catch (seen on a
   two-fault test project: the fault whose bench exited 1 was reported as not caught). The
   fault is now the PTAT output drawn as one unit instead of three. Every loop still runs, the
-  trim still reaches full scale at 27 C, and tc reads 841 ppm/C at tt against 300.
+  trim still reaches full scale at 27 C, and tc reads 792.5 ppm/C at tt against 300 with the
+  self-cascoded cells.
 - **Settling read a ringing tail.** At ss_cold the trapezoidal rule rang by 0.7% from step to
   step on the low-range output, and settle reported the waveform as still moving. The
   transient benches now integrate with Gear.
