@@ -13,6 +13,7 @@ T {8 units of the same nfet: K = 8 gives dVGS about 75 mV at 27 C} 420 460 0 0 0
 T {lvt 8/4 cascodes, gate on SENSE} 420 220 0 0 0.2 0.2 {}
 T {76.7 um of res_xhigh_po (about 0.55 Mohm) sets the loop current} 420 640 0 0 0.2 0.2 {}
 T {3 units with their cascodes: a = 3 sets the PTAT share of ISUM} 720 -60 0 0 0.2 0.2 {}
+T {0.45 x 0.45 clamp, reverse biased in use. At ss, 1.62 V and 80 C gmin stepping ran s2 far below VSS, where the xhigh body model overflows, and the bench stopped on the error} 200 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MP1
 L=8
 W=8
@@ -183,6 +184,14 @@ C {devices/lab_pin.sym} 820 90 0 1 {name=l36 sig_type=std_logic lab=xo}
 C {devices/lab_pin.sym} 780 120 0 0 {name=l37 sig_type=std_logic lab=KICK}
 C {devices/lab_pin.sym} 820 150 0 1 {name=l38 sig_type=std_logic lab=ISUM}
 C {devices/lab_pin.sym} 820 120 0 1 {name=l39 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/diode.sym} 300 700 0 0 {name=DCL
+model=diode_pw2nd_05v5
+area=0.2025
+perim=1.8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 300 670 0 0 {name=l40 sig_type=std_logic lab=s2}
+C {devices/lab_pin.sym} 300 730 0 0 {name=l41 sig_type=std_logic lab=VSS}
 C {devices/iopin.sym} 0 -350 0 0 {name=p1 lab=SENSE}
 C {devices/iopin.sym} 0 -320 0 0 {name=p2 lab=VDD}
 C {devices/iopin.sym} 0 -290 0 0 {name=p3 lab=VSS}

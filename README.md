@@ -39,27 +39,29 @@ Power Applications" (sections II.A to II.D).
 
 Figures are from ngspice on the schematic netlists, with the res_xhigh_po body TC restored
 from its model card, from the bench named in the last column. The tt, ss_cold and ff_hot
-columns come from `signoff run signoff/ibias.toml` on this tree. A figure marked * comes from
-`signoff sim signoff/ibias.toml BENCH --corner C --samples 0` on the tree before the nonlinear
-CTAT was redesigned, and one marked † comes from the same command on this tree. No figure comes from an extracted layout or from the model, because
+columns come from `signoff run signoff/ibias.toml` on the tree before the generators were
+cascoded. A figure marked * comes from `signoff sim signoff/ibias.toml BENCH --corner C
+--samples 0` on the tree before the nonlinear CTAT was redesigned, and one marked † comes from
+the same command on this tree. No figure comes from an extracted layout or from the model, because
 neither exists yet. Every unmet row is listed in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | function: worst code error | at most 7% | 0.088% | 2.05% | 2.58% | function |
-| tc_ref: box TC of IREF, -40 to 105 C | at most 300 ppm/C | 22.3 | 40.2 | 22.7 | tc |
+| tc_ref: box TC of IREF, -40 to 105 C | at most 300 ppm/C | 44.5 † | 155.0 † | 131.1 † | tc |
 | tc_ref_mismatch: worst of 20 samples | at most 300 ppm/C | 174.5 | | | tc |
-| fs_low at -40, 27, 105 C | 117.18 to 134.82 uA | 125.6 to 126.0 | 123.7 to 124.4 | 128.3 to 128.6 | fs |
-| fs_high at -40, 27, 105 C | 937.44 to 1078.56 uA | 1005.0 to 1007.6 | 989.5 to 994.8 | 1026.5 to 1028.4 | fs |
-| untrimmed full scale (reported) | none | +2.8% | -5.1% | +15.2% | fs |
+| fs_low at -40, 27, 105 C | 117.18 to 134.82 uA | 125.9 to 126.2 † | 124.4 to 126.7 † | 124.7 to 127.1 † | fs |
+| fs_high at -40, 27, 105 C | 937.44 to 1078.56 uA | 1007.5 to 1009.8 † | 995.4 to 1013.8 † | 997.4 to 1016.5 † | fs |
+| untrimmed full scale (reported) | none | -0.04% † | -8.0% † | +12.3% † | fs |
+| untrimmed full scale, sigma/mean over 20 samples (reported) | none | 1.74% † | | | fs |
 | noise at 100 kHz, 1.008 mA | at most 40 pA/rtHz | 34.1 | 29.8 | 42.1, missed | noise |
 | settle_ramp (high code 63, low code 1) | at most 1000 us | 500, 534 | output 7.3% low at 1.5 ms, missed | 332, 358 | settle |
 | settle_range (both directions) | at most 1000 us | 230, 234 | 328, 339 * | 162, 188 * | settle |
-| line_low, line_high (worst temperature) | at most 1.5% | 4.68%, missed | 5.25%, missed | 4.15%, missed | line |
+| line_low, line_high (worst temperature) | at most 1.5% | 0.30%, 0.30% † | 0.29%, 0.30% † | 0.31%, 0.31% † | line |
 | iq, high range, codes 0, 32, 63 | at most 50 uA (tt) | 18.8 uA | | | iq |
 | trim span down, up; largest step | 20%, 20%; 1.5% | 22.5%, 21.1%; 1.41% | 22.5%, 21.1%; 1.41% | 22.5%, 21.1%; 1.41% | trim |
-| startup, 10 us and 1 ms ramps | at least 90% | 67%, missed | 4.9%, missed | 100% | startup |
-| loop_margin | at least 6 dB | 9.06 dB † | 8.86 dB † | 9.13 dB † | loops |
+| startup, 10 us and 1 ms ramps | at least 90% | 14.8%, missed † | 4.9%, missed | 100% | startup |
+| loop_margin | at least 6 dB | 8.81 dB † | 8.68 dB † | 8.85 dB † | loops |
 | DNL, INL over 20 samples, both ranges | 0.5 LSB, 1 LSB | worst 0.17 and 0.11 LSB over the samples that ran | | 6 of 20 samples stop, untrimmed LSB 25% to 29% high; 3 ss_cold samples stop on an ngspice overflow | lin |
 
 ## Use

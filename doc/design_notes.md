@@ -52,31 +52,33 @@ restored from its model card unless an entry says otherwise.
   ff_hot (line bench). Each loop pfet ran at VSD = VDD - 0.5 V against its diode's VSG, and
   each Widlar nfet's drain sat on KICK, one VSG below VDD. The nonlinear-CTAT loop current
   rose 10.7 %/V at -40 C and the cell's exponent multiplied that by 2.8 (+50 %/V of its own
-  output). The old linear CTAT fell 25 %/V, because its sink at A ran with its drain on A and
-  its output was a small difference. The two slopes cancelled only near 105 C. Every mirror
+  output). The old linear CTAT fell 25 %/V, because the drain of its sink sat on node A, which
+  follows VDD, and its output was a small difference. The two slopes cancelled only near 105 C. Every mirror
   in the three cells is now a self-cascode: a low-Vt device (pfet_01v8_lvt or nfet_01v8_lvt)
   with the same gate sits on the drain of each matched unit and holds that unit's VDS between
   0.1 and 0.6 V whatever the supply. The lower Vt of the cascode sets the unit's VDS, so no
   bias line is needed. At ss, -40 C and 1.62 V every matched unit keeps at least 0.1 V of VDS
-  and the lowest cascode VDS is 0.28 V (MCN2 of the linear CTAT). Each generator's own output now moves less than 0.8 %/V at tt
-  from -40 to 105 C (table below).
+  and the lowest cascode VDS is 0.28 V (MCN2 of the linear CTAT). Each generator's own output
+  now moves less than 0.8 %/V at tt, ss and ff (table below), and the line bench reads at
+  most 0.30% at tt, 0.30% at ss_cold and 0.31% at ff_hot.
 - **Linear CTAT lost in mismatch.** Its output was seven Widlar units sourced through the
   loop pfets minus a copy of the diode MP17 through 1 um pfets and an nfet mirror, about
   2.3 uA minus 1.55 uA at 27 C. The two 2.3 uA halves came through different mirrors and
   referred to the single 4/4 nfet diode, so each mirror's error reached the output three
-  times over. Its own output spread 13.5% (sigma/mean over 20 fixed-seed mismatch samples at
-  tt and 27 C, all devices of the core in mismatch, generator currents read at ISUM). Node Q
-  now receives a copy of the sink from four units that match MNB unit for unit, and gives
-  back a copy of MP17 from five matched 16/4 units. Its pfet diode MPQ therefore carries
-  I(R2), and MPO copies that into ISUM with no other term. Both subtracted currents refer to
-  devices beside their own copies, and the sink is only 1.6 times I(R2) at 27 C. The same
-  samples give 1.6%.
+  times over, and its own output spread 12.6% (table below). Node Q now receives a copy of
+  the sink from four units that match MNB unit for unit, and gives back a copy of MP17 from
+  five matched 16/4 units. Its pfet diode MPQ therefore carries I(R2), and MPO copies that
+  into ISUM with no other term. Both subtracted currents refer to devices beside their own
+  copies, and the sink is only 1.6 times I(R2) at 27 C. The spread is now 1.7%.
 - **Loop offsets of the nonlinear CTAT and the PTAT.** With the linear CTAT mended, the
-  nonlinear CTAT spread 6.1% of its own output. A loop offset moves I1 by the offset over
-  n*VT*ln 8, and I3 moves 2.8 times as much. Two 16/16 loop pfets a side, 16/16 loop nfets
-  and 16/16 pair units brought it to 2.3%. The PTAT cell spread 4.5% with 4/4 units and
-  2.0% with 8/8 units. The W/L of every loop device is unchanged, so each SENSE diode still
-  carries its loop's unit current.
+  nonlinear CTAT set the spread. A loop offset moves I1 by the offset over n*VT*ln 8, and I3
+  moves 2.8 times as much. With a 1 mV source in series with one gate, I3 moved 4.6% for
+  MNA, 2.9% for one of the two MP1 units and 0.7% for one MN18 unit. The loop pfets are now
+  two 16/16 units a side, the loop nfets and the pair units are 16/16, and the mirrors to
+  ISUM are four 8/8 units a side. 16/16 output mirrors gained nothing measurable, and more
+  loop area would add to the gate load that the start-up kick must charge. The PTAT loop and
+  output went from 4/4 to 8/8 units. The W/L of every loop device is unchanged, so each SENSE
+  diode still carries its loop's unit current.
 - **Re-weighting.** The cascodes move each generator's output by a few percent, so the sum
   was set again: three PTAT units, four MPO units of the linear CTAT against four of MPQ, and
   five MPO units of the nonlinear CTAT against four of MPY. The unit counts alone gave either
@@ -84,12 +86,34 @@ restored from its model card unless an entry says otherwise.
   resistor was lengthened by 5.1% (R1 76.7 um, RW 236.5 um, R2 1366 um, RN 588.6 um and
   RD 40.5 um, which keeps dV = I1*RD). At tt the tc bench reads 44.5 ppm/C and the fs bench
   reads an untrimmed full scale of -0.04%.
+- **Untrimmed full scale at the corners.** The fs bench reads -8.0% at ss_cold and +12.3% at
+  ff_hot (-0.04% at tt). With 3 sigma of mismatch (5.2%) both stay inside the -16% to +27%
+  that the trim corrects with a step spared.
+- **Overflow in tc at ss_cold.** At ss, 1.62 V and 80 C the tc bench stopped on "1.3e208 out
+  of range for ^" during dynamic gmin stepping, although the point it then reached was right
+  (IREF 3.935 uA, every loop alive). A 0.45 x 0.45 pw2nd clamp on s2 of the PTAT cell, as on
+  na of the nonlinear CTAT, lets gmin stepping finish on the same point, so the xhigh body
+  of R1 was the one that ran away. tc at ss_cold then reads 155 ppm/C.
+- **TC at the corners.** The tc bench reads 44.5 ppm/C at tt, 155 at ss_cold and 131 at
+  ff_hot, where the cells before the cascodes gave 22.3, 40.2 and 22.7. At ss_cold IREF
+  falls by 2.2% from -40 to 90 C, and at ff_hot it rises by 0.8% from 80 to 105 C, so the
+  first-order balance now moves with the corner. Both are inside the 250 ppm/C corner budget
+  and the limit of 300, and the stretch goal of 150 is missed at ss_cold. The cause is not
+  isolated yet. This is open.
+- **Start-up load.** The larger loop devices put about 3,700 um2 of gate on SN of the
+  nonlinear CTAT (830 um2 before) and 1,280 um2 on KN (512 um2). With the present start-up
+  cell, 100 us after a 10 us ramp at tt the nonlinear-CTAT loop carries 14.8% of its intended
+  current (startup bench). A 3 ms transient of the same deck reaches the intended 88.9 nA by
+  1 ms, so there is no second stable state, only a slow charge. This is open with the
+  start-up row.
 
 ### Supply sensitivity of each generator
 
 Each generator's current into ISUM, swept from 1.62 to 1.98 V with the core at trim code
 10000 (`make generators`, which runs `benches/generators.py` on the schematic netlists), in
-%/V of its own output at 1.8 V. The limit is 1.5 %/V.
+%/V of its own output at 1.8 V. The limit is 1.5 %/V. The ss and ff rows take the
+passives of ss_cold and ff_hot (`--process ss` or `ff`), and the before column is the same
+script on the netlists of the cells before the cascodes.
 
 | Generator | Corner | Before (%/V) | After (%/V) |
 |---|---|---|---|
@@ -105,6 +129,22 @@ Each generator's current into ISUM, swept from 1.62 to 1.98 V with the core at t
 | ctat_nl | tt, 105 C | +29.73 | +0.79 |
 | ctat_nl | ss, -40 C | +52.22 | +0.77 |
 | ctat_nl | ff, 105 C | +28.68 | +0.71 |
+
+### Mismatch of each generator
+
+Sigma/mean of each generator's own current into ISUM over 20 fixed-seed mismatch samples at
+tt, 27 C and 1.8 V, with every device of the core in mismatch (`benches/generators.py
+--samples 20`). The share is the generator's part of the untrimmed IREF spread, its
+sigma/mean times its fraction of ISUM.
+
+| Generator | Before (%) | After (%) | Share of IREF after (%) | Share allowed (%) |
+|---|---|---|---|---|
+| ptat | 5.05 | 2.17 | 0.39 | 0.8 |
+| ctat_lin | 12.56 | 1.70 | 0.62 | 1.2 |
+| ctat_nl | 3.95 | 2.28 | 1.05 | 1.2 |
+
+The fs bench over its 20 samples at tt gives an untrimmed sigma/mean of 1.74% (from -3.05% to
++2.24%), with the trim mirror included, against a limit of 2%.
 
 ## Trim mirror
 
