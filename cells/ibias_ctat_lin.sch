@@ -5,16 +5,16 @@ V {}
 S {}
 E {}
 T {Linear CTAT: R2 sits across the diode MP17, so I(R2) = VSG17/R2 exactly. Q receives a copy of I(MNB) and gives back a copy of I(MP17), so its diode MPQ carries I(R2), which MPO copies into ISUM} 0 -240 0 0 0.3 0.3 {}
-T {Widlar loop: I = n*VT*ln(8)/RW; it sets the bias of MP17. Every mirror is a self-cascode with an lvt device on the drain, so no current follows the supply} 0 -200 0 0 0.25 0.25 {}
+T {Widlar loop, I = n*VT*ln(8)/RW, biases MP17. Every mirror is a self-cascode with an lvt device on the drain, so no current follows the supply} 0 -200 0 0 0.25 0.25 {}
 T {unit 4/4 pfet, mirror of the Widlar loop, with its lvt 4/2 cascode} 120 -60 0 0 0.2 0.2 {}
-T {unit 4/4 pfet, loop diode; KICK is this gate} 420 -60 0 0 0.2 0.2 {}
+T {unit 4/4 pfet, loop diode with its cascode. KICK is this gate} 420 -60 0 0 0.2 0.2 {}
 T {unit 4/4 nfet diode of the Widlar pair} 120 460 0 0 0.2 0.2 {}
 T {8 units: K = 8 keeps the positive return ratio near 1/(1 + ln 8) = 0.33} 420 460 0 0 0.2 0.2 {}
 T {lvt 4/2 cascodes, gate on SENSE} 420 220 0 0 0.2 0.2 {}
 T {236.5 um of res_high_po sets about 0.3 uA per branch} 420 640 0 0 0.2 0.2 {}
 T {4 units of 8/8 sink about 1 uA into A at -40 C, just above VSG17/R2 where the Widlar current is lowest. A small MP17 current keeps the copy of it small} 720 460 0 0 0.2 0.2 {}
-T {5 units of 16/4 pfet: wide, so MP17 sits in weak inversion where VSG falls almost linearly with temperature; 64 um2 a unit for the copy MPC} 1020 -60 0 0 0.2 0.2 {}
-T {1366 um of res_high_po (about 1.1 Mohm); its TC is kept by the kit model} 1320 -160 0 0 0.2 0.2 {}
+T {5 units of 16/4 pfet. Wide, so MP17 sits in weak inversion where VSG falls almost linearly with temperature, and 64 um2 a unit for the copy MPC} 1020 -60 0 0 0.2 0.2 {}
+T {1366 um of res_high_po, about 1.4 Mohm, sets I(R2) near 0.72 uA at 27 C. The kit model keeps its TC} 1320 -160 0 0 0.2 0.2 {}
 T {copy of MP17, same 5 units, into Q. Its VSD is the VSG of MPQ, close to that of MP17} 1320 -60 0 0 0.2 0.2 {}
 T {copy of MNB, same 4 units and cascodes, out of Q} 1320 460 0 0 0.2 0.2 {}
 T {4 units of 8/8 pfet with lvt 8/4 cascodes: the diode carries I(MNQ) - I(MPC) = I(R2)} 1620 -60 0 0 0.2 0.2 {}

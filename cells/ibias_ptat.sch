@@ -7,11 +7,11 @@ E {}
 T {PTAT beta multiplier: I = n*VT*ln(8)/R1 with the pair in weak inversion} 0 -160 0 0 0.3 0.3 {}
 T {Every mirror is a self-cascode: an lvt 8/4 device with the same gate sits on the drain of each unit and holds its VDS whatever the supply} 0 -120 0 0 0.25 0.25 {}
 T {unit 8/8 pfet: 64 um2, because the loop offset reaches the output divided only by ln 8} 120 -60 0 0 0.2 0.2 {}
-T {unit 8/8 pfet, diode of the loop with its cascode; KICK is this gate} 420 -60 0 0 0.2 0.2 {}
+T {unit 8/8 pfet, diode of the loop with its cascode. KICK is this gate} 420 -60 0 0 0.2 0.2 {}
 T {8/8 nfet diode: weak inversion, 64 um2 to hold dVGS mismatch near 0.6 mV} 120 460 0 0 0.2 0.2 {}
 T {8 units of the same nfet: K = 8 gives dVGS about 75 mV at 27 C} 420 460 0 0 0.2 0.2 {}
 T {lvt 8/4 cascodes, gate on SENSE} 420 220 0 0 0.2 0.2 {}
-T {76.7 um of res_xhigh_po (about 0.55 Mohm) sets the loop current} 420 640 0 0 0.2 0.2 {}
+T {76.7 um of res_xhigh_po (about 0.56 Mohm) sets 0.12 uA per branch at 27 C} 420 640 0 0 0.2 0.2 {}
 T {3 units with their cascodes: a = 3 sets the PTAT share of ISUM} 720 -60 0 0 0.2 0.2 {}
 T {0.45 x 0.45 clamp, reverse biased in use. At ss, 1.62 V and 80 C gmin stepping ran s2 far below VSS, where the xhigh body model overflows, and the bench stopped on the error} 200 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MP1

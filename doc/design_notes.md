@@ -89,14 +89,24 @@ restored from its model card unless an entry says otherwise.
 - **Untrimmed full scale at the corners.** The fs bench reads -8.0% at ss_cold and +12.3% at
   ff_hot (-0.04% at tt). With 3 sigma of mismatch (5.2%) both stay inside the -16% to +27%
   that the trim corrects with a step spared.
-- **Overflow in tc at ss_cold.** At ss, 1.62 V and 80 C the tc bench stopped on "1.3e208 out
-  of range for ^" during dynamic gmin stepping, although the point it then reached was right
-  (IREF 3.935 uA, every loop alive). A 0.45 x 0.45 pw2nd clamp on s2 of the PTAT cell, as on
-  na of the nonlinear CTAT, lets gmin stepping finish on the same point, so the xhigh body
-  of R1 was the one that ran away. tc at ss_cold then reads 155 ppm/C.
+- **Overflow in tc at ss_cold and in mismatch samples.** At ss, 1.62 V and 80 C the tc bench
+  stopped on "1.3e208 out of range for ^" during dynamic gmin stepping, although the point it
+  then reached was right (IREF 3.935 uA, every loop alive). A 0.45 x 0.45 pw2nd clamp on s2
+  of the PTAT cell, as on na of the nonlinear CTAT, lets gmin stepping finish on the same
+  point, so the xhigh body of R1 was the one that ran away. tc at ss_cold then reads
+  155 ppm/C. The tc bench over 20 mismatch samples at tt then stopped the same way in the
+  trim search of samples 4 and 5. A third clamp, on SENSE of the nonlinear CTAT (the other end
+  of RD), let the trim-search deck of all 20 seeds finish without an error, where the same
+  deck without it failed on seeds 4 and 5.
+- **Loop replicas.** The replica currents on KICK at tt, 27 C and 1.8 V are now 0.1706 uA
+  (PTAT), 0.2997 uA (linear CTAT) and 0.0888 uA (nonlinear CTAT), in place of 0.132, 0.328 and
+  0.184 uA, because the loop pfets are now larger or self-cascoded and the 4/4 replica on KICK
+  no longer copies them one to one. Against the same laws, the replicas sit between -9% (ss,
+  -40 C) and +14% (ff, 105 C) of their design values, inside the 30% that the alive check
+  allows.
 - **TC at the corners.** The tc bench reads 44.5 ppm/C at tt, 155 at ss_cold and 131 at
   ff_hot, where the cells before the cascodes gave 22.3, 40.2 and 22.7. At ss_cold IREF
-  falls by 2.2% from -40 to 90 C, and at ff_hot it rises by 0.8% from 80 to 105 C, so the
+  falls by 2.2% from -40 to 90 C, and at ff_hot it rises by 0.9% from 80 to 105 C, so the
   first-order balance now moves with the corner. Both are inside the 250 ppm/C corner budget
   and the limit of 300, and the stretch goal of 150 is missed at ss_cold. The cause is not
   isolated yet. This is open.
