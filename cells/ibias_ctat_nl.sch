@@ -12,7 +12,6 @@ T {lvt 16/4 cascode of MP1, gate on KICK} 120 80 0 0 0.2 0.2 {}
 T {2 units of 16/16 pfet, loop diode with lvt cascodes. KICK is this gate} 420 -60 0 0 0.2 0.2 {}
 T {40.5 um of res_xhigh_po in series with the output of MP1: dV = I1*RD, about 40 mV, and the loop equation does not see it} 120 640 0 0 0.2 0.2 {}
 T {0.45 x 0.45 clamp, reverse biased in use. It keeps na from running far below VSS in the first Newton steps, where the xhigh body model turns negative and ngspice can settle at hundreds of volts} -260 660 0 0 0.2 0.2 {}
-T {the same clamp on SENSE, the other end of RD. Without it 2 of 20 mismatch samples of the tc bench at tt stopped on an xhigh overflow during gmin stepping} -260 860 0 0 0.2 0.2 {}
 T {16/16 nfet loop diode, reference of both pair halves. 256 um2 holds the loop offset near 0.3 mV} 120 460 0 0 0.2 0.2 {}
 T {8 units of MNA: K = 8 keeps the positive return ratio near 0.33} 420 460 0 0 0.2 0.2 {}
 T {lvt 8/4 cascodes, gate on SENSE: KICK follows the supply, xb does not} 420 220 0 0 0.2 0.2 {}
@@ -112,14 +111,6 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 50 570 0 0 {name=l20 sig_type=std_logic lab=na}
 C {devices/lab_pin.sym} 50 630 0 0 {name=l21 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/diode.sym} 50 800 0 0 {name=DCS
-model=diode_pw2nd_05v5
-area=0.2025
-perim=1.8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 50 770 0 0 {name=l22 sig_type=std_logic lab=SENSE}
-C {devices/lab_pin.sym} 50 830 0 0 {name=l23 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=MNA
 L=16
 W=16
@@ -134,10 +125,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 370 0 1 {name=l24 sig_type=std_logic lab=SENSE}
-C {devices/lab_pin.sym} 180 400 0 0 {name=l25 sig_type=std_logic lab=SENSE}
-C {devices/lab_pin.sym} 220 430 0 1 {name=l26 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 220 400 0 1 {name=l27 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 220 370 0 1 {name=l22 sig_type=std_logic lab=SENSE}
+C {devices/lab_pin.sym} 180 400 0 0 {name=l23 sig_type=std_logic lab=SENSE}
+C {devices/lab_pin.sym} 220 430 0 1 {name=l24 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 220 400 0 1 {name=l25 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 500 400 0 0 {name=MNB[7:0]
 L=16
 W=16
@@ -152,10 +143,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 520 370 0 1 {name=l28 sig_type=std_logic lab=xb}
-C {devices/lab_pin.sym} 480 400 0 0 {name=l29 sig_type=std_logic lab=SENSE}
-C {devices/lab_pin.sym} 520 430 0 1 {name=l30 sig_type=std_logic lab=nbs}
-C {devices/lab_pin.sym} 520 400 0 1 {name=l31 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 520 370 0 1 {name=l26 sig_type=std_logic lab=xb}
+C {devices/lab_pin.sym} 480 400 0 0 {name=l27 sig_type=std_logic lab=SENSE}
+C {devices/lab_pin.sym} 520 430 0 1 {name=l28 sig_type=std_logic lab=nbs}
+C {devices/lab_pin.sym} 520 400 0 1 {name=l29 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 280 0 0 {name=MCNB[7:0]
 L=4
 W=8
@@ -170,18 +161,18 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 520 250 0 1 {name=l32 sig_type=std_logic lab=KICK}
-C {devices/lab_pin.sym} 480 280 0 0 {name=l33 sig_type=std_logic lab=SENSE}
-C {devices/lab_pin.sym} 520 310 0 1 {name=l34 sig_type=std_logic lab=xb}
-C {devices/lab_pin.sym} 520 280 0 1 {name=l35 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 520 250 0 1 {name=l30 sig_type=std_logic lab=KICK}
+C {devices/lab_pin.sym} 480 280 0 0 {name=l31 sig_type=std_logic lab=SENSE}
+C {devices/lab_pin.sym} 520 310 0 1 {name=l32 sig_type=std_logic lab=xb}
+C {devices/lab_pin.sym} 520 280 0 1 {name=l33 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 500 600 0 0 {name=RN
 L=588.6
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 500 570 0 0 {name=l36 sig_type=std_logic lab=nbs}
-C {devices/lab_pin.sym} 500 630 0 0 {name=l37 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 480 600 0 0 {name=l38 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 500 570 0 0 {name=l34 sig_type=std_logic lab=nbs}
+C {devices/lab_pin.sym} 500 630 0 0 {name=l35 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 480 600 0 0 {name=l36 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 400 0 0 {name=MN19[3:0]
 L=16
 W=16
@@ -196,10 +187,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1120 370 0 1 {name=l39 sig_type=std_logic lab=x19}
-C {devices/lab_pin.sym} 1080 400 0 0 {name=l40 sig_type=std_logic lab=SENSE}
-C {devices/lab_pin.sym} 1120 430 0 1 {name=l41 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1120 400 0 1 {name=l42 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1120 370 0 1 {name=l37 sig_type=std_logic lab=x19}
+C {devices/lab_pin.sym} 1080 400 0 0 {name=l38 sig_type=std_logic lab=SENSE}
+C {devices/lab_pin.sym} 1120 430 0 1 {name=l39 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1120 400 0 1 {name=l40 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 280 0 0 {name=MCN19[3:0]
 L=4
 W=8
@@ -214,10 +205,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1120 250 0 1 {name=l43 sig_type=std_logic lab=d19}
-C {devices/lab_pin.sym} 1080 280 0 0 {name=l44 sig_type=std_logic lab=SENSE}
-C {devices/lab_pin.sym} 1120 310 0 1 {name=l45 sig_type=std_logic lab=x19}
-C {devices/lab_pin.sym} 1120 280 0 1 {name=l46 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1120 250 0 1 {name=l41 sig_type=std_logic lab=d19}
+C {devices/lab_pin.sym} 1080 280 0 0 {name=l42 sig_type=std_logic lab=SENSE}
+C {devices/lab_pin.sym} 1120 310 0 1 {name=l43 sig_type=std_logic lab=x19}
+C {devices/lab_pin.sym} 1120 280 0 1 {name=l44 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 400 0 0 {name=MN18[4:0]
 L=16
 W=16
@@ -232,10 +223,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 370 0 1 {name=l47 sig_type=std_logic lab=x18}
-C {devices/lab_pin.sym} 1380 400 0 0 {name=l48 sig_type=std_logic lab=na}
-C {devices/lab_pin.sym} 1420 430 0 1 {name=l49 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1420 400 0 1 {name=l50 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1420 370 0 1 {name=l45 sig_type=std_logic lab=x18}
+C {devices/lab_pin.sym} 1380 400 0 0 {name=l46 sig_type=std_logic lab=na}
+C {devices/lab_pin.sym} 1420 430 0 1 {name=l47 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1420 400 0 1 {name=l48 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 280 0 0 {name=MCN18[4:0]
 L=4
 W=8
@@ -250,10 +241,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 250 0 1 {name=l51 sig_type=std_logic lab=y}
-C {devices/lab_pin.sym} 1380 280 0 0 {name=l52 sig_type=std_logic lab=na}
-C {devices/lab_pin.sym} 1420 310 0 1 {name=l53 sig_type=std_logic lab=x18}
-C {devices/lab_pin.sym} 1420 280 0 1 {name=l54 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1420 250 0 1 {name=l49 sig_type=std_logic lab=y}
+C {devices/lab_pin.sym} 1380 280 0 0 {name=l50 sig_type=std_logic lab=na}
+C {devices/lab_pin.sym} 1420 310 0 1 {name=l51 sig_type=std_logic lab=x18}
+C {devices/lab_pin.sym} 1420 280 0 1 {name=l52 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 0 0 0 {name=MP19[3:0]
 L=8
 W=8
@@ -268,10 +259,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1120 -30 0 1 {name=l55 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1080 0 0 0 {name=l56 sig_type=std_logic lab=d19}
-C {devices/lab_pin.sym} 1120 30 0 1 {name=l57 sig_type=std_logic lab=d19}
-C {devices/lab_pin.sym} 1120 0 0 1 {name=l58 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1120 -30 0 1 {name=l53 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1080 0 0 0 {name=l54 sig_type=std_logic lab=d19}
+C {devices/lab_pin.sym} 1120 30 0 1 {name=l55 sig_type=std_logic lab=d19}
+C {devices/lab_pin.sym} 1120 0 0 1 {name=l56 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1250 0 0 0 {name=MP19C[3:0]
 L=8
 W=8
@@ -286,10 +277,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1270 -30 0 1 {name=l59 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1230 0 0 0 {name=l60 sig_type=std_logic lab=d19}
-C {devices/lab_pin.sym} 1270 30 0 1 {name=l61 sig_type=std_logic lab=y}
-C {devices/lab_pin.sym} 1270 0 0 1 {name=l62 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1270 -30 0 1 {name=l57 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1230 0 0 0 {name=l58 sig_type=std_logic lab=d19}
+C {devices/lab_pin.sym} 1270 30 0 1 {name=l59 sig_type=std_logic lab=y}
+C {devices/lab_pin.sym} 1270 0 0 1 {name=l60 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MPY[3:0]
 L=8
 W=8
@@ -304,10 +295,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 -30 0 1 {name=l63 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1380 0 0 0 {name=l64 sig_type=std_logic lab=y}
-C {devices/lab_pin.sym} 1420 30 0 1 {name=l65 sig_type=std_logic lab=xy}
-C {devices/lab_pin.sym} 1420 0 0 1 {name=l66 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1420 -30 0 1 {name=l61 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1380 0 0 0 {name=l62 sig_type=std_logic lab=y}
+C {devices/lab_pin.sym} 1420 30 0 1 {name=l63 sig_type=std_logic lab=xy}
+C {devices/lab_pin.sym} 1420 0 0 1 {name=l64 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 120 0 0 {name=MCPY[3:0]
 L=4
 W=8
@@ -322,10 +313,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 90 0 1 {name=l67 sig_type=std_logic lab=xy}
-C {devices/lab_pin.sym} 1380 120 0 0 {name=l68 sig_type=std_logic lab=y}
-C {devices/lab_pin.sym} 1420 150 0 1 {name=l69 sig_type=std_logic lab=y}
-C {devices/lab_pin.sym} 1420 120 0 1 {name=l70 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1420 90 0 1 {name=l65 sig_type=std_logic lab=xy}
+C {devices/lab_pin.sym} 1380 120 0 0 {name=l66 sig_type=std_logic lab=y}
+C {devices/lab_pin.sym} 1420 150 0 1 {name=l67 sig_type=std_logic lab=y}
+C {devices/lab_pin.sym} 1420 120 0 1 {name=l68 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 0 0 0 {name=MPO[4:0]
 L=8
 W=8
@@ -340,10 +331,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1720 -30 0 1 {name=l71 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1680 0 0 0 {name=l72 sig_type=std_logic lab=y}
-C {devices/lab_pin.sym} 1720 30 0 1 {name=l73 sig_type=std_logic lab=xo}
-C {devices/lab_pin.sym} 1720 0 0 1 {name=l74 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1720 -30 0 1 {name=l69 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1680 0 0 0 {name=l70 sig_type=std_logic lab=y}
+C {devices/lab_pin.sym} 1720 30 0 1 {name=l71 sig_type=std_logic lab=xo}
+C {devices/lab_pin.sym} 1720 0 0 1 {name=l72 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 120 0 0 {name=MCPO[4:0]
 L=4
 W=8
@@ -358,10 +349,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1720 90 0 1 {name=l75 sig_type=std_logic lab=xo}
-C {devices/lab_pin.sym} 1680 120 0 0 {name=l76 sig_type=std_logic lab=y}
-C {devices/lab_pin.sym} 1720 150 0 1 {name=l77 sig_type=std_logic lab=ISUM}
-C {devices/lab_pin.sym} 1720 120 0 1 {name=l78 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1720 90 0 1 {name=l73 sig_type=std_logic lab=xo}
+C {devices/lab_pin.sym} 1680 120 0 0 {name=l74 sig_type=std_logic lab=y}
+C {devices/lab_pin.sym} 1720 150 0 1 {name=l75 sig_type=std_logic lab=ISUM}
+C {devices/lab_pin.sym} 1720 120 0 1 {name=l76 sig_type=std_logic lab=VDD}
 C {devices/iopin.sym} 0 -350 0 0 {name=p1 lab=SENSE}
 C {devices/iopin.sym} 0 -320 0 0 {name=p2 lab=VDD}
 C {devices/iopin.sym} 0 -290 0 0 {name=p3 lab=VSS}

@@ -49,7 +49,7 @@ neither exists yet. Every unmet row is listed in `signoff/pending` with its reas
 |---|---|---|---|---|---|
 | function: worst code error | at most 7% | 0.088% | 2.05% | 2.58% | function |
 | tc_ref: box TC of IREF, -40 to 105 C | at most 300 ppm/C | 44.5 † | 155.0 † | 131.1 † | tc |
-| tc_ref_mismatch: worst of 20 samples | at most 300 ppm/C | 174.5 | | | tc |
+| tc_ref_mismatch: worst of 20 samples | at most 300 ppm/C | 168.7 over the 18 samples that finish, 2 stop on an xhigh overflow †, missed | | | tc |
 | fs_low at -40, 27, 105 C | 117.18 to 134.82 uA | 125.9 to 126.2 † | 124.4 to 126.7 † | 124.7 to 127.1 † | fs |
 | fs_high at -40, 27, 105 C | 937.44 to 1078.56 uA | 1007.5 to 1009.8 † | 995.4 to 1013.8 † | 997.4 to 1016.5 † | fs |
 | untrimmed full scale (reported) | none | -0.04% † | -8.0% † | +12.3% † | fs |

@@ -94,10 +94,13 @@ restored from its model card unless an entry says otherwise.
   then reached was right (IREF 3.935 uA, every loop alive). A 0.45 x 0.45 pw2nd clamp on s2
   of the PTAT cell, as on na of the nonlinear CTAT, lets gmin stepping finish on the same
   point, so the xhigh body of R1 was the one that ran away. tc at ss_cold then reads
-  155 ppm/C. The tc bench over 20 mismatch samples at tt then stopped the same way in the
-  trim search of samples 4 and 5. A third clamp, on SENSE of the nonlinear CTAT (the other end
-  of RD), let the trim-search deck of all 20 seeds finish without an error, where the same
-  deck without it failed on seeds 4 and 5.
+  155 ppm/C. Over 20 mismatch samples at tt the tc bench still stops the same way in the trim
+  search of samples 4 and 5. The 18 samples that finish give at most 168.7 ppm/C (sample 13).
+  A further clamp on SENSE of the nonlinear CTAT, the other end of RD, only moved the stop to
+  samples 4, 10 and 19, so it was taken out. The body model scales its resistance by
+  1.1228 - 0.1228*sqrt(1 + (1.304*V*Efac)^2), which turns negative once a few hundred volts
+  sit across the body, so one Newton step that overshoots can run away. Which body does so in
+  these samples is not found yet. This is open.
 - **Loop replicas.** The replica currents on KICK at tt, 27 C and 1.8 V are now 0.1706 uA
   (PTAT), 0.2997 uA (linear CTAT) and 0.0888 uA (nonlinear CTAT), in place of 0.132, 0.328 and
   0.184 uA, because the loop pfets are now larger or self-cascoded and the 4/4 replica on KICK
