@@ -53,7 +53,7 @@ neither exists yet. Every unmet row is listed in `signoff/pending` with its reas
 | fs_low at -40, 27, 105 C | 117.18 to 134.82 uA | 125.9 to 126.2 † | 124.4 to 126.7 † | 124.7 to 127.1 † | fs |
 | fs_high at -40, 27, 105 C | 937.44 to 1078.56 uA | 1007.5 to 1009.8 † | 995.4 to 1013.8 † | 997.4 to 1016.5 † | fs |
 | untrimmed full scale (reported) | none | -0.04% † | -8.0% † | +12.3% † | fs |
-| untrimmed full scale, sigma/mean over 20 samples (reported) | none | 1.74% † | | | fs |
+| untrimmed full scale, sigma/mean over 20 samples (reported) | none | 2.13% † | | | fs |
 | noise at 100 kHz, 1.008 mA | at most 40 pA/rtHz | 34.1 | 29.8 | 42.1, missed | noise |
 | settle_ramp (high code 63, low code 1) | at most 1000 us | 500, 534 | output 7.3% low at 1.5 ms, missed | 332, 358 | settle |
 | settle_range (both directions) | at most 1000 us | 230, 234 | 328, 339 * | 162, 188 * | settle |

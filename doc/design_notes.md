@@ -65,7 +65,7 @@ restored from its model card unless an entry says otherwise.
   loop pfets minus a copy of the diode MP17 through 1 um pfets and an nfet mirror, about
   2.3 uA minus 1.55 uA at 27 C. The two 2.3 uA halves came through different mirrors and
   referred to the single 4/4 nfet diode, so each mirror's error reached the output three
-  times over, and its own output spread 12.6% (table below). Node Q now receives a copy of
+  times over, and its own output spread 13.1% (table below). Node Q now receives a copy of
   the sink from four units that match MNB unit for unit, and gives back a copy of MP17 from
   five matched 16/4 units. Its pfet diode MPQ therefore carries I(R2), and MPO copies that
   into ISUM with no other term. Both subtracted currents refer to devices beside their own
@@ -87,7 +87,7 @@ restored from its model card unless an entry says otherwise.
   RD 40.5 um, which keeps dV = I1*RD). At tt the tc bench reads 44.5 ppm/C and the fs bench
   reads an untrimmed full scale of -0.04%.
 - **Untrimmed full scale at the corners.** The fs bench reads -8.0% at ss_cold and +12.3% at
-  ff_hot (-0.04% at tt). With 3 sigma of mismatch (5.2%) both stay inside the -16% to +27%
+  ff_hot (-0.04% at tt). With 3 sigma of mismatch (6.4%) both stay inside the -16% to +27%
   that the trim corrects with a step spared.
 - **Overflow in tc at ss_cold and in mismatch samples.** At ss, 1.62 V and 80 C the tc bench
   stopped on "1.3e208 out of range for ^" during dynamic gmin stepping, although the point it
@@ -97,7 +97,7 @@ restored from its model card unless an entry says otherwise.
   155 ppm/C. Over 20 mismatch samples at tt the tc bench still stops the same way in the trim
   search of samples 4 and 5. The 18 samples that finish give at most 168.7 ppm/C (sample 13).
   A further clamp on SENSE of the nonlinear CTAT, the other end of RD, only moved the stop to
-  samples 4, 10 and 19, so it was taken out. The body model scales its resistance by
+  samples 4, 10 and 19, so it was taken out again. The body model scales its resistance by
   1.1228 - 0.1228*sqrt(1 + (1.304*V*Efac)^2), which turns negative once a few hundred volts
   sit across the body, so one Newton step that overshoots can run away. Which body does so in
   these samples is not found yet. This is open.
@@ -145,19 +145,22 @@ script on the netlists of the cells before the cascodes.
 
 ### Mismatch of each generator
 
-Sigma/mean of each generator's own current into ISUM over 20 fixed-seed mismatch samples at
+Sigma/mean of each generator's own current into ISUM over 40 fixed-seed mismatch samples at
 tt, 27 C and 1.8 V, with every device of the core in mismatch (`benches/generators.py
---samples 20`). The share is the generator's part of the untrimmed IREF spread, its
+--samples 40`). The share is the generator's part of the untrimmed IREF spread, its
 sigma/mean times its fraction of ISUM.
 
 | Generator | Before (%) | After (%) | Share of IREF after (%) | Share allowed (%) |
 |---|---|---|---|---|
-| ptat | 5.05 | 2.17 | 0.39 | 0.8 |
-| ctat_lin | 12.56 | 1.70 | 0.62 | 1.2 |
-| ctat_nl | 3.95 | 2.28 | 1.05 | 1.2 |
+| ptat | 4.62 | 2.16 | 0.39 | 0.8 |
+| ctat_lin | 13.08 | 1.71 | 0.62 | 1.2 |
+| ctat_nl | 3.43 | 3.25 | 1.49 | 1.2 |
 
-The fs bench over its 20 samples at tt gives an untrimmed sigma/mean of 1.74% (from -3.05% to
-+2.24%), with the trim mirror included, against a limit of 2%.
+The nonlinear CTAT is over its share. Its loop offset is what remains, and more loop area
+would add to the start-up load, so this is open. The fs bench over its 20 samples at tt, trim
+mirror included, gives an untrimmed sigma/mean of 2.13% (from -3.97% to +5.11%, sample 13
+alone at +5.1%) against a limit of 2%. The same bench gave 1.74% before the clamp on s2 was
+added, which changes the draws, so the figure is near the limit rather than clearly inside it.
 
 ## Trim mirror
 
