@@ -1,4 +1,3 @@
-"""Supply sensitivity of each reference generator's own output, from 1.62 to 1.98 V."""
 import argparse
 import os
 import statistics
@@ -54,7 +53,10 @@ def spread(process, netlists, samples):
         figures = spice.run_deck(folder, deck(process, 27.0, netlists, seed, SUPPLIES[1:2]), name="sample",
                                  expect=tuple(f"{name}_0" for name, *_ in GENERATORS))
         for name in values:
-            values[name].append(figures[f"{name}_0"][-1])
+            current = figures[f"{name}_0"][-1]
+            if not current > 0:
+                raise spice.SpiceError(f"{name} sources {current:.4g} uA in sample {seed}; it is not alive")
+            values[name].append(current)
     return {name: statistics.stdev(sample) / statistics.mean(sample) * 100 for name, sample in values.items()}
 
 
@@ -72,7 +74,7 @@ def sweep(process, temp, netlists, folder):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="supply sensitivity or mismatch of each generator's own output")
     parser.add_argument("--process", default="tt", choices=sorted(PASSIVES))
     parser.add_argument("--temps", default="-40,105")
     parser.add_argument("--netlists", default=str(ROOT / "build"))
