@@ -10,7 +10,7 @@ CELLS := $(filter $(LEAVES),$(basename $(notdir $(wildcard cells/*.sch))))
 NETLISTS := $(CELLS:%=build/%.spice)
 CORE_LEAVES := ibias_ptat ibias_ctat_lin ibias_ctat_nl ibias_startup ibias_trim
 
-.PHONY: all netlists typical test check clean lin-sweep trim-mismatch crossings
+.PHONY: all netlists typical generators test check clean lin-sweep trim-mismatch crossings
 
 all: typical
 
@@ -38,6 +38,10 @@ typical: netlists
 	    || { cat build/typical/$$bench.txt; exit 1; }; \
 	  grep '^row ' build/typical/$$bench.txt; \
 	done
+
+# each generator's own supply sensitivity at -40 and 105 C, tt
+generators: netlists
+	$(PYTHON) benches/generators.py --process tt --temps=-40,105
 
 test: netlists
 	$(PYTHON) -m pytest -q tests

@@ -47,7 +47,7 @@ CORE_SUBCKT = re.compile(r"^\s*\.subckt\s+ibias_core\s", re.I | re.M)
 
 STARTUP_NODES = tuple(f"g{node}" for node in LOOPS.values())
 
-LOOP_DESIGN_27 = {"ptat": 0.132e-6, "ctat_lin": 0.328e-6, "ctat_nl": 0.184e-6}
+LOOP_DESIGN_27 = {"ptat": 0.1706e-6, "ctat_lin": 0.2997e-6, "ctat_nl": 0.0888e-6}
 XHIGH_TC1 = -1.47e-3 - 5e-7 * 2000
 XHIGH_TC2 = 2.7e-6
 HIGH_PO_TC1 = 0.514e-3

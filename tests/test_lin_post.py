@@ -8,7 +8,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 POST = ROOT / "benches" / "lin_post.py"
-LOOPS_27 = "loop_ptat_ua = 0.132\nloop_ctat_lin_ua = 0.328\nloop_ctat_nl_ua = 0.184\n"
+LOOPS_27 = "loop_ptat_ua = 0.1706\nloop_ctat_lin_ua = 0.2997\nloop_ctat_nl_ua = 0.0888\n"
 FS_27 = "untrimmed_fs_27_ua = 1020.5\n"
 
 
@@ -74,7 +74,7 @@ def test_an_untrimmed_full_scale_outside_the_budget_fails_either_way(tmp_path):
 
 
 def test_a_dead_loop_fails(tmp_path):
-    write(tmp_path, points(2e-6), points(16e-6), LOOPS_27.replace("0.328", "0.0003") + FS_27)
+    write(tmp_path, points(2e-6), points(16e-6), LOOPS_27.replace("0.2997", "0.0003") + FS_27)
     result = run_post(tmp_path)
     assert result.returncode != 0
     assert "ctat_lin" in result.stderr
@@ -86,7 +86,7 @@ def test_a_missing_short_or_garbled_input_fails(tmp_path):
     assert run_post(tmp_path).returncode != 0
     write(tmp_path, points(2e-6)[:5], points(16e-6))
     assert run_post(tmp_path).returncode != 0
-    write(tmp_path, points(2e-6), points(16e-6), LOOPS_27.replace("0.184", "nan") + FS_27)
+    write(tmp_path, points(2e-6), points(16e-6), LOOPS_27.replace("0.0888", "nan") + FS_27)
     assert run_post(tmp_path).returncode != 0
     write(tmp_path, points(2e-6), points(16e-6), LOOPS_27)
     assert run_post(tmp_path).returncode != 0
