@@ -10,18 +10,18 @@ T {The branch copy carries 8 times a diode unit at low current and exactly one a
 T {While a loop is dead both copies are empty. Then d, pulled up weakly, lifts GK through the follower MF, and 12 diode units pull d down long before the loop reaches its release point} 0 -160 0 0 0.25 0.25 {}
 T {PTAT loop: SENSE is SP, its pfet gate line KP} 0 80 0 0 0.25 0.25 {}
 T {2 units of 4/4 pfet take the branch copy} 120 130 0 0 0.2 0.2 {}
-T {copy of the degenerated branch: 8 units of the loop's 4/4 nfet on the same gate} 120 330 0 0 0.2 0.2 {}
-T {73 um of res_xhigh_po, as R1 of the PTAT loop, so the copy meets the diode at the loop's own I*R} 120 640 0 0 0.2 0.2 {}
+T {copy of the degenerated branch: 8 units of the loop's 8/8 nfet on the same gate} 120 330 0 0 0.2 0.2 {}
+T {76.7 um of res_xhigh_po, as R1 of the PTAT loop, so the copy meets the diode at the loop's own I*R} 120 640 0 0 0.2 0.2 {}
 T {3 units of 4/4 pfet: 3/2 of the copy against 2 plain units puts the crossing at a ratio of 4/3} 420 130 0 0 0.2 0.2 {}
-T {2 plain units of the loop's 4/4 diode} 420 330 0 0 0.2 0.2 {}
+T {2 plain units of the loop's 8/8 diode} 420 330 0 0 0.2 0.2 {}
 T {1/4 nfet kick pulls the pfet gate line low while GK is high. L = 4 keeps its leakage at VGS near 0 below a nA at 105 C} 720 480 0 0 0.2 0.2 {}
 T {1/1 nfet follower lifts GK to about VDD - VT while d is high, and is off once d falls} 720 130 0 0 0.2 0.2 {}
 T {two 0.42/20 pfets in series: 0.17 to 0.39 uA over the supply at tt, weak against 12 diode units} 1020 130 0 0 0.2 0.2 {}
-T {12 units of the loop's 4/4 diode pull d low below half the loop current, under the release point} 1020 330 0 0 0.2 0.2 {}
+T {12 units of the loop's 8/8 diode pull d low below half the loop current, under the release point} 1020 330 0 0 0.2 0.2 {}
 T {Linear-CTAT (Widlar) loop: SENSE is SL, its pfet gate line KL} 0 780 0 0 0.25 0.25 {}
 T {2 units of 4/4 pfet take the branch copy} 120 830 0 0 0.2 0.2 {}
 T {copy of the degenerated branch: 8 units of the loop's 4/4 nfet on the same gate} 120 1030 0 0 0.2 0.2 {}
-T {225 um of res_high_po, as RW of the Widlar loop, so the copy meets the diode at the loop's own I*R} 120 1340 0 0 0.2 0.2 {}
+T {236.5 um of res_high_po, as RW of the Widlar loop, so the copy meets the diode at the loop's own I*R} 120 1340 0 0 0.2 0.2 {}
 T {3 units of 4/4 pfet: 3/2 of the copy against 2 plain units puts the crossing at a ratio of 4/3} 420 830 0 0 0.2 0.2 {}
 T {2 plain units of the loop's 4/4 diode} 420 1030 0 0 0.2 0.2 {}
 T {1/4 nfet kick pulls the pfet gate line low while GK is high. L = 4 keeps its leakage at VGS near 0 below a nA at 105 C} 720 1180 0 0 0.2 0.2 {}
@@ -30,14 +30,14 @@ T {two 0.42/20 pfets in series: 0.17 to 0.39 uA over the supply at tt, weak agai
 T {12 units of the loop's 4/4 diode pull d low below half the loop current, under the release point} 1020 1030 0 0 0.2 0.2 {}
 T {Nonlinear-CTAT loop: SENSE is SN, its pfet gate line KN} 0 1480 0 0 0.25 0.25 {}
 T {2 units of 4/4 pfet take the branch copy} 120 1530 0 0 0.2 0.2 {}
-T {copy of the degenerated branch: 8 units of the loop's 8/8 nfet on the same gate} 120 1730 0 0 0.2 0.2 {}
-T {560 um of res_high_po, as RN of the nonlinear-CTAT loop, so the copy meets the diode at the loop's own I*R} 120 2040 0 0 0.2 0.2 {}
+T {copy of the degenerated branch: 8 units of the loop's 16/16 nfet on the same gate} 120 1730 0 0 0.2 0.2 {}
+T {588.6 um of res_high_po, as RN of the nonlinear-CTAT loop, so the copy meets the diode at the loop's own I*R} 120 2040 0 0 0.2 0.2 {}
 T {3 units of 4/4 pfet: 3/2 of the copy against 2 plain units puts the crossing at a ratio of 4/3} 420 1530 0 0 0.2 0.2 {}
-T {2 plain units of the loop's 8/8 diode} 420 1730 0 0 0.2 0.2 {}
+T {2 plain units of the loop's 16/16 diode} 420 1730 0 0 0.2 0.2 {}
 T {1/4 nfet kick pulls the pfet gate line low while GK is high. L = 4 keeps its leakage at VGS near 0 below a nA at 105 C} 720 1880 0 0 0.2 0.2 {}
 T {1/1 nfet follower lifts GK to about VDD - VT while d is high, and is off once d falls} 720 1530 0 0 0.2 0.2 {}
 T {two 0.42/20 pfets in series: 0.17 to 0.39 uA over the supply at tt, weak against 12 diode units} 1020 1530 0 0 0.2 0.2 {}
-T {12 units of the loop's 8/8 diode pull d low below half the loop current, under the release point} 1020 1730 0 0 0.2 0.2 {}
+T {12 units of the loop's 16/16 diode pull d low below half the loop current, under the release point} 1020 1730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=MAP[1:0]
 L=4
 W=4
@@ -57,8 +57,8 @@ C {devices/lab_pin.sym} 180 200 0 0 {name=l2 sig_type=std_logic lab=mp}
 C {devices/lab_pin.sym} 220 230 0 1 {name=l3 sig_type=std_logic lab=mp}
 C {devices/lab_pin.sym} 220 200 0 1 {name=l4 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=MRP[7:0]
-L=4
-W=4
+L=8
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -75,7 +75,7 @@ C {devices/lab_pin.sym} 180 400 0 0 {name=l6 sig_type=std_logic lab=SP}
 C {devices/lab_pin.sym} 220 430 0 1 {name=l7 sig_type=std_logic lab=rp}
 C {devices/lab_pin.sym} 220 400 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 580 0 0 {name=RRP
-L=73
+L=76.7
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -101,8 +101,8 @@ C {devices/lab_pin.sym} 480 200 0 0 {name=l13 sig_type=std_logic lab=mp}
 C {devices/lab_pin.sym} 520 230 0 1 {name=l14 sig_type=std_logic lab=GKP}
 C {devices/lab_pin.sym} 520 200 0 1 {name=l15 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 500 400 0 0 {name=MMP[1:0]
-L=4
-W=4
+L=8
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -155,8 +155,8 @@ C {devices/lab_pin.sym} 1080 200 0 0 {name=l25 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1120 230 0 1 {name=l26 sig_type=std_logic lab=up[1:1],dp}
 C {devices/lab_pin.sym} 1120 200 0 1 {name=l27 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 400 0 0 {name=MDP[11:0]
-L=4
-W=4
+L=8
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -227,7 +227,7 @@ C {devices/lab_pin.sym} 180 1100 0 0 {name=l41 sig_type=std_logic lab=SL}
 C {devices/lab_pin.sym} 220 1130 0 1 {name=l42 sig_type=std_logic lab=rl}
 C {devices/lab_pin.sym} 220 1100 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 1280 0 0 {name=RRL
-L=225
+L=236.5
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -361,8 +361,8 @@ C {devices/lab_pin.sym} 180 1600 0 0 {name=l72 sig_type=std_logic lab=mn}
 C {devices/lab_pin.sym} 220 1630 0 1 {name=l73 sig_type=std_logic lab=mn}
 C {devices/lab_pin.sym} 220 1600 0 1 {name=l74 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1800 0 0 {name=MRN[7:0]
-L=8
-W=8
+L=16
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -379,7 +379,7 @@ C {devices/lab_pin.sym} 180 1800 0 0 {name=l76 sig_type=std_logic lab=SN}
 C {devices/lab_pin.sym} 220 1830 0 1 {name=l77 sig_type=std_logic lab=rn}
 C {devices/lab_pin.sym} 220 1800 0 1 {name=l78 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 1980 0 0 {name=RRN
-L=560
+L=588.6
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -405,8 +405,8 @@ C {devices/lab_pin.sym} 480 1600 0 0 {name=l83 sig_type=std_logic lab=mn}
 C {devices/lab_pin.sym} 520 1630 0 1 {name=l84 sig_type=std_logic lab=GKN}
 C {devices/lab_pin.sym} 520 1600 0 1 {name=l85 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 500 1800 0 0 {name=MMN[1:0]
-L=8
-W=8
+L=16
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -459,8 +459,8 @@ C {devices/lab_pin.sym} 1080 1600 0 0 {name=l95 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1120 1630 0 1 {name=l96 sig_type=std_logic lab=un[1:1],dn}
 C {devices/lab_pin.sym} 1120 1600 0 1 {name=l97 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 1800 0 0 {name=MDN[11:0]
-L=8
-W=8
+L=16
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
