@@ -277,3 +277,24 @@ def test_scale_sheet_moves_only_xhigh_bodies():
 def test_scale_sheet_bad_factor(factor):
     with pytest.raises(XhighError):
         xhigh.scale_sheet(XSCHEM, factor)
+# MAGIC'S EXTRACTED NETLIST
+# lines of the PTAT cell as Magic extracts it: flat, lower-case l and no w on the resistors
+
+def test_restore_extracted_segments(cases):
+    text = (cases / "extracted_ptat.spice").read_text()
+    restored = xhigh.restore_tc(text, 105.0, sheet=2000)
+    lengths = re.findall(r"res_xhigh_po_0p35 l=(\S+)", restored)
+    expected = xhigh.LENGTH_TRIM + (36.5 - xhigh.LENGTH_TRIM) * FACTOR_HOT
+    assert [float(value) for value in lengths] == pytest.approx([expected, expected], rel=1e-9)
+    assert "w=4 l=4" in restored
+    assert restored.count("\n") == text.count("\n")
+
+
+def test_noise_extracted_segments(cases):
+    text = (cases / "extracted_ptat.spice").read_text()
+    noisy = xhigh.add_body_noise(text, sheet=2000)
+    width = 0.35 - xhigh.WIDTH_TRIM - xhigh.CROWDING * (0.69 - 0.35)
+    body = 2000 * (36.5 - xhigh.LENGTH_TRIM) / width
+    values = [float(value) for value in re.findall(r"^Rbody_\S+ \S+ \S+ r=(\S+)", noisy, re.M)]
+    assert values == pytest.approx([body, body], rel=1e-9)
+    assert "Fbody_X13 VSS net_0_775_28_11 Vbody_X13 1" in noisy
