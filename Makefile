@@ -10,7 +10,7 @@ CELLS := $(filter $(LEAVES),$(basename $(notdir $(wildcard cells/*.sch))))
 NETLISTS := $(CELLS:%=build/%.spice)
 CORE_LEAVES := ibias_ptat ibias_ctat_lin ibias_ctat_nl ibias_startup ibias_trim
 
-.PHONY: all netlists typical generators test check clean lin-sweep trim-mismatch crossings
+.PHONY: all netlists layout typical generators test check clean lin-sweep trim-mismatch crossings
 
 all: typical
 
@@ -29,6 +29,23 @@ build/%.spice: cells/%.sch | build
 build:
 	mkdir -p build
 
+# THE DRAWN CORE
+# Magic exits 0 after a Tcl error, so the log is searched and the GDS must be new.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
+
+layout: build/layout/ibias_core.gds
+
+build/layout/ibias_core.gds: layout/ibias_core.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ibias_core.tcl > build/layout/magic.log 2>&1
+	@! grep -n "Error" build/layout/magic.log
+	@test -s $@
+
+doc/ibias_core_layout.png: build/layout/ibias_core.gds doc/plot_layout.py
+	$(PYTHON_KLAYOUT) doc/plot_layout.py $< $@
+
 BENCHES := function tc fs lin noise line settle iq trim startup loops
 
 typical: netlists
@@ -46,7 +63,7 @@ generators: netlists
 test: netlists
 	$(PYTHON) -m pytest -q tests
 
-check: test
+check: test layout
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \

@@ -102,15 +102,4 @@ for index, k in enumerate((4, 3, 2, 1, 0)):
     mos("pfet", xs, y + 160, f"MP_OFF{k}", 1, 0.5, 0.5, f"bit{k}_gate", f"T{k}", "VDD", "VDD",
         "holds the bit gate at VDD when off" if index == 0 else "off, as for bit 4")
 
-# WIRE LOADS
-y = 1500
-text(x0 - 100, y - 100, "WIRE LOADS")
-loads = [("pgate", "200f"), ("ngate", "100f"), ("ISUM", "100f"), ("IREF", "150f"), ("bit4_gate", "50f"), ("bit3_gate", "30f")]
-for index, (net, value) in enumerate(loads):
-    xc = x0 + index * 200
-    lines.append(f"C {{devices/capa.sym}} {xc} {y} 0 0 {{name=C_{net.upper()}\nm=1\nvalue={value}\nfootprint=1206\ndevice=\"ceramic capacitor\"}}")
-    label(xc, y - 30, net, False)
-    label(xc, y + 30, "VSS", False)
-text(x0 - 100, y + 70, "wire load of each long net, an estimate until layout")
-
 (Path(__file__).resolve().parent / "ibias_trim.sch").write_text("\n".join(lines) + "\n")
