@@ -508,23 +508,42 @@ proc ctat_nl_rows {} {
 }
 
 # START-UP
+# For each loop (p, l, n) a copy of its degenerated branch (eight units on the same resistor)
+# is weighed against two plain units, all gated from the loop's sense node; the twelve diode
+# units and the comparator pair share that row so that the release ratio is held by matching.
 proc startup_rows {} {
     set n sky130_fd_pr__nfet_01v8
     set p sky130_fd_pr__pfet_01v8
-    set pull [list [list $p 0.42 20 VDD VSS start_pu] [list $p 0.42 20 start_pu VSS S]]
-    set sense [list [list $p 1 4 VDD KP start_rp] [list $p 1 4 VDD KL start_rl] [list $p 1 4 VDD KN start_rn]]
-    set chain [list [list $n 4 0.5 S start_rp start_m1] [list $n 4 0.5 start_m1 start_rl start_m2] \
-                   [list $n 4 0.5 start_m2 start_rn VSS]]
-    set loads [list [list $n 0.5 8 start_rp start_rp VSS] [list $n 0.5 8 start_rl start_rl VSS] \
-                   [list $n 0.5 8 start_rn start_rn VSS] [list $n 1 4 KP S VSS] [list $n 1 4 KL S VSS] \
-                   [list $n 1 4 KN S VSS]]
-    return [list [list mos VDD $pull] [list mos VDD $sense] [list mos VSS $chain] [list mos VSS $loads]]
+    set rows {}
+    foreach loop {p l n} size {4 4 8} resistor {
+        {sky130_fd_pr__res_xhigh_po_0p35 73 2} {sky130_fd_pr__res_high_po_0p35 225 4}
+        {sky130_fd_pr__res_high_po_0p35 560 8}} {
+        set LOOP [string toupper $loop]
+        set sense S$LOOP
+        set gate GK$LOOP
+        set m start_m$loop
+        set d start_d$loop
+        set r start_r$loop
+        set diode [repeat 6 [list $n $size $size $d $sense VSS]]
+        set copy [repeat 4 [list $n $size $size $m $sense $r]]
+        set pair [list [list $n $size $size $gate $sense VSS]]
+        lappend rows [list mos VSS [concat [list [dummy $n $size $size]] $diode $copy $pair $pair \
+                                        $copy $diode [list [dummy $n $size $size]]]]
+        set b [list $p 4 4 VDD $m $gate]
+        set a [list $p 4 4 VDD $m $m]
+        lappend rows [list mos VDD [list $b $a $b $a $b]]
+        lappend rows [list mos VDD [list [list $p 0.42 20 VDD VSS start_u$loop] \
+                                         [list $p 0.42 20 start_u$loop VSS $d]]]
+        lappend rows [list mos VSS [list [list $n 1 1 VDD $d $gate] [list $n 1 4 K$LOOP $gate VSS]]]
+        lappend rows [list res [list [concat $resistor [list VSS $r]]]]
+    }
+    return $rows
 }
 
 # CORE
 load $top
 set rows [concat [ptat_rows] [ctat_lin_rows] [ctat_nl_rows] [startup_rows] [trim_rows]]
-build $rows {VDD VSS IREF T4 T3 T2 T1 T0} {ISUM KP KL KN SP SL SN S}
+build $rows {VDD VSS IREF T4 T3 T2 T1 T0} {ISUM KP KL KN SP SL SN GKP GKL GKN}
 
 # the GDS is written before any full DRC, which would drop the high-resistance poly layer
 select top cell
