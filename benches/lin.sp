@@ -1,6 +1,5 @@
 * lin: every bit off, each bit alone and every bit on, per range, untrimmed reference
 .option klu
-.include spice/ibias_core.spice
 .include spice/ibias_top.spice
 
 * SUPPLY AND DUT

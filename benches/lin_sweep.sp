@@ -1,6 +1,5 @@
 * lin_sweep: one DC sweep of every code per range, untrimmed reference
 .option klu
-.include spice/ibias_core.spice
 .include spice/ibias_top.spice
 
 * SUPPLY AND DUT

@@ -1,5 +1,4 @@
 * startup: every loop 100 us after VDD reaches 1.62 V, for 10 us and 1 ms ramps, and each kick's release point
-.include spice/ibias_core.spice
 .param tramp=10u
 .param load_ptat=0 load_ctat_lin=0 load_ctat_nl=0
 

@@ -1,5 +1,4 @@
 * trim: IREF at all 32 trim codes, at the corner's own temperature
-.include spice/ibias_core.spice
 
 * SUPPLY, CORE AND ITS LOAD
 Vsup vsup 0 dc {vdd}
