@@ -458,53 +458,97 @@ proc dummy {model w l} { return [list $model $w $l VSS VSS VSS] }
 
 # PTAT GENERATOR
 # The 1:8 pair as one row, four units either side of the diode, with dummies at both ends.
+# Each loop mirror is a self-cascode: long units in one row, low-Vt cascodes in the next.
 proc ptat_rows {} {
     set n sky130_fd_pr__nfet_01v8
+    set nl sky130_fd_pr__nfet_01v8_lvt
     set p sky130_fd_pr__pfet_01v8
-    set unit [list $n 4 4 KP SP ptat_s2]
-    set pair [concat [list [dummy $n 4 4]] [repeat 4 $unit] [list [list $n 4 4 SP SP VSS]] \
-                  [repeat 4 $unit] [list [dummy $n 4 4]]]
-    set mirror [list [list $p 4 4 VDD KP ISUM] [list $p 4 4 VDD KP SP] [list $p 4 4 VDD KP ISUM] \
-                    [list $p 4 4 VDD KP KP] [list $p 4 4 VDD KP ISUM]]
-    return [list [list mos VSS $pair] [list mos VDD $mirror] \
-                [list res [list [list sky130_fd_pr__res_xhigh_po_0p35 73 2 ptat_s2 VSS]]]]
+    set pl sky130_fd_pr__pfet_01v8_lvt
+    set unit [list $n 8 8 ptat_x3 SP ptat_s2]
+    set pair [concat [list [dummy $n 8 8]] [repeat 4 $unit] [list [list $n 8 8 SP SP VSS]] \
+                  [repeat 4 $unit] [list [dummy $n 8 8]]]
+    set cascodes [concat [list [dummy $nl 8 4]] [repeat 8 [list $nl 8 4 KP SP ptat_x3]] [list [dummy $nl 8 4]]]
+    set out [list $p 8 8 VDD KP ptat_xo]
+    set mirror [list $out [list $p 8 8 VDD KP ptat_x1] $out [list $p 8 8 VDD KP ptat_x2] $out]
+    set top [list $pl 8 4 ptat_xo KP ISUM]
+    set upper [list $top [list $pl 8 4 ptat_x1 KP SP] $top [list $pl 8 4 ptat_x2 KP KP] $top]
+    return [list [list mos VSS $pair] [list mos VSS $cascodes] [list mos VDD $mirror] \
+                [list mos VDD $upper] [list diode [list ptat_s2]] \
+                [list res [list [list sky130_fd_pr__res_xhigh_po_0p35 76.7 2 ptat_s2 VSS]]]]
 }
 
 # LINEAR CTAT GENERATOR
 proc ctat_lin_rows {} {
     set n sky130_fd_pr__nfet_01v8
+    set nl sky130_fd_pr__nfet_01v8_lvt
     set p sky130_fd_pr__pfet_01v8
-    set unit [list $n 4 4 KL SL lin_ws]
+    set pl sky130_fd_pr__pfet_01v8_lvt
+    set unit [list $n 4 4 lin_xw SL lin_ws]
     set pair [concat [list [dummy $n 4 4]] [repeat 4 $unit] [list [list $n 4 4 SL SL VSS]] \
                   [repeat 4 $unit] [list [dummy $n 4 4]]]
-    set sinks [concat [list [dummy $n 4 4]] [repeat 7 [list $n 4 4 lin_a SL VSS]] \
-                   [list [list $n 4 4 lin_c lin_c VSS] [list $n 4 4 ISUM lin_c VSS] [dummy $n 4 4]]]
-    set mirror [concat [repeat 4 [list $p 4 4 VDD KL ISUM]] [list [list $p 4 4 VDD KL SL]] \
-                    [list [list $p 4 4 VDD KL KL]] [repeat 3 [list $p 4 4 VDD KL ISUM]]]
-    set diode [concat [repeat 5 [list $p 4 1 VDD lin_a lin_a]] [repeat 5 [list $p 4 1 VDD lin_a lin_c]]]
-    set resistors [list [list sky130_fd_pr__res_high_po_0p35 225 4 VSS lin_ws] \
-                       [list sky130_fd_pr__res_high_po_0p35 1217 16 lin_a VDD]]
-    return [list [list mos VSS $pair] [list mos VSS $sinks] [list mos VDD $mirror] \
-                [list mos VDD $diode] [list res $resistors]]
+    set b [list $n 8 8 lin_xa SL VSS]
+    set q [list $n 8 8 lin_xq SL VSS]
+    set sinks [list [dummy $n 8 8] $b $q $b $q $q $b $q $b [dummy $n 8 8]]
+    set cascodes [concat [list [dummy $nl 4 2]] [repeat 8 [list $nl 4 2 KL SL lin_xw]] [list [dummy $nl 4 2]]]
+    set cb [list $nl 8 4 lin_a SL lin_xa]
+    set cq [list $nl 8 4 lin_q SL lin_xq]
+    set sink_cascodes [list [dummy $nl 8 4] $cb $cq $cb $cq $cq $cb $cq $cb [dummy $nl 8 4]]
+    set loop [list [list $p 4 4 VDD KL lin_x1] [list $p 4 4 VDD KL lin_x2]]
+    set loop_cascodes [list [list $pl 4 2 lin_x1 KL SL] [list $pl 4 2 lin_x2 KL KL]]
+    set d [list $p 16 4 VDD lin_a lin_a]
+    set c [list $p 16 4 VDD lin_a lin_q]
+    set diode [list $d $c $d $c $d $c $d $c $d $c]
+    set mq [list $p 8 8 VDD lin_q lin_xp]
+    set mo [list $p 8 8 VDD lin_q lin_xo]
+    set copy [list $mq $mo $mq $mo $mo $mq $mo $mq]
+    set cmq [list $pl 8 4 lin_xp lin_q lin_q]
+    set cmo [list $pl 8 4 lin_xo lin_q ISUM]
+    set copy_cascodes [list $cmq $cmo $cmq $cmo $cmo $cmq $cmo $cmq]
+    set resistors [list [list sky130_fd_pr__res_high_po_0p35 236.5 4 VSS lin_ws] \
+                       [list sky130_fd_pr__res_high_po_0p35 1366 16 VDD lin_a]]
+    return [list [list mos VSS $pair] [list mos VSS $cascodes] [list mos VSS $sinks] \
+                [list mos VSS $sink_cascodes] [list mos VDD $loop] [list mos VDD $loop_cascodes] \
+                [list mos VDD $diode] [list mos VDD $copy] [list mos VDD $copy_cascodes] \
+                [list res $resistors]]
 }
 
 # NONLINEAR CTAT GENERATOR
 proc ctat_nl_rows {} {
     set n sky130_fd_pr__nfet_01v8
+    set nl sky130_fd_pr__nfet_01v8_lvt
     set p sky130_fd_pr__pfet_01v8
-    set unit [list $n 8 8 KN SN nl_nbs]
-    set pair [concat [list [dummy $n 8 8]] [repeat 4 $unit] [list [list $n 8 8 SN SN VSS]] \
-                  [repeat 4 $unit] [list [dummy $n 8 8]]]
-    set quad [concat [list [dummy $n 8 8]] [repeat 2 [list $n 8 8 nl_d19 SN VSS]] \
-                  [repeat 5 [list $n 8 8 nl_y nl_na VSS]] [repeat 2 [list $n 8 8 nl_d19 SN VSS]] \
-                  [list [dummy $n 8 8]]]
-    set loop [list [list $p 16 16 VDD KN nl_na] [list $p 16 16 VDD KN KN]]
-    set out [list [list $p 8 8 VDD nl_d19 nl_d19] [list $p 8 8 VDD nl_d19 nl_y] \
-                 [list $p 8 8 VDD nl_y nl_y] [list $p 8 8 VDD nl_y ISUM]]
-    set resistors [list [list sky130_fd_pr__res_xhigh_po_0p35 38.5 1 SN nl_na] \
-                       [list sky130_fd_pr__res_high_po_0p35 560 8 VSS nl_nbs]]
-    return [list [list mos VSS $pair] [list mos VSS $quad] [list mos VDD $loop] [list mos VDD $out] \
-                [list res $resistors] [list diode [list nl_na]]]
+    set pl sky130_fd_pr__pfet_01v8_lvt
+    set unit [list $n 16 16 nl_xb SN nl_nbs]
+    set pair [concat [list [dummy $n 16 16]] [repeat 4 $unit] [list [list $n 16 16 SN SN VSS]] \
+                  [repeat 4 $unit] [list [dummy $n 16 16]]]
+    set a [list $n 16 16 nl_x18 nl_na VSS]
+    set b [list $n 16 16 nl_x19 SN VSS]
+    set quad [list [dummy $n 16 16] $a $b $a $b $a $b $a $b $a [dummy $n 16 16]]
+    set cascodes [concat [list [dummy $nl 8 4]] [repeat 8 [list $nl 8 4 KN SN nl_xb]] [list [dummy $nl 8 4]]]
+    set ca [list $nl 8 4 nl_y nl_na nl_x18]
+    set cb [list $nl 8 4 nl_d19 SN nl_x19]
+    set quad_cascodes [list [dummy $nl 8 4] $ca $cb $ca $cb $ca $cb $ca $cb $ca [dummy $nl 8 4]]
+    set m1 [list $p 16 16 VDD KN nl_x1]
+    set m2 [list $p 16 16 VDD KN nl_x2]
+    set loop [list $m1 $m2 $m2 $m1]
+    set c1 [list $pl 16 4 nl_x1 KN nl_na]
+    set c2 [list $pl 16 4 nl_x2 KN KN]
+    set loop_cascodes [list $c1 $c2 $c2 $c1]
+    set e [list $p 8 8 VDD nl_d19 nl_d19]
+    set f [list $p 8 8 VDD nl_d19 nl_y]
+    set fold [list $e $f $e $f $f $e $f $e]
+    set y [list $p 8 8 VDD nl_y nl_xy]
+    set o [list $p 8 8 VDD nl_y nl_xo]
+    set copy [list $o $y $o $y $o $y $o $y $o]
+    set cy [list $pl 8 4 nl_xy nl_y nl_y]
+    set co [list $pl 8 4 nl_xo nl_y ISUM]
+    set copy_cascodes [list $co $cy $co $cy $co $cy $co $cy $co]
+    set resistors [list [list sky130_fd_pr__res_xhigh_po_0p35 40.5 1 SN nl_na] \
+                       [list sky130_fd_pr__res_high_po_0p35 588.6 8 VSS nl_nbs]]
+    return [list [list mos VSS $pair] [list mos VSS $cascodes] [list mos VSS $quad] \
+                [list mos VSS $quad_cascodes] [list mos VDD $loop] [list mos VDD $loop_cascodes] \
+                [list mos VDD $fold] [list mos VDD $copy] [list mos VDD $copy_cascodes] \
+                [list diode [list nl_na SN]] [list res $resistors]]
 }
 
 # START-UP
