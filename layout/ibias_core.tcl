@@ -587,7 +587,7 @@ proc startup_rows {} {
 # CORE
 load $top
 set rows [concat [ptat_rows] [ctat_lin_rows] [ctat_nl_rows] [startup_rows] [trim_rows]]
-build $rows {VDD VSS IREF T4 T3 T2 T1 T0} {ISUM KP KL KN SP SL SN GKP GKL GKN}
+build $rows {VDD VSS IREF T4 T3 T2 T1 T0} {ISUM KP KL KN SP SL SN GKP GKL GKN nl_na}
 
 # the GDS is written before any full DRC, which would drop the high-resistance poly layer
 select top cell
