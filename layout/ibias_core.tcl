@@ -548,7 +548,7 @@ proc ctat_nl_rows {} {
     return [list [list mos VSS $pair] [list mos VSS $cascodes] [list mos VSS $quad] \
                 [list mos VSS $quad_cascodes] [list mos VDD $loop] [list mos VDD $loop_cascodes] \
                 [list mos VDD $fold] [list mos VDD $copy] [list mos VDD $copy_cascodes] \
-                [list diode [list nl_na SN]] [list res $resistors]]
+                [list diode [list nl_na]] [list res $resistors]]
 }
 
 # START-UP
@@ -559,9 +559,9 @@ proc startup_rows {} {
     set n sky130_fd_pr__nfet_01v8
     set p sky130_fd_pr__pfet_01v8
     set rows {}
-    foreach loop {p l n} size {4 4 8} resistor {
-        {sky130_fd_pr__res_xhigh_po_0p35 73 2} {sky130_fd_pr__res_high_po_0p35 225 4}
-        {sky130_fd_pr__res_high_po_0p35 560 8}} {
+    foreach loop {p l n} size {8 4 16} resistor {
+        {sky130_fd_pr__res_xhigh_po_0p35 76.7 2} {sky130_fd_pr__res_high_po_0p35 236.5 4}
+        {sky130_fd_pr__res_high_po_0p35 588.6 8}} {
         set LOOP [string toupper $loop]
         set sense S$LOOP
         set gate GK$LOOP
