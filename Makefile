@@ -48,7 +48,7 @@ doc/ibias_core_layout.png: build/layout/ibias_core.gds doc/plot_layout.py
 
 BENCHES := function tc fs lin noise line settle iq trim startup loops
 
-typical: netlists
+typical: netlists layout
 	@mkdir -p build/typical
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/ibias.toml $$bench --corner tt --samples 0 > build/typical/$$bench.txt 2>&1 \
@@ -76,15 +76,15 @@ CORNER ?= tt
 CROSSINGS := ss_cold,ff_hot_low_supply,ss_rc_low_cold,ss_rc_low_hot,ff_rc_high_cold,ff_rc_high_hot
 RECORDS := signoff sim benches/records.toml
 
-lin-sweep: netlists
+lin-sweep: netlists layout
 	$(RECORDS) lin -D lin=lin_sweep --corner $(CORNER) --samples 0 --out build/lin_sweep \
 	  | tee build/lin_sweep.txt
 
-trim-mismatch: netlists
+trim-mismatch: netlists layout
 	$(RECORDS) trim_mismatch --corner ss_cold,ff_hot --samples 20 --out build/trim_mismatch \
 	  | tee build/trim_mismatch.txt
 
-crossings: netlists
+crossings: netlists layout
 	$(RECORDS) startup trim loops fs --corner $(CROSSINGS) --samples 0 --out build/crossings \
 	  | tee build/crossings.txt
 	$(RECORDS) tc fs --corner tt_xhigh_low,tt_xhigh_high --samples 0 --out build/crossings_ratio \

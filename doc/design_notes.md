@@ -115,11 +115,12 @@ restored from its model card unless an entry says otherwise.
   and the limit of 300, and the stretch goal of 150 is missed at ss_cold. The cause is not
   isolated yet. This is open.
 - **Start-up load.** The larger loop devices put about 3,700 um2 of gate on SN of the
-  nonlinear CTAT (830 um2 before) and 1,280 um2 on KN (512 um2). With the present start-up
-  cell, 100 us after a 10 us ramp at tt the nonlinear-CTAT loop carries 14.8% of its intended
-  current (startup bench). A 3 ms transient of the same deck reaches the intended 88.9 nA by
-  1 ms, so there is no second stable state, only a slow charge. This is open with the
-  start-up row.
+  nonlinear CTAT (830 um2 before) and 1,280 um2 on KN (512 um2). With the start-up replicas
+  still sized for the old units, 100 us after a 10 us ramp at tt the nonlinear-CTAT loop
+  carried 14.8% of its intended current (startup bench). Each start-up replica now uses its
+  loop's own units and resistor length (8/8 on 76.7 um, 4/4 on 236.5 um, 16/16 on 588.6 um),
+  and every loop is at 99.9% or more at its probe at tt, ss_cold, ff_hot and at tt with 1.62 and
+  1.98 V, with release points of 60.4 to 71.3% (startup bench, schematic).
 
 ### Supply sensitivity of each generator
 
@@ -354,11 +355,45 @@ wider units.
   with a PTAT design current that follows the restored xhigh TC, which differs by 30% at
   105 C. Unrestored runs are now checked against the unrestored law.
 
-- **Overflow in three linearity sweeps.** At ss_cold, mismatch samples 4, 10 and 17 stopped
-  in the lin sweep with ngspice reporting values of 1e155 to 1e286 out of range for a power.
-  The res_xhigh_po body model raises a node voltage to a power, and this kit resistor is known
-  to find false operating points of hundreds of volts. A clamp or a continuation step is the
-  next thing to try. This is open.
+- **Overflow in the linearity sweeps.** At ss_cold, mismatch samples stopped in the lin sweep
+  with ngspice reporting values of 1e155 to 1e286 out of range for a power, and after the
+  array was enlarged even the nominal run at tt stopped the same way. ngspice named the device:
+  the body of R1 in ibias_dac_bias. VBN and VBC are held at DC only through res_xhigh_po
+  bodies, whose conductance falls at large voltage, so a Newton step could run them out. A
+  pw2nd diode of the smallest area now clamps each node, and all 20 samples at ss_cold and
+  ff_hot finish (lin bench, schematic).
+- **lin from the bit currents.** The full sweep took 140 to 280 CPU-s a run. lin now takes
+  eight points per range (every bit off, each bit alone, every bit on) in one DC sweep, in
+  about 22 CPU-s a run on the schematic, and the all-on point agrees with the sum of its bits
+  within 5e-4 LSB at ss_cold and ff_hot over 20 samples. Its alive check once compared an
+  unrestored LSB at -40 C with the untrimmed budget and failed sample 15 at ss_cold at -16.5%
+  although that sample sits at -9.5% at 27 C. The deck now takes one more operating point at
+  27 C for that check.
+- **Kick gates out of reach on the drawn core.** The nodeset and the kick probes named
+  xstartup.gkp and its like, which the flat extraction does not have. The kick gates are now
+  ports of ibias_startup, so they are nets of the core's top cell in both views, and
+  every bench fails on a probe or nodeset node that its netlist lacks.
+
+## Layout of the core
+
+The core is drawn by `layout/ibias_core.tcl` from the kit's generator cells. Devices sit in
+rows, each with its own guard ring and a metal1 strap along the ring bottoms. Gates and upper
+resistor ends rise on metal2 into the channel above the row, sources, drains and lower ends
+drop into the channel below, and every net runs on a metal3 track there. Series neighbours
+are joined on metal1 and need no track. A net that spans channels, and every labelled net,
+is joined by a metal4 column on the right. Matched groups are placed symmetrically with
+dummies at the row ends.
+
+- **Via enclosure.** With 0.26 um via1 pads KLayout and Magic both reported 0.085 um rules
+  (m2.5, via.5a) at every stub. The pads are now 0.32 um.
+- **Internal names.** signoff renames the extracted nets to the schematic's hierarchical names
+  (xctat_nl_na), whatever the layout label says. Nets that benches reach are therefore nets
+  of the core's own level (KP, SP, GKP and so on), and the nonlinear-CTAT loop, whose break
+  point lies inside its cell, is broken at xctat_nl_na.
+- **Area.** The rows are stacked in one column, so the core is about 500 by 1,900 um. The
+  trim mirror's 104 units of four L = 20 um pfets take most of it.
+- **Wire loads.** The estimated wire loads of the trim mirror and of ISUM are gone, because the extraction
+  carries the drawn wiring.
 
 ## Bench time
 
