@@ -75,13 +75,15 @@ check: test layout
 CORNER ?= tt
 CROSSINGS := ss_cold,ff_hot_low_supply,ss_rc_low_cold,ss_rc_low_hot,ff_rc_high_cold,ff_rc_high_hot
 RECORDS := signoff sim benches/records.toml
+JOBS ?=
 
 lin-sweep: netlists layout
 	$(RECORDS) lin -D lin=lin_sweep --corner $(CORNER) --samples 0 --out build/lin_sweep \
 	  | tee build/lin_sweep.txt
 
-trim-mismatch: netlists layout
-	$(RECORDS) trim_mismatch --corner ss_cold,ff_hot --samples 20 --out build/trim_mismatch \
+# mismatch moves no wiring, so the trim search over 40 samples runs on the schematic
+trim-mismatch: netlists
+	$(RECORDS) trim_mismatch --corner ss_cold,ff_hot --samples 20 --schematic $(JOBS) --out build/trim_mismatch \
 	  | tee build/trim_mismatch.txt
 
 crossings: netlists layout

@@ -153,8 +153,11 @@ comparison of the linearity sweep with the sum of the bit currents.
      - tt, -40 C, 1.62 to 1.98 V. Full scale moved 4.6%, mostly from the nonlinear-CTAT
        loop pfet running at a VSD far from its diode's.
      - serious
-     - Loop mirrors with equal VDS, as described in the design notes (generators).
-     - line at every corner; the supply sweep of each generator in the design notes
+     - Every matched mirror device has a low-Vt device with the same gate stacked on its
+       drain, which holds its VDS between about 0.1 and 0.6 V at any supply. Each
+       generator's own output now moves at most 0.8 %/V at -40 and 105 C.
+     - line at every corner; ``make generators`` (supply sweep of each generator, in the
+       design notes)
    * - F3
      - ss_cold, settle. The unrestored note run was held to the window of the trimmed
        target and stopped the bench.
@@ -166,8 +169,11 @@ comparison of the linearity sweep with the sum of the bit currents.
      - tt, untrimmed IREF over mismatch, sigma/mean about 5.3%, most of it in the linear
        CTAT's output formed as a difference of large mirrored currents.
      - serious
-     - Direct copies and larger devices in the generators, as described in the design
-       notes (generators).
+     - The linear CTAT copies I(R2) directly: a node Q takes a matched copy of the sink
+       and of MP17, so a diode at Q carries I(R2) and four units copy it into ISUM. The PTAT
+       and nonlinear-CTAT loop devices grew to 8/8 and 16/16. sigma/mean is 2.13% at tt on
+       the schematic, still over the 2% budget because the nonlinear CTAT is over its share,
+       and stands in signoff/pending.
      - spread_mismatch; ``make trim-mismatch`` (doc/trim_mismatch.md)
    * - F5
      - lin spent 16,500 CPU-s in 60 runs.
