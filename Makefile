@@ -87,9 +87,9 @@ trim-mismatch: netlists
 	  | tee build/trim_mismatch.txt
 
 crossings: netlists layout
-	$(RECORDS) startup trim loops fs --corner $(CROSSINGS) --samples 0 --out build/crossings \
+	$(RECORDS) startup trim loops fs --corner $(CROSSINGS) --samples 0 $(JOBS) --out build/crossings \
 	  | tee build/crossings.txt
-	$(RECORDS) tc fs --corner tt_xhigh_low,tt_xhigh_high --samples 0 --out build/crossings_ratio \
+	$(RECORDS) tc fs --corner tt_xhigh_low,tt_xhigh_high --samples 0 $(JOBS) --out build/crossings_ratio \
 	  | tee build/crossings_ratio.txt
 
 clean:

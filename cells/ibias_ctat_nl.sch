@@ -358,3 +358,24 @@ C {devices/iopin.sym} 0 -320 0 0 {name=p2 lab=VDD}
 C {devices/iopin.sym} 0 -290 0 0 {name=p3 lab=VSS}
 C {devices/iopin.sym} 0 -260 0 0 {name=p4 lab=ISUM}
 C {devices/iopin.sym} 0 -230 0 0 {name=p5 lab=KICK}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 800 0 0 {name=MCL
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 770 0 1 {name=l901 sig_type=std_logic lab=SENSE}
+C {devices/lab_pin.sym} 1380 800 0 0 {name=l902 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1420 830 0 1 {name=l903 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1420 800 0 1 {name=l904 sig_type=std_logic lab=VDD}
+T {smallest pfet, held off: its source junction clamps SENSE below VDD + 0.6 V.
+A fresh operating point otherwise found SENSE at 975 V on the body of RD
+(res_xhigh_po), a point that no power-up reaches (tc, mismatch sample 5, 100 C)} 1300 860 0 0 0.2 0.2 {}

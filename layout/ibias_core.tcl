@@ -548,7 +548,8 @@ proc ctat_nl_rows {} {
     return [list [list mos VSS $pair] [list mos VSS $cascodes] [list mos VSS $quad] \
                 [list mos VSS $quad_cascodes] [list mos VDD $loop] [list mos VDD $loop_cascodes] \
                 [list mos VDD $fold] [list mos VDD $copy] [list mos VDD $copy_cascodes] \
-                [list diode [list nl_na]] [list res $resistors]]
+                [list mos VDD [list [list $p 0.42 0.5 VDD VDD SN]]] [list diode [list nl_na]] \
+                [list res $resistors]]
 }
 
 # START-UP
