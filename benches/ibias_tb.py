@@ -206,15 +206,36 @@ def loop_lines():
 
 # CHECKS
 
+# Sheet resistance of res_xhigh_po and res_high_po (ohm/sq) in each resistor corner of the kit.
+SHEETS = {"nom": (2000.0, 325.0), "low": (1700.0, 277.0), "high": (2300.0, 370.0)}
+RES_CORNER = re.compile(r"parameters_res_(nom|low|high)\.spice")
+_res_corner = []
+
+
+def set_res_corner(text, source):
+    """Take the resistor corner from the kit header that a run includes."""
+    found = set(RES_CORNER.findall(text))
+    if len(found) != 1:
+        raise BenchError(f"{source} names {len(found)} resistor corners, not one")
+    _res_corner[:] = [found.pop()]
+
+
 def loop_design(loop, temp, restored=True):
-    """Design current of a loop's replica; without the restored body TC, res_xhigh_po is flat."""
+    """Design current of a loop's replica at the run's resistor corner.
+
+    Each loop current goes as 1/R. Without the restored body TC, res_xhigh_po is flat.
+    """
+    if not _res_corner:
+        raise BenchError("the resistor corner of this run is not known, so no loop law can be drawn")
+    xhigh_sheet, high_sheet = SHEETS[_res_corner[0]]
     kelvin = (temp + 273.15) / 300.15
     delta = temp - 27.0
     if loop == "ptat":
         resistor = 1 + XHIGH_TC1 * delta + XHIGH_TC2 * delta ** 2 if restored else 1.0
-        resistor *= xhigh_sheet_scale()
+        resistor *= xhigh_sheet_scale() * xhigh_sheet / SHEETS["nom"][0]
     else:
         resistor = 1 + HIGH_PO_TC1 * delta + HIGH_PO_TC2 * delta ** 2
+        resistor *= high_sheet / SHEETS["nom"][1]
     return LOOP_DESIGN_27[loop] * kelvin / resistor
 
 
@@ -318,6 +339,7 @@ def main(run):
     """Run a bench body, turning any failure into a clear message and a non-zero exit."""
     try:
         env = spice.signoff_env()
+        set_res_corner(Path(env.header).read_text(), env.header)
         check_probes(env)
         run(env)
     except (BenchError, spice.SpiceError, spice.SignoffEnvError, measure.MeasureError,

@@ -44,6 +44,7 @@ def main():
     try:
         temp = float(os.environ["SIGNOFF_TEMP"])
         figures, garbled = spice.parse_figures(spice.check_run_log(folder))
+        tb.set_res_corner((folder / "run.sp").read_text(), folder / "run.sp")
         if garbled:
             raise measure.MeasureError(f"run.log holds unreadable figures: {garbled}")
         tb.check_loops(figures, temp, "lin, every bit off", restored=False)

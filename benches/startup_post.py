@@ -127,6 +127,7 @@ def main():
     try:
         temp = float(os.environ["SIGNOFF_TEMP"])
         log = (folder / "run.log").read_text()
+        tb.set_res_corner((folder / "run.sp").read_text(), folder / "run.sp")
         found = {name: float(value) for name, value in INTENDED.findall(log)}
         if set(found) != set(tb.LOOPS):
             raise tb.BenchError(f"run.log holds intended currents for {sorted(found)}, "

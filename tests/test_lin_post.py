@@ -23,6 +23,7 @@ def write(folder, low, high, log=LOOPS_27 + FS_27):
     for name, currents in (("low", low), ("high", high)):
         np.savetxt(folder / f"lin_{name}.txt", np.column_stack([np.arange(len(currents)), currents]))
     (folder / "run.log").write_text(log + "points = 8\n")
+    (folder / "run.sp").write_text(".include /pdk/combined/continuous/parameters_res_nom.spice\n")
 
 
 def run_post(folder, temp="27"):

@@ -12,8 +12,9 @@ ROOT = Path(__file__).resolve().parent.parent
 INTENDED = {"ptat": 0.1706e-6, "ctat_lin": 0.2997e-6, "ctat_nl": 0.0888e-6}
 
 
-def run_post(tmp_path, log, temp="27"):
+def run_post(tmp_path, log, temp="27", corner="nom"):
     (tmp_path / "run.log").write_text(log)
+    (tmp_path / "run.sp").write_text(f".include /pdk/combined/continuous/parameters_res_{corner}.spice\n")
     return subprocess.run([sys.executable, str(ROOT / "benches" / "startup_post.py")], capture_output=True,
                           text=True, env={**os.environ, "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_TEMP": temp})
 
@@ -82,6 +83,24 @@ def test_a_dead_loop_fails_whichever_it_is(tmp_path):
     write_runs(tmp_path)
     assert run_post(tmp_path, log(ptat=0.01706)).returncode == 1
     assert run_post(tmp_path, log(ctat_nl=0.00888)).returncode == 1
+
+
+def test_the_loop_laws_follow_the_resistor_corner(tmp_path):
+    # the PTAT loop 45% over its nominal law is alive on low res_xhigh_po sheet (1700 ohm/sq)
+    write_runs(tmp_path)
+    high = log(ptat=0.1706 * 1.45)
+    assert run_post(tmp_path, high, corner="nom").returncode == 1
+    assert run_post(tmp_path, high, corner="low").returncode == 0
+    # on high sheet (2300 ohm/sq) the law falls to 0.87 of nominal, so 1.45 times is far over it
+    assert run_post(tmp_path, log(), corner="high").returncode == 0
+    assert "not alive" in run_post(tmp_path, high, corner="high").stderr
+
+
+def test_a_run_without_its_resistor_corner_fails(tmp_path):
+    write_runs(tmp_path)
+    result = run_post(tmp_path, log(), corner="typical")
+    assert result.returncode == 1
+    assert "resistor corner" in result.stderr
 
 
 def test_the_ptat_design_current_follows_temperature(tmp_path):

@@ -1,0 +1,65 @@
+# Crossings
+
+The signoff corners pair slow devices with high resistors and fast devices with low ones, and
+the reference goes as 1/R, so at those corners the two effects oppose each other. The
+crossings below put them together, and move the supply and temperature to the ends that the
+specification's ranges allow. Each block's shortest bench ran once at each crossing, on the
+extracted core with the DAC bias and array from their schematics. The runs are outside CI.
+
+| Crossing | Process | Supply | Temperature | res, cap |
+|---|---|---|---|---|
+| ss_cold | ss | 1.62 V | -40 C | high |
+| ff_hot_low_supply | ff | 1.62 V | 105 C | low |
+| ss_rc_low_cold | ss | 1.62 V | -40 C | low |
+| ss_rc_low_hot | ss | 1.62 V | 105 C | low |
+| ff_rc_high_cold | ff | 1.98 V | -40 C | high |
+| ff_rc_high_hot | ff | 1.98 V | 105 C | high |
+| tt_xhigh_low | tt | 1.8 V | 27 C | res_xhigh_po sheet scaled by 0.747 against res_high_po |
+| tt_xhigh_high | tt | 1.8 V | 27 C | res_xhigh_po sheet scaled by 1.35 against res_high_po |
+
+The last two put the two resistor sheets at opposite kit limits (1700 against 370 ohm/sq and
+2300 against 277 ohm/sq) with nominal devices. The kit's corners move both sheets together,
+so the benches scale every res_xhigh_po body through its length instead (the corner parameter
+`xhigh_sheet_scale`).
+
+The runs were made with `make crossings JOBS="-j 2"`, which runs
+
+```
+signoff sim benches/records.toml startup trim loops fs --corner ss_cold,ff_hot_low_supply,ss_rc_low_cold,ss_rc_low_hot,ff_rc_high_cold,ff_rc_high_hot --samples 0 -j 2 --out build/crossings
+signoff sim benches/records.toml tc fs --corner tt_xhigh_low,tt_xhigh_high --samples 0 -j 2 --out build/crossings_ratio
+```
+
+The first command ran on commit 62d0a9a, before the off pfet that clamps the nonlinear CTAT's
+sense node was added in 9600f7e; that device carries no current at these points. The second
+ran on 9600f7e.
+
+## Results
+
+| Crossing | startup: smallest loop at probe, release points (PTAT, linear, nonlinear) | trim: span down, up, largest step | loops: smallest margin | fs: untrimmed, trim code, full scale over -40 to 105 C |
+|---|---|---|---|---|
+| ss_cold | 99.99%; 61.3, 68.2, 56.4% | 22.5%, 21.1%, 1.41% | 8.68 dB | -9.5%, code 23; 124.4 to 126.1 uA, 995 to 1009 uA |
+| ff_hot_low_supply | 100.0%; 63.2, 67.3, 58.2% | 22.5%, 21.1%, 1.41% | 8.85 dB | +10.6%, code 9; 124.3 to 127.2 uA, 994 to 1018 uA |
+| ss_rc_low_cold | bench stopped, see below | 22.5%, 21.1%, 1.41% | 8.54 dB | +21.3%, code 4; 126.7 to 126.9 uA, 1014 to 1015 uA |
+| ss_rc_low_hot | 100.0%; 63.6, 67.6, 59.3% | bench stopped, see below | 8.76 dB | as ss_rc_low_cold |
+| ff_rc_high_cold | 99.99%; 62.7, 70.2, 56.5% | 22.5%, 21.1%, 1.41% | 8.75 dB | -17.6%, code 31; 125.6 to 126.9 uA, 1005 to 1016 uA |
+| ff_rc_high_hot | 99.99%; 62.6, 68.5, 56.9% | 22.5%, 21.1%, 1.41% | 9.02 dB | as ff_rc_high_cold |
+
+The fs bench trims at 27 C and reads both ranges at -40, 27 and 105 C whatever the corner's
+temperature, so the cold and hot rows of one process and sheet pair are the same run twice.
+Every full scale stays inside 7% of its target at every crossing, and every start-up release
+lies between 50 and 80% of its loop's current.
+
+## Misses
+
+- **Trim reach at ff_rc_high.** Fast devices with high resistors read -17.6% untrimmed, and
+  the search ends on code 11111, the top of the trim, with no step to spare. The trim unit of
+  1/68 that the plan allows (-18.1% to +30.8%) has not been drawn yet. This case stands in
+  `signoff/pending` as `crossing-trim-reach`.
+- **startup at ss_rc_low_cold.** The bench stopped at its alive check before the ramps: the
+  PTAT loop carries 0.163 uA at the intended operating point against its law of 0.113 uA,
+  45% over the bench's 30% window, because the law follows temperature and not the sheet
+  corner. The circuit is alive; the check cannot tell a low sheet from a fault. Listed as
+  `crossing-startup-alive-window`.
+- **trim at ss_rc_low_hot.** The trim deck is a plain deck without the restored body TC, and
+  at 105 C IREF at code 10000 reads 5.10 uA, 27.5% above 4 uA, outside the deck's 25% alive
+  window. Listed as `crossing-trim-alive-window`.
