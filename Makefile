@@ -84,13 +84,15 @@ lin-sweep: netlists layout
 # mismatch moves no wiring, so the trim search over 40 samples runs on the schematic
 trim-mismatch: netlists
 	$(RECORDS) trim_mismatch --corner ss_cold,ff_hot --samples 20 --schematic $(JOBS) --out build/trim_mismatch \
-	  | tee build/trim_mismatch.txt
+	  | tee build/trim_mismatch.txt; status=$$?; \
+	$(PYTHON) doc/trim_mismatch_table.py build/trim_mismatch > doc/trim_mismatch.md || status=1; exit $$status
 
+# the second sweep runs even when a case of the first misses, and the target fails after both
 crossings: netlists layout
 	$(RECORDS) startup trim loops fs --corner $(CROSSINGS) --samples 0 $(JOBS) --out build/crossings \
-	  | tee build/crossings.txt
+	  | tee build/crossings.txt; status=$$?; \
 	$(RECORDS) tc fs --corner tt_xhigh_low,tt_xhigh_high --samples 0 $(JOBS) --out build/crossings_ratio \
-	  | tee build/crossings_ratio.txt
+	  | tee build/crossings_ratio.txt || status=1; exit $$status
 
 clean:
 	rm -rf build
