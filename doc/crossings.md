@@ -39,7 +39,7 @@ ran on 9600f7e.
 |---|---|---|---|---|
 | ss_cold | 99.99%; 61.3, 68.2, 56.4% | 22.5%, 21.1%, 1.41% | 8.68 dB | -9.5%, code 23; 124.4 to 126.1 uA, 995 to 1009 uA |
 | ff_hot_low_supply | 100.0%; 63.2, 67.3, 58.2% | 22.5%, 21.1%, 1.41% | 8.85 dB | +10.6%, code 9; 124.3 to 127.2 uA, 994 to 1018 uA |
-| ss_rc_low_cold | bench stopped, see below | 22.5%, 21.1%, 1.41% | 8.54 dB | +21.3%, code 4; 126.7 to 126.9 uA, 1014 to 1015 uA |
+| ss_rc_low_cold | 99.995%; 63.5, 68.3, 59.9% (rerun, see below) | 22.5%, 21.1%, 1.41% | 8.54 dB | +21.3%, code 4; 126.7 to 126.9 uA, 1014 to 1015 uA |
 | ss_rc_low_hot | 100.0%; 63.6, 67.6, 59.3% | bench stopped, see below | 8.76 dB | as ss_rc_low_cold |
 | ff_rc_high_cold | 99.99%; 62.7, 70.2, 56.5% | 22.5%, 21.1%, 1.41% | 8.75 dB | -17.6%, code 31; 125.6 to 126.9 uA, 1005 to 1016 uA |
 | ff_rc_high_hot | 99.99%; 62.6, 68.5, 56.9% | 22.5%, 21.1%, 1.41% | 9.02 dB | as ff_rc_high_cold |
@@ -55,11 +55,12 @@ lies between 50 and 80% of its loop's current.
   the search ends on code 11111, the top of the trim, with no step to spare. The trim unit of
   1/68 that the plan allows (-18.1% to +30.8%) has not been drawn yet. This case stands in
   `signoff/pending` as `crossing-trim-reach`.
-- **startup at ss_rc_low_cold.** The bench stopped at its alive check before the ramps: the
-  PTAT loop carries 0.163 uA at the intended operating point against its law of 0.113 uA,
-  45% over the bench's 30% window, because the law follows temperature and not the sheet
-  corner. The circuit is alive; the check cannot tell a low sheet from a fault. Listed as
-  `crossing-startup-alive-window`.
+- **startup at ss_rc_low_cold, mended.** The bench first stopped at its alive check before the
+  ramps: the PTAT loop carried 0.163 uA at the intended operating point against its law of
+  0.113 uA, 45% over the 30% window, because the law followed temperature and not the sheet
+  corner. Every loop law now takes the sheet of the run's own resistor corner from the kit
+  header, and `signoff sim benches/records.toml startup --corner ss_rc_low_cold --samples 0`
+  on commit ed2be05 gives the row above.
 - **trim at ss_rc_low_hot.** The trim deck is a plain deck without the restored body TC, and
   at 105 C IREF at code 10000 reads 5.10 uA, 27.5% above 4 uA, outside the deck's 25% alive
   window. Listed as `crossing-trim-alive-window`.
