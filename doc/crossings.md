@@ -49,7 +49,22 @@ temperature, so the cold and hot rows of one process and sheet pair are the same
 Every full scale stays inside 7% of its target at every crossing, and every start-up release
 lies between 50 and 80% of its loop's current.
 
+At the two sheet-ratio crossings (tc and fs, trimmed at 27 C with nominal devices):
+
+| Crossing | tc of IREF, -40 to 105 C | untrimmed, trim code | full scale over -40 to 105 C |
+|---|---|---|---|
+| tt_xhigh_low | 655.8 ppm/C | -7.4%, code 22 | 122.2 to 134.3 uA, 977 to 1074 uA |
+| tt_xhigh_high | 585.0 ppm/C | +14.2%, code 7 | 119.3 to 129.9 uA, 954 to 1039 uA |
+
 ## Misses
+
+- **TC with the sheets apart.** The PTAT current runs on res_xhigh_po and both CTAT currents on
+  res_high_po, so a shift of one sheet against the other changes the weights of the sum and
+  tilts it. With the sheets at opposite kit limits the box TC reaches 656 and 585 ppm/C
+  against 300, while the full scale stays inside 7% (1074 uA at worst against 1078.6). The
+  plan's remedy, taking the PTAT output as the pair's delta-VGS across a res_high_po so that
+  the xhigh value sets only the loop current, is not built. This case stands in
+  `signoff/pending` as `crossing-resistor-ratio`.
 
 - **Trim reach at ff_rc_high.** Fast devices with high resistors read -17.6% untrimmed, and
   the search ends on code 11111, the top of the trim, with no step to spare. The trim unit of
