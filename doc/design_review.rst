@@ -74,7 +74,8 @@ First review
    * - R9
      - ss_cold untrimmed at -18% leaves no trim step to spare.
      - minor
-     - The untrimmed budget is -16.5% to +18%.
+     - The untrimmed budget is -16.5% to +18%, later corrected to -16% and +27% (code
+       00000 corrects up to +29.1%).
      - fs (untrimmed_err_pct) at every corner
    * - R10
      - A trim bench pinned at 27 C prints corner figures taken at neither corner's
@@ -100,16 +101,18 @@ Second review
        no corner moves it, and the trimmed TC tilts.
      - serious
      - Still open. The kit's corners move both sheets by the same fraction, so no signoff
-       corner shows it. The crossing with the two sheets at opposite limits is listed in
-       signoff/pending until it is run.
-     - pending row ``crossing-resistor-ratio``
+       corner shows it. ``make crossings`` scales the xhigh sheet against res_high_po to
+       opposite kit limits: the box TC reaches 656 and 585 ppm/C while full scale stays
+       within 7%. Taking the PTAT output across a res_high_po is not built.
+     - ``make crossings`` (doc/crossings.md), pending row ``crossing-resistor-ratio``
    * - 2
      - Only leaves are drawn, so a core layout with swapped kicks or a short on ISUM would
        pass every leaf check.
      - serious
-     - The core is not drawn yet. When it is, ibias_core is listed as one drawn block with
-       its own DRC, LVS and extraction, and tc runs on its extracted netlist.
-     - pending row ``layout-core``
+     - The core is drawn as one block by layout/ibias_core.tcl and listed in
+       signoff/ibias.toml with its layout, so every bench simulates its extraction.
+       signoff/ibias_core.toml checks its DRC and LVS and runs tc_core on it alone.
+     - signoff/ibias_core.toml; the fault ``trim_unit_strap``
    * - 3
      - line swept only sink and supply, so slow process was never seen at 105 C.
      - serious
