@@ -397,26 +397,33 @@ dummies at the row ends.
 
 ## Bench time
 
-Wall-clock seconds summed over the runs of one `signoff run signoff/ibias.toml`, on 8 cores
-that were shared with other simulations at the time, so the figures overstate CPU time. The
-spec check took 2,762 s of wall-clock time.
+Seconds of each bench in the CI run of `.ci/run` on a clean clone of commit d6977ef (8 cores),
+summed over its runs from the times of each run folder's first and last files. signoff runs
+up to eight of them at a time, one thread each, so the sum stands for CPU time and overstates
+it a little where runs shared a core. The whole run took 35.8 minutes and 221 CPU-minutes in
+all, of which the spec check of signoff/ibias.toml took 1,642 s of wall time, its two faults
+232 s and the core's own configuration (DRC, LVS, extraction, tc_core and its fault) about
+6 minutes.
 
 | Bench | Runs | Seconds |
 |---|---|---|
-| lin | 60 | 16,519 |
-| tc | 23 | 1,533 |
-| line | 3 | 1,046 |
-| settle | 3 | 612 |
-| fs | 23 | 548 |
-| function | 3 | 539 |
-| noise | 3 | 512 |
-| trim | 3 | 84 |
-| iq | 1 | 69 |
-| loops | 3 | 59 |
-| startup | 3 | 50 |
+| lin | 60 | 4,785 |
+| tc | 23 | 2,486 |
+| line | 3 | 1,578 |
+| settle | 3 | 1,059 |
+| function | 3 | 847 |
+| fs | 23 | 734 |
+| tc_core | 3 | 393 |
+| trim | 3 | 376 |
+| noise | 3 | 318 |
+| loops | 3 | 151 |
+| startup | 3 | 139 |
+| iq | 1 | 119 |
 
-lin alone is far over the budget of 2,000 CPU-s for every bench together. Each code step
-still takes about 50 Newton iterations on about 2,000 devices.
+The benches take about 13,000 s against the budget of 10,000, and the run is 5.8 minutes over
+30. On the extracted core every DC step of lin still takes a dynamic gmin stepping (34 in a
+run, with or without `itl2=300`), about 70 CPU-s a run against 22 on the schematic. That is
+where the time would come from next.
 
 ## Simulator
 
