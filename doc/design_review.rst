@@ -174,9 +174,9 @@ comparison of the linearity sweep with the sum of the bit currents.
      - serious
      - The linear CTAT copies I(R2) directly: a node Q takes a matched copy of the sink
        and of MP17, so a diode at Q carries I(R2) and four units copy it into ISUM. The PTAT
-       and nonlinear-CTAT loop devices grew to 8/8 and 16/16. sigma/mean is 2.13% at tt on
-       the schematic, still over the 2% budget because the nonlinear CTAT is over its share,
-       and stands in signoff/pending.
+       and nonlinear-CTAT loop devices grew to 8/8 and 16/16. sigma/mean is 1.67% at tt on
+       the extracted core (CI run) and 2.13% on the schematic, whose draws differ; the
+       nonlinear CTAT alone is over its 1.2% share.
      - spread_mismatch; ``make trim-mismatch`` (doc/trim_mismatch.md)
    * - F5
      - lin spent 16,500 CPU-s in 60 runs.

@@ -100,8 +100,12 @@ restored from its model card unless an entry says otherwise.
   A further clamp on SENSE of the nonlinear CTAT, the other end of RD, only moved the stop to
   samples 4, 10 and 19, so it was taken out again. The body model scales its resistance by
   1.1228 - 0.1228*sqrt(1 + (1.304*V*Efac)^2), which turns negative once a few hundred volts
-  sit across the body, so one Newton step that overshoots can run away. Which body does so in
-  these samples is not found yet. This is open.
+  sit across the body, so one Newton step that overshoots can run away. On the drawn core,
+  sample 5 at 100 C settled with SENSE of the nonlinear CTAT at 975 V and na clamped at
+  -0.84 V: the runaway was positive, which no pw2nd clamp stops. An off pfet with its source
+  on SENSE (W = 0.42 um, L = 0.5 um, gate and body on VDD) now clamps it below VDD + 0.6 V,
+  and all 20 samples of the tc bench at tt finish, at most 168.4 ppm/C (CI run on the
+  extracted core, sample 18).
 - **Loop replicas.** The replica currents on KICK at tt, 27 C and 1.8 V are now 0.1706 uA
   (PTAT), 0.2997 uA (linear CTAT) and 0.0888 uA (nonlinear CTAT), in place of 0.132, 0.328 and
   0.184 uA, because the loop pfets are now larger or self-cascoded and the 4/4 replica on KICK
@@ -109,11 +113,12 @@ restored from its model card unless an entry says otherwise.
   -40 C) and +14% (ff, 105 C) of their design values, inside the 30% that the alive check
   allows.
 - **TC at the corners.** The tc bench reads 44.5 ppm/C at tt, 155 at ss_cold and 131 at
-  ff_hot, where the cells before the cascodes gave 22.3, 40.2 and 22.7. At ss_cold IREF
+  ff_hot on the schematic, and 52.3, 128.8 and 160.0 on the extracted core (CI run), where the
+  cells before the cascodes gave 22.3, 40.2 and 22.7. At ss_cold IREF
   falls by 2.2% from -40 to 90 C, and at ff_hot it rises by 0.9% from 80 to 105 C, so the
   first-order balance now moves with the corner. Both are inside the 250 ppm/C corner budget
-  and the limit of 300, and the stretch goal of 150 is missed at ss_cold. The cause is not
-  isolated yet. This is open.
+  and the limit of 300, and the stretch goal of 150 is missed at ff_hot on the extracted
+  core. The cause is not isolated yet. This is open.
 - **Start-up load.** The larger loop devices put about 3,700 um2 of gate on SN of the
   nonlinear CTAT (830 um2 before) and 1,280 um2 on KN (512 um2). With the start-up replicas
   still sized for the old units, 100 us after a 10 us ramp at tt the nonlinear-CTAT loop
@@ -163,6 +168,7 @@ would add to the start-up load, so this is open. The fs bench over its 20 sample
 mirror included, gives an untrimmed sigma/mean of 2.13% (from -3.97% to +5.11%, sample 13
 alone at +5.1%) against a limit of 2%. The same bench gave 1.74% before the clamp on s2 was
 added, which changes the draws, so the figure is near the limit rather than clearly inside it.
+On the extracted core the same bench gives 1.67% (CI run), again with other draws.
 
 ## Start-up
 
