@@ -27,6 +27,14 @@ def trimmed(env):
     return trim, low, high
 
 
+def print_trimmed(trim, low, high):
+    print(f"trim_code = {trim}")
+    for temp, fs_low, fs_high in zip(TEMPS, low, high):
+        print(f"note: {temp:g} C: low range {fs_low * 1e6:.5g} uA, high range {fs_high * 1e6:.5g} uA")
+        print(f"fs_low_ua = {fs_low * 1e6:.6g}")
+        print(f"fs_high_ua = {fs_high * 1e6:.6g}")
+
+
 def run(env):
     if env.seed is not None:
         # a mismatch sample judges only the untrimmed spread
@@ -39,11 +47,7 @@ def run(env):
     unrestored = [tb.top_points(env, temp, env.vdd, trim, POINTS, restore=False)
                   for temp in (TEMPS[0], TEMPS[2])]
 
-    print(f"trim_code = {trim}")
-    for temp, fs_low, fs_high in zip(TEMPS, low, high):
-        print(f"note: {temp:g} C: low range {fs_low * 1e6:.5g} uA, high range {fs_high * 1e6:.5g} uA")
-        print(f"fs_low_ua = {fs_low * 1e6:.6g}")
-        print(f"fs_high_ua = {fs_high * 1e6:.6g}")
+    print_trimmed(trim, low, high)
     for temp, (fs_low, fs_high) in zip((TEMPS[0], TEMPS[2]), unrestored):
         print(f"fs_low_unrestored_ua = {fs_low * 1e6:.6g}")
         print(f"fs_high_unrestored_ua = {fs_high * 1e6:.6g}")

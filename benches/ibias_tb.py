@@ -39,14 +39,14 @@ LOOPS = {
     "ctat_nl": "kn",
 }
 
+CORE_SUBCKT = re.compile(r"^\s*\.subckt\s+ibias_core\s", re.I | re.M)
+
+# the gate of each loop's kick, held low by the nodeset
+STARTUP_NODES = tuple(f"g{node}" for node in LOOPS.values())
+
 # Replica current of each loop at tt, 27 C and 1.8 V, from the schematic's operating point.
 # The PTAT loop runs on res_xhigh_po, whose restored TC the current follows; the other
 # two run on res_high_po.
-# the gate of each loop's kick, held low by the nodeset
-CORE_SUBCKT = re.compile(r"^\s*\.subckt\s+ibias_core\s", re.I | re.M)
-
-STARTUP_NODES = tuple(f"g{node}" for node in LOOPS.values())
-
 LOOP_DESIGN_27 = {"ptat": 0.1706e-6, "ctat_lin": 0.2997e-6, "ctat_nl": 0.0888e-6}
 XHIGH_TC1 = -1.47e-3 - 5e-7 * 2000
 XHIGH_TC2 = 2.7e-6

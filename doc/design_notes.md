@@ -380,6 +380,20 @@ wider units.
   ports of ibias_startup, so they are nets of the core's top cell in both views, and
   every bench fails on a probe or nodeset node that its netlist lacks.
 
+- **Loop laws blind to the resistor corner.** Every alive check held each loop to a law
+  drawn from tt and temperature alone. At the crossing of ss devices with low resistors the
+  startup bench stopped with the PTAT loop 45% over that law, and `make trim-mismatch` lost 8
+  of 20 ff_hot samples with the Widlar loop 30.5% over it at -40 C, on live circuits. Each
+  law now divides by the sheet of the run's own resistor corner, read from the kit header
+  (1700, 2000 or 2300 ohm/sq for res_xhigh_po, 277, 325 or 370 for res_high_po), and both
+  reruns pass (startup at ss_rc_low_cold, 20 of 20 ff_hot samples within 7%, schematic).
+- **Steering a stray point by nodeset, not taken.** Before the 975 V point on SENSE was
+  found, a retry of the operating point with nodesets on the loop nets, taken from a
+  power-up transient, still landed on it. The retry was removed and the node was clamped.
+- **Crossings stopped half way.** `make crossings` runs two sweeps under pipefail, and the
+  first sweep's misses stopped make before the sheet-ratio sweep. The second sweep now runs
+  whatever the first gives, and the target fails after both.
+
 ## Layout of the core
 
 The core is drawn by `layout/ibias_core.tcl` from the kit's generator cells. Devices sit in
