@@ -1,0 +1,175 @@
+import json
+import math
+import sys
+
+import numpy as np
+import pytest
+
+from conftest import ROOT
+
+sys.path.insert(0, str(ROOT))
+import model  # noqa: E402
+from model import ibias as eq  # noqa: E402
+from model.fit import fit, load, save  # noqa: E402
+
+import model_agreement  # noqa: E402
+import ibias_tb as tb  # noqa: E402
+
+TEMPS = np.array([-40.0, 0.0, 27.0, 60.0, 105.0])
+
+
+def parameters(**changes):
+    values = dict(ptat_27=1e-7, ptat_c1=0.0, ptat_c2=0.0, ctat_lin_27=8e-7, ctat_lin_c1=0.0,
+                  ctat_lin_c2=0.0, ctat_nl_27=4e-7, ctat_nl_c1=0.0, ctat_nl_c2=0.0, trim_gain_27=1.0,
+                  trim_gain_slope=0.0, unit_gain_27=1.0, unit_gain_slope=0.0, unit_output_conductance=0.0,
+                  supply_sensitivity=0.0, vdd=1.8, unit_noise_a=1e-12, unit_gm=2e-5, vbn_noise_v=1e-9)
+    values.update(changes)
+    return eq.Parameters.from_dict(values)
+
+
+# EQUATIONS
+
+def test_trim_ratio_is_one_at_mid_code_times_the_pmos_gain():
+    assert eq.trim_ratio(16) == pytest.approx(2.0, rel=1e-12)
+    assert eq.trim_ratio(0) == pytest.approx(2 * 55 / 71)
+    assert eq.trim_ratio(31) == pytest.approx(2 * 86 / 71)
+    with pytest.raises(eq.ModelError):
+        eq.trim_ratio(32)
+
+
+def test_isum_weights_follow_the_design():
+    p = parameters()
+    assert eq.isum(27.0, p) == pytest.approx(3 * 1e-7 + 8e-7 + 1.25 * 4e-7)
+    doubled = parameters(ptat_27=2e-7)
+    assert eq.isum(27.0, doubled) - eq.isum(27.0, p) == pytest.approx(3e-7)
+
+
+def test_iout_at_mid_code_known_answer():
+    p = parameters()
+    expected = 32 * 8 * eq.iref(27.0, 16, p) / 2
+    assert eq.iout(27.0, 32, True, 16, p) == pytest.approx(expected)
+    assert eq.iout(27.0, 32, False, 16, p) == pytest.approx(expected / 8)
+    assert eq.iref(27.0, 16, p) == pytest.approx(2 * eq.isum(27.0, p))
+
+
+def test_ptat_rises_and_ctat_lin_falls_with_temperature():
+    p = parameters(ctat_lin_c1=-2e-3)
+    assert eq.ptat_current(105.0, p) > 1.4 * eq.ptat_current(27.0, p)
+    assert eq.ptat_current(-40.0, p) < 0.8 * eq.ptat_current(27.0, p)
+    assert eq.ctat_lin_current(105.0, p) < eq.ctat_lin_current(27.0, p)
+    assert eq.ptat_current(27.0, p) == pytest.approx(1e-7)
+
+
+def test_sink_and_supply_terms_have_their_sign():
+    p = parameters(unit_output_conductance=1e-3, supply_sensitivity=5e-3)
+    base = eq.iout(27.0, 63, True, 16, p)
+    assert eq.iout(27.0, 63, True, 16, p, sink=1.9) == pytest.approx(base * 1.001)
+    assert eq.iout(27.0, 63, True, 16, p, vdd=1.9) == pytest.approx(base * (1 + 5e-3 * 0.1))
+
+
+def test_noise_adds_own_in_power_and_shared_in_amplitude():
+    assert eq.output_noise(63, True, parameters(unit_gm=0.0)) == pytest.approx(math.sqrt(504) * 1e-12)
+    assert eq.output_noise(63, True, parameters(unit_noise_a=0.0)) == pytest.approx(504 * 2e-5 * 1e-9)
+
+
+def test_model_trim_search_matches_brute_force():
+    p = parameters()
+    target = eq.iout(27.0, 63, True, 20, p) * 1.003
+    best = min(range(32), key=lambda code: abs(eq.iout(27.0, 63, True, code, p) - target))
+    assert eq.trim_search(target, 27.0, p) == best == 20
+
+
+# FIT
+
+def blocks_from(p):
+    return {"temps": TEMPS, "ptat": eq.ptat_current(TEMPS, p), "ctat_lin": eq.ctat_lin_current(TEMPS, p),
+            "ctat_nl": eq.ctat_nl_current(TEMPS, p), "trim_gain": eq.trim_gain(TEMPS, p),
+            "unit_gain": eq.unit_gain(TEMPS, p), "unit_output_conductance": 1e-3, "supply_sensitivity": 5e-3,
+            "vdd": 1.8, "unit_noise_a": 1e-12, "unit_gm": 2e-5, "vbn_noise_v": 1e-9}
+
+
+def test_fit_recovers_known_parameters():
+    truth = parameters(ptat_c1=1e-4, ptat_c2=-2e-7, ctat_lin_c1=-1.7e-3, ctat_lin_c2=4e-8,
+                       ctat_nl_c1=-5e-4, ctat_nl_c2=-4e-6, trim_gain_27=1.001, trim_gain_slope=3e-6,
+                       unit_gain_27=1.0005, unit_gain_slope=-7e-7, unit_output_conductance=1e-3,
+                       supply_sensitivity=5e-3)
+    fitted = fit(blocks_from(truth))
+    for temp in (-40.0, -20.0, 33.0, 80.0, 105.0):
+        assert eq.iout(temp, 32, True, 17, fitted) == pytest.approx(eq.iout(temp, 32, True, 17, truth), rel=1e-9)
+
+
+def test_fit_rejects_too_few_or_dead_points():
+    blocks = blocks_from(parameters())
+    with pytest.raises(eq.ModelError):
+        fit({**blocks, "temps": TEMPS[:2], "ptat": blocks["ptat"][:2]})
+    with pytest.raises(eq.ModelError):
+        fit({**blocks, "ctat_nl": np.zeros(5)})
+    without = dict(blocks)
+    del without["unit_gm"]
+    with pytest.raises(eq.ModelError, match="unit_gm"):
+        fit(without)
+
+
+# PARAMETER FILE
+
+def test_parameter_file_round_trip(tmp_path):
+    path = tmp_path / "parameters.json"
+    save(parameters(), path)
+    assert load(path) == parameters()
+
+
+def test_parameter_file_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(eq.ModelError, match="missing"):
+        load(tmp_path / "none.json")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"ptat_27": 1e-7,')
+    with pytest.raises(eq.ModelError, match="garbled"):
+        load(garbled)
+    values = dict(parameters().__dict__)
+    values["unit_gm"] = "fast"
+    bad = tmp_path / "bad.json"
+    bad.write_text(json.dumps(values))
+    with pytest.raises(eq.ModelError, match="unit_gm"):
+        load(bad)
+    del values["unit_gm"]
+    bad.write_text(json.dumps(values))
+    with pytest.raises(eq.ModelError, match="missing"):
+        load(bad)
+
+
+# BENCH HELPERS
+
+def test_isum_ammeter_on_the_flat_core(cases):
+    text, moved = model_agreement.split_isum((cases / "isum_flat.spice").read_text())
+    assert moved == 3
+    lines = text.splitlines()
+    assert "Visum isum_gen isum 0" in lines
+    assert lines.index("Visum isum_gen isum 0") == len(lines) - 2
+    assert any(line.startswith("X4 net_1 isum ") for line in lines)
+    assert any(line.startswith("X1 isum_gen kp ") for line in lines)
+    assert any(line.startswith("X2 xctat_lin_xo xctat_lin_q isum_gen ") for line in lines)
+
+
+def test_isum_ammeter_on_the_schematic_core():
+    text, moved = model_agreement.split_isum(tb.CORE_SPICE.read_text())
+    assert moved == 0
+    assert "xtrim VDD VSS isum_trim IREF T4 T3 T2 T1 T0 ibias_trim" in text
+    assert "Visum isum isum_trim 0" in text
+
+
+def test_isum_ammeter_refuses_a_stray_pfet_or_no_core(cases):
+    text = (cases / "isum_flat.spice").read_text().replace("X3 isum xctat_nl_y", "X3 isum stray")
+    with pytest.raises(tb.BenchError, match="stray"):
+        model_agreement.split_isum(text)
+    with pytest.raises(tb.BenchError, match="no ibias_core"):
+        model_agreement.split_isum("* nothing\n")
+
+
+def test_worst_error_in_both_orders():
+    assert model_agreement.worst_error_pct([1.0, 2.02], [1.0, 2.0]) == pytest.approx(1.0)
+    assert model_agreement.worst_error_pct([2.02, 1.0], [2.0, 1.0]) == pytest.approx(1.0)
+    assert model_agreement.worst_error_pct([0.97, 1.0], [1.0, 1.0]) == pytest.approx(3.0)
+    with pytest.raises(tb.BenchError):
+        model_agreement.worst_error_pct([1.0], [1.0, 2.0])
+    with pytest.raises(tb.BenchError):
+        model_agreement.worst_error_pct([1.0, 1.0], [1.0, 0.0])

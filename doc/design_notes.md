@@ -394,6 +394,42 @@ wider units.
   first sweep's misses stopped make before the sheet-ratio sweep. The second sweep now runs
   whatever the first gives, and the target fails after both.
 
+## Error and noise model
+
+`model/` holds the model of the IP's output current and noise, `model/ibias.py` its
+equations and `model/fit.py` the fit of its parameters. The bench `model`
+(`benches/model_agreement.py`) makes the parameters at each corner from block simulations of
+the extracted core and the DAC bias, then holds the model against the whole circuit.
+
+- **Generator currents.** The three generators sum on ISUM inside the drawn core, so each one's
+  current is read through an exact replica of one of its output units (a pfet of 8/8 under a
+  low-Vt cascode of 8/4), hung on the unit's gate net (KP, `xctat_lin_q`, `xctat_nl_y`) with
+  its drain held at ISUM. The model counts the units from the design: ISUM = 3 I_PTAT +
+  I_CTAT1 + 5/4 I_CTAT2, where I_CTAT1 and I_CTAT2 are the currents of the four-unit Q and Y
+  diodes. On the extracted core at tt the replicas add up to the current in a 0 V ammeter
+  placed between the generators and the trim input to within 1e-5.
+- **Laws.** I_PTAT goes as T/R_xhigh(T) times a quadratic, I_CTAT1 as a quadratic over
+  R_high_po(T), and I_CTAT2 as T times a quadratic, each about 27 C and fitted at -40, 0, 27,
+  60 and 105 C. A straight line beyond T/R left the PTAT fit 0.5% out and a plain quadratic
+  left the curvature term 0.5% out, which put the model 0.41% off the transistors at 80 C
+  (tt). With the laws above it is 0.25%.
+- **Trim and DAC.** The trim ratio is 36/71 x (55 + code)/18, which is 2 at code 16. The
+  mirror's own gain (IREF over that share of ISUM, read through the ammeter) is 1.0001 at tt,
+  and a DAC unit beside the array gives 1.0005 times IREF/2. Output conductance and supply
+  sensitivity come from the same run at 27 C, and the noise from one unit alone (its own
+  drain noise and gm) and from VBN with the array as its load.
+- **Agreement.** The worst error over eight temperatures at code 32, high range, after trim
+  is 0.25% at tt, 0.29% at ss_cold and 0.20% at ff_hot (`signoff sim signoff/ibias.toml model
+  --corner tt` and `--corner ss_cold,ff_hot`, extracted core). The model puts the box TC at 41,
+  110 and 157 ppm/C against 51, 126 and 160 from the transistors, and the noise at 100 kHz at
+  25.6, 25.1 and 26.7 pA/rtHz against 25.9, 25.7 and 26.9.
+- **Fault.** With the PTAT output drawn as one unit the model, still counting three, reads
+  22.7% off at tt (trim code 27 against 17) and the row fails, while every loop runs.
+- **Cost.** One run at tt took about 195 CPU-s, of which the trim search on the whole circuit
+  took 78 s and the whole circuit over eight temperatures 68 s. Temperature is stepped inside
+  one ngspice run with `alterparam` and `reset`, which gave the same currents to the last digit
+  as one run per temperature.
+
 ## Layout of the core
 
 The core is drawn by `layout/ibias_core.tcl` from the kit's generator cells. Devices sit in
