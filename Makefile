@@ -10,7 +10,7 @@ CELLS := $(filter $(LEAVES),$(basename $(notdir $(wildcard cells/*.sch))))
 NETLISTS := $(CELLS:%=build/%.spice)
 CORE_LEAVES := ibias_ptat ibias_ctat_lin ibias_ctat_nl ibias_startup ibias_trim
 
-.PHONY: all netlists layout typical generators test check clean lin-sweep trim-mismatch crossings
+.PHONY: all netlists layout typical generators test check clean lin-sweep trim-mismatch crossings mc
 
 all: typical
 
@@ -86,6 +86,14 @@ trim-mismatch: netlists
 	$(RECORDS) trim_mismatch --corner ss_cold,ff_hot --samples 20 --schematic $(JOBS) --out build/trim_mismatch \
 	  | tee build/trim_mismatch.txt; status=$$?; \
 	$(PYTHON) doc/trim_mismatch_table.py build/trim_mismatch > doc/trim_mismatch.md || status=1; exit $$status
+
+# Mismatch moves no wiring, so the lin deck runs on the schematic. The model reads every sample,
+# even one that misses a limit, and the target fails after it.
+mc: netlists
+	$(RECORDS) lin --corner tt,ss_cold,ff_hot --samples 20 --schematic $(JOBS) --out build/mc/lin \
+	  | tee build/mc_lin.txt; status=$$?; \
+	$(PYTHON) model/montecarlo.py build/mc/lin --out build/mc/model.json || status=1; \
+	$(PYTHON) doc/monte_carlo_table.py build/mc/model.json doc/monte_carlo.md || status=1; exit $$status
 
 # the second sweep runs even when a case of the first misses, and the target fails after both
 crossings: netlists layout

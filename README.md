@@ -98,6 +98,7 @@ Runs too long for CI are make targets whose results are recorded in `doc/`:
 | `make crossings` | startup, trim, loops and fs at the crossings of the ranges; tc and fs with the two resistor sheets apart | `doc/crossings.md` |
 | `make trim-mismatch` | the trim search over 20 mismatch samples at ss_cold and ff_hot | `doc/trim_mismatch.md` |
 | `make lin-sweep CORNER=tt` | the full code sweep of both ranges | build/lin_sweep.txt |
+| `make mc` | the lin deck over 20 mismatch samples at tt, ss_cold and ff_hot on the schematic, then the linearity model over 10,000 samples per corner and range | `doc/monte_carlo.md` |
 | `make generators` | each generator's output against supply and temperature | `doc/design_notes.md` |
 
 Other tools used: ngspice, xschem, Magic, netgen, KLayout and the sky130A PDK under
