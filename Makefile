@@ -10,7 +10,7 @@ CELLS := $(filter $(LEAVES),$(basename $(notdir $(wildcard cells/*.sch))))
 NETLISTS := $(CELLS:%=build/%.spice)
 CORE_LEAVES := ibias_ptat ibias_ctat_lin ibias_ctat_nl ibias_startup ibias_trim
 
-.PHONY: all netlists layout typical generators test check clean lin-sweep trim-mismatch crossings mc
+.PHONY: all netlists layout typical generators test check clean lin-sweep trim-mismatch crossing-yield crossings mc
 
 all: typical
 
@@ -94,6 +94,15 @@ mc: netlists
 	  | tee build/mc_lin.txt; status=$$?; \
 	$(PYTHON) model/montecarlo.py build/mc/lin --out build/mc/model.json || status=1; \
 	$(PYTHON) doc/monte_carlo_table.py build/mc/model.json doc/monte_carlo.md || status=1; exit $$status
+
+# the trim search over mismatch at the crossings that differ at 27 C, where the trim is made
+YIELD_CROSSINGS := ss_rc_low_hot,ff_rc_high_hot,ff_hot_low_supply
+
+crossing-yield: netlists
+	$(RECORDS) trim_mismatch --corner $(YIELD_CROSSINGS) --samples 20 --schematic $(JOBS) --out build/crossing_yield \
+	  | tee build/crossing_yield.txt; status=$$?; \
+	$(PYTHON) doc/trim_mismatch_table.py --target=crossing-yield build/crossing_yield > doc/crossing_yield.md \
+	  || status=1; exit $$status
 
 # the second sweep runs even when a case of the first misses, and the target fails after both
 crossings: netlists layout
