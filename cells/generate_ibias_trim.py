@@ -57,18 +57,18 @@ label(x0, 470, "ISUM", False)
 label(x0, 530, "ngate", False)
 label(x0 - 20, 500, "VSS", False)
 text(x0 + 160, 480, "50 um of res_high_po, about 51 kohm:\nISUM*R near 0.1 V puts the cascode\ngates above ngate")
-n_input, n_mirror = 71, 36
+n_input, n_mirror, n_fixed = 68, 36, 52
 mos("nfet", x0, 660, "MN_INPUT_CAS", n_input, 6, 4, "ngate", "ISUM", bus("input_cas", n_input), "VSS",
     "cascode per unit at three times the unit\nW/L, so the units sit near 0.14 V VDS")
 mos("nfet", x0, 800, "MN_INPUT", n_input, 2, 8, bus("input_cas", n_input), "ngate", "VSS", "VSS",
-    "71 units of 28 nA in weak inversion,\nso ISUM stays below 0.8 V at ss_cold")
+    f"{n_input} units of 29 nA in weak inversion,\nso ISUM stays below 0.8 V at ss_cold")
 mos("nfet", x0, 1000, "MN_MIRROR_CAS", n_mirror, 6, 4, "pgate", "ISUM", bus("mirror_cas", n_mirror), "VSS",
     "same cascode as the input, so both\nunit rows see one VDS")
 mos("nfet", x0, 1140, "MN_MIRROR", n_mirror, 2, 8, bus("mirror_cas", n_mirror), "ngate", "VSS", "VSS",
-    "36 units draw ISUM*36/71\nthrough the PMOS diode")
+    f"{n_mirror} units draw ISUM*{n_mirror}/{n_input}\nthrough the PMOS diode")
 
 # PMOS DIODE AND OUTPUT UNITS
-groups = [("DIODE", 18, "pgate", "pgate"), ("FIXED", 55, "pgate", "IREF")]
+groups = [("DIODE", 18, "pgate", "pgate"), ("FIXED", n_fixed, "pgate", "IREF")]
 groups += [(f"BIT{k}", 2 ** k, f"bit{k}_gate", "IREF") for k in (4, 3, 2, 1, 0)]
 x = 1000
 text(x - 100, 120, "PMOS DIODE AND OUTPUT UNITS")
@@ -82,7 +82,7 @@ for index, (group, count, gate, out) in enumerate(groups):
         elif group == "DIODE":
             note = "unit: four W=3 L=20 in series (the\nmodels stop at L=20), 56 nA at Vov\nnear 0.2 V, sigma(I) about 0.3%"
         elif group == "FIXED":
-            note = "55 units, always on"
+            note = f"{n_fixed} units, always on"
         else:
             note = f"{count} unit{'s' if count > 1 else ''}, on when T{group[-1]} is high"
         mos("pfet", xg, 260 + 130 * level, f"MP_{group}_{level + 1}", count, 3, 20, nodes[level + 1], gate, nodes[level], "VDD", note)

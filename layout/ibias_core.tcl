@@ -364,23 +364,27 @@ proc trim_unit {group index gate out} {
                 [list $p 4 0.5 $nc pgate $out]]
 }
 
+# A unit drawn with every terminal on VDD, which LVS drops as a shorted dummy.
+proc trim_dummy {} {
+    set p sky130_fd_pr__pfet_01v8
+    set off [list $p 3 20 VDD VDD VDD]
+    return [list $off $off $off $off [list $p 4 0.5 VDD VDD VDD]]
+}
+
 proc trim_rows {} {
     set n sky130_fd_pr__nfet_01v8
     set p sky130_fd_pr__pfet_01v8
     set rows {}
 
-    # input and mirror cascode pairs, two input pairs to one mirror pair along each row
+    # input and mirror cascode pairs, the 36 mirror pairs spread evenly among the 68 input pairs
     set pairs {}
     set mirror 0
-    for {set i 0} {$i < 71} {incr i} {
+    for {set i 0} {$i < 68} {incr i} {
         lappend pairs [list [list $n 6 4 ngate ISUM input_cas_$i] [list $n 2 8 input_cas_$i ngate VSS]]
-        if {$i % 2 == 1 && $mirror < 36} {
+        if {($i + 1) * 36 / 68 > $mirror} {
             lappend pairs [list [list $n 6 4 pgate ISUM mirror_cas_$mirror] [list $n 2 8 mirror_cas_$mirror ngate VSS]]
             incr mirror
         }
-    }
-    for {} {$mirror < 36} {incr mirror} {
-        lappend pairs [list [list $n 6 4 pgate ISUM mirror_cas_$mirror] [list $n 2 8 mirror_cas_$mirror ngate VSS]]
     }
     for {set start 0} {$start < [llength $pairs]} {incr start 9} {
         set devices {}
@@ -399,7 +403,7 @@ proc trim_rows {} {
     lappend rows [list mos VSS $pass] [list mos VDD $off]
 
     # unit groups, handed out over mirror-image pairs of places from the centre outward
-    set groups {diode 9 pgate pgate fixed 27 pgate IREF bit4 8 bit4_gate IREF bit3 4 bit3_gate IREF
+    set groups {diode 9 pgate pgate fixed 26 pgate IREF bit4 8 bit4_gate IREF bit3 4 bit3_gate IREF
                 bit2 2 bit2_gate IREF bit1 1 bit1_gate IREF}
     set order {}
     set total 0
@@ -410,38 +414,46 @@ proc trim_rows {} {
         }
     }
     set order [lsort -real -index 0 $order]
+
+    # the single bit-0 unit and a dummy unit share the centre row
+    set places [list [list bit0 0 bit0_gate IREF] [list dummy 0 VDD VDD]]
     set used [dict create]
-    set places {}
     foreach item $order {
         lassign $item rank group gate out
         dict incr used $group
         set i [expr {2 * ([dict get $used $group] - 1)}]
         lappend places [list $group $i $gate $out] [list $group [expr {$i + 1}] $gate $out]
     }
-    # the single bit-0 unit and the last fixed unit share the last pair
-    lappend places [list fixed 54 pgate IREF] [list bit0 0 bit0_gate IREF]
 
-    # place k sits in row k/2 from the centre; its mirror image is the other unit of the pair
+    # Pair j sits (j + 1)/2 rows either side of the centre row, odd pairs on the left and even
+    # pairs on the right. The rows fill only if the pair count is odd.
     set count [llength $places]
-    set half [expr {$count / 2}]
-    for {set row 0} {$row < $half} {incr row} { set grid($row) {} }
+    set height [expr {$count / 2}]
+    if {$height % 2 == 0} { error "the trim array needs an odd number of unit pairs, not $height" }
+    set centre [expr {$height / 2}]
+    for {set row 0} {$row < $height} {incr row} { set grid($row) {} }
     for {set k 0} {$k < $count} {incr k 2} {
-        set distance [expr {$k / 4}]
-        if {($k / 2) % 2 == 0} {
-            set upper [expr {$half / 2 + $distance}]
-            set lower [expr {$half / 2 - 1 - $distance}]
+        set pair [expr {$k / 2}]
+        set distance [expr {($pair + 1) / 2}]
+        if {$pair % 2} {
+            set upper [expr {$centre + $distance}]
+            set lower [expr {$centre - $distance}]
         } else {
-            set upper [expr {$half / 2 - 1 - $distance}]
-            set lower [expr {$half / 2 + $distance}]
+            set upper [expr {$centre - $distance}]
+            set lower [expr {$centre + $distance}]
         }
         lappend grid($upper) [lindex $places $k]
         lappend grid($lower) [lindex $places [expr {$k + 1}]]
     }
-    for {set row 0} {$row < $half} {incr row} {
+    for {set row 0} {$row < $height} {incr row} {
         set devices {}
         foreach place $grid($row) {
             lassign $place group index gate out
-            set devices [concat $devices [trim_unit $group $index $gate $out]]
+            if {$group eq "dummy"} {
+                set devices [concat $devices [trim_dummy]]
+            } else {
+                set devices [concat $devices [trim_unit $group $index $gate $out]]
+            }
         }
         lappend rows [list mos VDD $devices]
     }

@@ -18,10 +18,10 @@ CTAT_LIN_OUTPUT_UNITS = 4  # four copies on the four-unit Q diode, so weight 1
 CTAT_LIN_DIODE_UNITS = 4
 CTAT_NL_OUTPUT_UNITS = 5  # c = 5/4: five copies on the four-unit Y diode
 CTAT_NL_DIODE_UNITS = 4
-TRIM_INPUT_UNITS = 71  # nfet diode taking ISUM
+TRIM_INPUT_UNITS = 68  # nfet diode taking ISUM
 TRIM_MIRROR_UNITS = 36  # nfet copy into the pfet diode
 TRIM_DIODE_UNITS = 18
-TRIM_FIXED_UNITS = 55  # pfet outputs always on, plus one per code step
+TRIM_FIXED_UNITS = 52  # pfet outputs always on, plus one per code step of 1/68
 BIAS_DIODE_UNITS = 2
 RANGE_UNITS = {"low": 1, "high": 8}  # units of bit 0 in each range
 WEIGHTS = {

@@ -1,5 +1,6 @@
 import json
 import math
+import re
 import sys
 
 import numpy as np
@@ -31,10 +32,24 @@ def parameters(**changes):
 
 def test_trim_ratio_is_one_at_mid_code_times_the_pmos_gain():
     assert eq.trim_ratio(16) == pytest.approx(2.0, rel=1e-12)
-    assert eq.trim_ratio(0) == pytest.approx(2 * 55 / 71)
-    assert eq.trim_ratio(31) == pytest.approx(2 * 86 / 71)
+    assert eq.trim_ratio(0) == pytest.approx(2 * 52 / 68)
+    assert eq.trim_ratio(31) == pytest.approx(2 * 83 / 68)
     with pytest.raises(eq.ModelError):
         eq.trim_ratio(32)
+
+
+def test_trim_units_follow_the_schematic():
+    text = (ROOT / "cells" / "ibias_trim.sch").read_text()
+
+    def units(name):
+        found = re.findall(rf"name={name}\[(\d+):0\]", text)
+        assert len(found) == 1, name
+        return int(found[0]) + 1
+
+    assert units("MN_INPUT") == eq.TRIM_INPUT_UNITS == 68
+    assert units("MN_MIRROR") == eq.TRIM_MIRROR_UNITS
+    assert units("MP_DIODE_1") == eq.TRIM_DIODE_UNITS
+    assert units("MP_FIXED_1") == eq.TRIM_FIXED_UNITS == 52
 
 
 def test_isum_weights_follow_the_design():
