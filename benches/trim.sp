@@ -9,6 +9,14 @@ xbias VDD 0 IREF VBN VBC ibias_dac_bias
 * the solver starts with the kicks off, where a dead core is no solution
 .nodeset v(xcore.gkp)=0 v(xcore.gkl)=0 v(xcore.gkn)=0
 
+* LOOP REPLICAS: A 4/4 PFET UNIT ON EACH LOOP'S KICK NODE
+Xrep_ptat rep_ptat xcore.kp VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Vrep_ptat rep_ptat 0 dc 0.6
+Xrep_ctat_lin rep_ctat_lin xcore.kl VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Vrep_ctat_lin rep_ctat_lin 0 dc 0.6
+Xrep_ctat_nl rep_ctat_nl xcore.kn VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Vrep_ctat_nl rep_ctat_nl 0 dc 0.6
+
 * TRIM CODE DECODED ONTO T4..T0, EACH PIN THROUGH 1 KOHM
 Vcode code 0 dc 0
 Bt4 t4_s 0 V = {vdd} * (floor(v(code)/16 + 0.01) - 2*floor(v(code)/32 + 0.01))
@@ -28,5 +36,11 @@ let iref = viref#branch
 wrdata trim_codes.txt iref
 let points = length(iref)
 echo "points = $&points"
+let loop_ptat_ua = vrep_ptat#branch[0]*1e6
+echo "loop_ptat_ua = $&loop_ptat_ua"
+let loop_ctat_lin_ua = vrep_ctat_lin#branch[0]*1e6
+echo "loop_ctat_lin_ua = $&loop_ctat_lin_ua"
+let loop_ctat_nl_ua = vrep_ctat_nl#branch[0]*1e6
+echo "loop_ctat_nl_ua = $&loop_ctat_nl_ua"
 .endc
 .end

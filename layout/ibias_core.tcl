@@ -364,13 +364,6 @@ proc trim_unit {group index gate out} {
                 [list $p 4 0.5 $nc pgate $out]]
 }
 
-# A unit drawn with every terminal on VDD, which LVS drops as a shorted dummy.
-proc trim_dummy {} {
-    set p sky130_fd_pr__pfet_01v8
-    set off [list $p 3 20 VDD VDD VDD]
-    return [list $off $off $off $off [list $p 4 0.5 VDD VDD VDD]]
-}
-
 proc trim_rows {} {
     set n sky130_fd_pr__nfet_01v8
     set p sky130_fd_pr__pfet_01v8
@@ -415,8 +408,8 @@ proc trim_rows {} {
     }
     set order [lsort -real -index 0 $order]
 
-    # the single bit-0 unit and a dummy unit share the centre row
-    set places [list [list bit0 0 bit0_gate IREF] [list dummy 0 VDD VDD]]
+    # the single bit-0 unit and the odd fixed unit share the centre row
+    set places [list [list bit0 0 bit0_gate IREF] [list fixed 52 pgate IREF]]
     set used [dict create]
     foreach item $order {
         lassign $item rank group gate out
@@ -449,11 +442,7 @@ proc trim_rows {} {
         set devices {}
         foreach place $grid($row) {
             lassign $place group index gate out
-            if {$group eq "dummy"} {
-                set devices [concat $devices [trim_dummy]]
-            } else {
-                set devices [concat $devices [trim_unit $group $index $gate $out]]
-            }
+            set devices [concat $devices [trim_unit $group $index $gate $out]]
         }
         lappend rows [list mos VDD $devices]
     }

@@ -332,19 +332,19 @@ def test_trim_apply_bad_code(code):
 # TRIM FIGURES
 
 def ideal_trim(unit=1.0):
-    return [unit * (52 + code) for code in range(32)]
+    return [unit * (53 + code) for code in range(32)]
 
 
 def test_trim_figures_ideal_mirror():
     result = measure.trim_figures(ideal_trim())
-    assert result.mid == pytest.approx(68.0)
-    assert result.span_down_pct == pytest.approx(16 / 68 * 100)
-    assert result.span_up_pct == pytest.approx(15 / 68 * 100)
-    assert result.step_max_pct == pytest.approx(100 / 68)
+    assert result.mid == pytest.approx(69.0)
+    assert result.span_down_pct == pytest.approx(16 / 69 * 100)
+    assert result.span_up_pct == pytest.approx(15 / 69 * 100)
+    assert result.step_max_pct == pytest.approx(100 / 69)
 
 
 def test_trim_figures_scale_free():
-    assert measure.trim_figures(ideal_trim(2e-6)).step_max_pct == pytest.approx(100 / 68)
+    assert measure.trim_figures(ideal_trim(2e-6)).step_max_pct == pytest.approx(100 / 69)
 
 
 def test_trim_figures_finds_the_larger_step_in_either_half():

@@ -30,10 +30,11 @@ def parameters(**changes):
 
 # EQUATIONS
 
-def test_trim_ratio_is_one_at_mid_code_times_the_pmos_gain():
-    assert eq.trim_ratio(16) == pytest.approx(2.0, rel=1e-12)
-    assert eq.trim_ratio(0) == pytest.approx(2 * 52 / 68)
-    assert eq.trim_ratio(31) == pytest.approx(2 * 83 / 68)
+def test_trim_ratio_is_one_at_code_15_times_the_pmos_gain():
+    assert eq.trim_ratio(15) == pytest.approx(2.0, rel=1e-12)
+    assert eq.trim_ratio(16) == pytest.approx(2 * 69 / 68)
+    assert eq.trim_ratio(0) == pytest.approx(2 * 53 / 68)
+    assert eq.trim_ratio(31) == pytest.approx(2 * 84 / 68)
     with pytest.raises(eq.ModelError):
         eq.trim_ratio(32)
 
@@ -49,7 +50,7 @@ def test_trim_units_follow_the_schematic():
     assert units("MN_INPUT") == eq.TRIM_INPUT_UNITS == 68
     assert units("MN_MIRROR") == eq.TRIM_MIRROR_UNITS
     assert units("MP_DIODE_1") == eq.TRIM_DIODE_UNITS
-    assert units("MP_FIXED_1") == eq.TRIM_FIXED_UNITS == 52
+    assert units("MP_FIXED_1") == eq.TRIM_FIXED_UNITS == 53
 
 
 def test_isum_weights_follow_the_design():
@@ -64,7 +65,7 @@ def test_iout_at_mid_code_known_answer():
     expected = 32 * 8 * eq.iref(27.0, 16, p) / 2
     assert eq.iout(27.0, 32, True, 16, p) == pytest.approx(expected)
     assert eq.iout(27.0, 32, False, 16, p) == pytest.approx(expected / 8)
-    assert eq.iref(27.0, 16, p) == pytest.approx(2 * eq.isum(27.0, p))
+    assert eq.iref(27.0, 15, p) == pytest.approx(2 * eq.isum(27.0, p))
 
 
 def test_ptat_rises_and_ctat_lin_falls_with_temperature():

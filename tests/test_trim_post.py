@@ -7,29 +7,57 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+TC1_HIGH_PO, TC2_HIGH_PO = 0.514e-3, 1.22e-6  # res_high_po, from the kit's model card
 
 
-def run_post(folder, currents=None, log="Note: Simulation executed from .control section\n"):
+# loop replica currents at their unrestored laws, tt, 27 C, nominal resistors
+LOOPS_ALIVE = "loop_ptat_ua = 0.1706\nloop_ctat_lin_ua = 0.2997\nloop_ctat_nl_ua = 0.0888\n"
+LOG = "Note: Simulation executed from .control section\n" + LOOPS_ALIVE
+
+
+def run_post(folder, currents=None, log=LOG, temp="27", corner="nom"):
+    (folder / "run.sp").write_text(f".lib /pdk/libs.tech/combined/parameters_res_{corner}.spice\n")
     if log is not None:
         (folder / "run.log").write_text(log)
     if currents is not None:
         np.savetxt(folder / "trim_codes.txt", np.column_stack([np.arange(len(currents)), currents]))
     return subprocess.run([sys.executable, str(ROOT / "benches" / "trim_post.py")], capture_output=True,
-                          text=True, env={**os.environ, "SIGNOFF_DIR": str(folder)})
+                          text=True, env={**os.environ, "SIGNOFF_DIR": str(folder), "SIGNOFF_TEMP": temp})
 
 
 def test_ideal_mirror(tmp_path):
-    result = run_post(tmp_path, 4e-6 * (52 + np.arange(32)) / 68)
+    result = run_post(tmp_path, 4e-6 * (53 + np.arange(32)) / 68)
     assert result.returncode == 0, result.stderr
     figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in result.stdout.splitlines()}
-    assert figures["span_down_pct"] == pytest.approx(1600 / 68, rel=1e-4)
-    assert figures["span_up_pct"] == pytest.approx(1500 / 68, rel=1e-4)
-    assert figures["step_max_pct"] == pytest.approx(100 / 68, rel=1e-4)
+    assert figures["span_down_pct"] == pytest.approx(1600 / 69, rel=1e-4)
+    assert figures["span_up_pct"] == pytest.approx(1500 / 69, rel=1e-4)
+    assert figures["step_max_pct"] == pytest.approx(100 / 69, rel=1e-4)
 
 
-def test_a_dead_reference_fails(tmp_path):
-    result = run_post(tmp_path, 0.4e-6 * (52 + np.arange(32)) / 68)
-    assert result.returncode == 1 and "not alive" in result.stderr
+def test_a_dead_loop_fails(tmp_path):
+    dead = LOG.replace("loop_ctat_nl_ua = 0.0888", "loop_ctat_nl_ua = 0.0001")
+    result = run_post(tmp_path, 4e-6 * (53 + np.arange(32)) / 68, log=dead)
+    assert result.returncode == 1 and "loop ctat_nl" in result.stderr
+
+
+def test_loops_are_held_to_their_unrestored_law_not_to_4_ua(tmp_path):
+    # low sheets at 105 C: IREF 27% over 4 uA, each loop on its own law
+    law = {"ptat": 0.1706 * 378.15 / 300.15 * 2000 / 1700,
+           "ctat_lin": 0.2997 * 378.15 / 300.15 * 325 / 277, "ctat_nl": 0.0888 * 378.15 / 300.15 * 325 / 277}
+    high_po = 1 + 78 * TC1_HIGH_PO + 78 ** 2 * TC2_HIGH_PO
+    law["ctat_lin"] /= high_po
+    law["ctat_nl"] /= high_po
+    log = "".join(f"loop_{loop}_ua = {value:.6g}\n" for loop, value in law.items())
+    result = run_post(tmp_path, 5.1e-6 * (53 + np.arange(32)) / 69, log=log, temp="105", corner="low")
+    assert result.returncode == 0, result.stderr
+    assert run_post(tmp_path, 5.1e-6 * (53 + np.arange(32)) / 69, log=log, temp="105",
+                    corner="high").returncode == 1
+
+
+def test_a_missing_loop_figure_or_temperature_fails(tmp_path):
+    ideal = 4e-6 * (53 + np.arange(32)) / 68
+    assert run_post(tmp_path, ideal, log=LOG.replace("loop_ptat_ua", "loop_pt")).returncode == 1
+    assert run_post(tmp_path, ideal, temp="warm").returncode == 1
 
 
 def test_a_missing_or_short_file_fails(tmp_path):
@@ -38,7 +66,7 @@ def test_a_missing_or_short_file_fails(tmp_path):
 
 
 def test_a_warned_nodeset_or_missing_log_fails(tmp_path):
-    ideal = 4e-6 * (52 + np.arange(32)) / 68
+    ideal = 4e-6 * (53 + np.arange(32)) / 68
     warned = "Warning : Nodeset on non-existent node - xcore.xstartup.s, ignored\n"
     result = run_post(tmp_path, ideal, log=warned)
     assert result.returncode == 1 and "non-existent node" in result.stderr

@@ -33,7 +33,7 @@ Power Applications" (sections II.A to II.D).
 | IOUT | output, sink | code times LSB, compliance 0.5 to 1.6 V |
 | D5..D0 | static input | DAC code |
 | RNG | static input | 1 selects 16 uA per LSB, 0 selects 2 uA per LSB |
-| T4..T0 | static input | trim code, IREF proportional to (55 + code)/71 |
+| T4..T0 | static input | trim code, IREF proportional to (53 + code)/68 |
 
 ## Results
 

@@ -247,6 +247,20 @@ bench runs to the end.
   and the unit gates now holds the units near 0.14 V VDS.
 - **Small input cascodes.** W = 2, L = 2 cascodes gave 0.33 %/V of supply sensitivity.
   W = 6, L = 4 gives 0.12 to 0.18 %/V.
+- **Reach at the crossings.** With 71 input units and 55 fixed outputs the trim covered
+  -17.4% to +29.1% untrimmed in steps of 1.41%, and fast devices with high resistors read
+  -17.6%, so the search ended on code 11111 (`make crossings`). A unit of 1/68 with 52 fixed
+  outputs (-18.1% to +30.8%) still needed code 11111 there, because the required gain of
+  1.214 lies between codes 30 and 31. The trim now has 68 input units and 53 fixed outputs,
+  so code 01111 is the design's centre and code 10000 reads 1/68 high. That also centres the
+  trim on the typical untrimmed reading, which was -1.6% with the old centre. The step is
+  1/69 of the code-10000 current (1.45%). In the layout the 53rd fixed unit takes the centre
+  row beside the bit-0 unit, so the array has no dummy unit.
+- **Alive check of the trim deck.** The trim deck runs at the corner's own temperature
+  without the restored body TC. At ss with low resistors and 105 C it read 5.10 uA at code
+  10000, 27.5% over 4 uA, and stopped on its 25% window around the trimmed target. The deck
+  now reads each loop's replica current and holds it to that loop's unrestored law at the
+  run's resistor corner, as lin does.
 
 ## DAC and its bias
 
@@ -413,7 +427,7 @@ the extracted core and the DAC bias, then holds the model against the whole circ
   60 and 105 C. A straight line beyond T/R left the PTAT fit 0.5% out and a plain quadratic
   left the curvature term 0.5% out, which put the model 0.41% off the transistors at 80 C
   (tt). With the laws above it is 0.25%.
-- **Trim and DAC.** The trim ratio is 36/71 x (55 + code)/18, which is 2 at code 16. The
+- **Trim and DAC.** The trim ratio is 36/68 x (53 + code)/18, which is 2 at code 15. The
   mirror's own gain (IREF over that share of ISUM, read through the ammeter) is 1.0001 at tt,
   and a DAC unit beside the array gives 1.0005 times IREF/2. Output conductance and supply
   sensitivity come from the same run at 27 C, and the noise from one unit alone (its own
