@@ -1,5 +1,6 @@
 import json
 import math
+import re
 import sys
 
 import numpy as np
@@ -29,12 +30,27 @@ def parameters(**changes):
 
 # EQUATIONS
 
-def test_trim_ratio_is_one_at_mid_code_times_the_pmos_gain():
-    assert eq.trim_ratio(16) == pytest.approx(2.0, rel=1e-12)
-    assert eq.trim_ratio(0) == pytest.approx(2 * 55 / 71)
-    assert eq.trim_ratio(31) == pytest.approx(2 * 86 / 71)
+def test_trim_ratio_is_one_at_code_15_times_the_pmos_gain():
+    assert eq.trim_ratio(15) == pytest.approx(2.0, rel=1e-12)
+    assert eq.trim_ratio(16) == pytest.approx(2 * 69 / 68)
+    assert eq.trim_ratio(0) == pytest.approx(2 * 53 / 68)
+    assert eq.trim_ratio(31) == pytest.approx(2 * 84 / 68)
     with pytest.raises(eq.ModelError):
         eq.trim_ratio(32)
+
+
+def test_trim_units_follow_the_schematic():
+    text = (ROOT / "cells" / "ibias_trim.sch").read_text()
+
+    def units(name):
+        found = re.findall(rf"name={name}\[(\d+):0\]", text)
+        assert len(found) == 1, name
+        return int(found[0]) + 1
+
+    assert units("MN_INPUT") == eq.TRIM_INPUT_UNITS == 68
+    assert units("MN_MIRROR") == eq.TRIM_MIRROR_UNITS
+    assert units("MP_DIODE_1") == eq.TRIM_DIODE_UNITS
+    assert units("MP_FIXED_1") == eq.TRIM_FIXED_UNITS == 53
 
 
 def test_isum_weights_follow_the_design():
@@ -49,7 +65,7 @@ def test_iout_at_mid_code_known_answer():
     expected = 32 * 8 * eq.iref(27.0, 16, p) / 2
     assert eq.iout(27.0, 32, True, 16, p) == pytest.approx(expected)
     assert eq.iout(27.0, 32, False, 16, p) == pytest.approx(expected / 8)
-    assert eq.iref(27.0, 16, p) == pytest.approx(2 * eq.isum(27.0, p))
+    assert eq.iref(27.0, 15, p) == pytest.approx(2 * eq.isum(27.0, p))
 
 
 def test_ptat_rises_and_ctat_lin_falls_with_temperature():
