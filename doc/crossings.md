@@ -31,25 +31,36 @@ signoff sim benches/records.toml tc fs --corner tt_xhigh_low,tt_xhigh_high --sam
 
 The first command ran on commit 62d0a9a, before the off pfet that clamps the nonlinear CTAT's
 sense node was added in 9600f7e; that device carries no current at these points. The second
-ran on 9600f7e.
+ran on 9600f7e. After the trim mirror was changed to 68 input units and 53 fixed outputs
+(commit e931dd8), trim and fs were run again at the six crossings with
+
+```
+signoff sim benches/records.toml trim fs --corner ff_rc_high_hot,ss_rc_low_hot --samples 0 -j 2
+signoff sim benches/records.toml trim fs --corner ss_cold,ff_hot_low_supply,ss_rc_low_cold,ff_rc_high_cold --samples 0 -j 2
+```
+
+and their columns below are from those runs. The trim does not act on the generators, the
+start-up or the loops, so startup and loops were not run again.
 
 ## Results
 
 | Crossing | startup: smallest loop at probe, release points (PTAT, linear, nonlinear) | trim: span down, up, largest step | loops: smallest margin | fs: untrimmed, trim code, full scale over -40 to 105 C |
 |---|---|---|---|---|
-| ss_cold | 99.99%; 61.3, 68.2, 56.4% | 22.5%, 21.1%, 1.41% | 8.68 dB | -9.5%, code 23; 124.4 to 126.1 uA, 995 to 1009 uA |
-| ff_hot_low_supply | 100.0%; 63.2, 67.3, 58.2% | 22.5%, 21.1%, 1.41% | 8.85 dB | +10.6%, code 9; 124.3 to 127.2 uA, 994 to 1018 uA |
-| ss_rc_low_cold | 99.995%; 63.5, 68.3, 59.9% (rerun, see below) | 22.5%, 21.1%, 1.41% | 8.54 dB | +21.3%, code 4; 126.7 to 126.9 uA, 1014 to 1015 uA |
-| ss_rc_low_hot | 100.0%; 63.6, 67.6, 59.3% | bench stopped, see below | 8.76 dB | as ss_rc_low_cold |
-| ff_rc_high_cold | 99.99%; 62.7, 70.2, 56.5% | 22.5%, 21.1%, 1.41% | 8.75 dB | -17.6%, code 31; 125.6 to 126.9 uA, 1005 to 1016 uA |
-| ff_rc_high_hot | 99.99%; 62.6, 68.5, 56.9% | 22.5%, 21.1%, 1.41% | 9.02 dB | as ff_rc_high_cold |
+| ss_cold | 99.99%; 61.3, 68.2, 56.4% | 23.2%, 21.7%, 1.45% | 8.68 dB | -8.1%, code 22; 124.9 to 126.6 uA, 999 to 1013 uA |
+| ff_hot_low_supply | 100.0%; 63.2, 67.3, 58.2% | 23.2%, 21.7%, 1.45% | 8.85 dB | +12.2%, code 8; 123.7 to 126.6 uA, 990 to 1013 uA |
+| ss_rc_low_cold | 99.995%; 63.5, 68.3, 59.9% (rerun, see below) | 23.2%, 21.7%, 1.45% | 8.54 dB | +23.1%, code 3; 125.6 to 125.8 uA, 1005 to 1006 uA |
+| ss_rc_low_hot | 100.0%; 63.6, 67.6, 59.3% | 23.2%, 21.7%, 1.45% | 8.76 dB | as ss_rc_low_cold |
+| ff_rc_high_cold | 99.99%; 62.7, 70.2, 56.5% | 23.2%, 21.7%, 1.45% | 8.75 dB | -16.4%, code 30; 126.6 to 127.9 uA, 1013 to 1023 uA |
+| ff_rc_high_hot | 99.99%; 62.6, 68.5, 56.9% | 23.2%, 21.7%, 1.45% | 9.02 dB | as ff_rc_high_cold |
 
 The fs bench trims at 27 C and reads both ranges at -40, 27 and 105 C whatever the corner's
 temperature, so the cold and hot rows of one process and sheet pair are the same run twice.
 Every full scale stays inside 7% of its target at every crossing, and every start-up release
-lies between 50 and 80% of its loop's current.
+lies between 50 and 80% of its loop's current. The trim search ends on codes 3 to 30, so
+every crossing is trimmed with at least one step to spare.
 
-At the two sheet-ratio crossings (tc and fs, trimmed at 27 C with nominal devices):
+At the two sheet-ratio crossings (tc and fs, trimmed at 27 C with nominal devices, run on
+commit 9600f7e with the earlier trim of 71 input units and 55 fixed outputs, not run again):
 
 | Crossing | tc of IREF, -40 to 105 C | untrimmed, trim code | full scale over -40 to 105 C |
 |---|---|---|---|
@@ -66,16 +77,17 @@ At the two sheet-ratio crossings (tc and fs, trimmed at 27 C with nominal device
   the xhigh value sets only the loop current, is not built. This case stands in
   `signoff/pending` as `crossing-resistor-ratio`.
 
-- **Trim reach at ff_rc_high.** Fast devices with high resistors read -17.6% untrimmed, and
-  the search ends on code 11111, the top of the trim, with no step to spare. The trim unit of
-  1/68 that the plan allows (-18.1% to +30.8%) has not been drawn yet. This case stands in
-  `signoff/pending` as `crossing-trim-reach`.
+- **Trim reach at ff_rc_high, mended.** With 71 input units and 55 fixed outputs, fast
+  devices with high resistors read -17.6% untrimmed and the search ended on code 11111 with
+  no step to spare. A unit of 1/68 with 52 fixed outputs still ended on code 11111. With 53
+  fixed outputs the same crossing reads -16.4% at code 10000 and trims to code 30.
 - **startup at ss_rc_low_cold, mended.** The bench first stopped at its alive check before the
   ramps: the PTAT loop carried 0.163 uA at the intended operating point against its law of
   0.113 uA, 45% over the 30% window, because the law followed temperature and not the sheet
   corner. Every loop law now takes the sheet of the run's own resistor corner from the kit
   header, and `signoff sim benches/records.toml startup --corner ss_rc_low_cold --samples 0`
   on commit ed2be05 gives the row above.
-- **trim at ss_rc_low_hot.** The trim deck is a plain deck without the restored body TC, and
-  at 105 C IREF at code 10000 reads 5.10 uA, 27.5% above 4 uA, outside the deck's 25% alive
-  window. Listed as `crossing-trim-alive-window`.
+- **trim at ss_rc_low_hot, mended.** The trim deck is a plain deck without the restored body
+  TC, and at 105 C IREF at code 10000 read 5.10 uA, 27.5% above 4 uA, outside the deck's 25%
+  alive window around the trimmed target. The deck now holds each loop's replica current to
+  its unrestored law at the run's resistor corner instead, and gives the row above.
