@@ -63,11 +63,18 @@ generators: netlists
 test: netlists
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, because the core's DRC, LVS and extraction run on one
+# core each. Each log is printed whole once its run has ended.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 check: test layout
-	for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config || exit 1; \
-	done
+	@mkdir -p build/check
+	@pids=(); for config in $(CONFIGS); do \
+	  signoff run $$config > build/check/$$(basename $$config .toml).log 2>&1 & pids+=($$!); \
+	done; \
+	status=0; for pid in "$${pids[@]}"; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/check/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 # RECORDED RUNS OUTSIDE CI
 # Each leaves signoff's spec/table.md and spec/values.csv under build/, and the console output
