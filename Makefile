@@ -10,7 +10,7 @@ CELLS := $(filter $(LEAVES),$(basename $(notdir $(wildcard cells/*.sch))))
 NETLISTS := $(CELLS:%=build/%.spice)
 CORE_LEAVES := ibias_ptat ibias_ctat_lin ibias_ctat_nl ibias_startup ibias_trim
 
-.PHONY: all netlists layout typical generators test check clean lin-sweep trim-mismatch crossing-yield crossings mc
+.PHONY: all netlists layout typical generators test check clean lin-sweep trim-mismatch crossing-yield crossings mc curves
 
 all: typical
 
@@ -117,6 +117,11 @@ crossings: netlists layout
 	  | tee build/crossings.txt; status=$$?; \
 	$(RECORDS) tc fs --corner tt_xhigh_low,tt_xhigh_high --samples 0 $(JOBS) --out build/crossings_ratio \
 	  | tee build/crossings_ratio.txt || status=1; exit $$status
+
+# the datasheet's curves on the extracted core, plotted into doc/ with doc/curves.md
+curves: netlists layout
+	$(RECORDS) curves --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/curves | tee build/curves.txt
+	$(PYTHON) doc/plot_curves.py build/curves doc
 
 clean:
 	rm -rf build

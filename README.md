@@ -100,6 +100,7 @@ Runs too long for CI are make targets whose results are recorded in `doc/`:
 | `make lin-sweep CORNER=tt` | the full code sweep of both ranges | build/lin_sweep.txt |
 | `make mc` | the lin deck over 20 mismatch samples at tt, ss_cold and ff_hot on the schematic, then the linearity model over 10,000 samples per corner and range | `doc/monte_carlo.md` |
 | `make generators` | each generator's output against supply and temperature | `doc/design_notes.md` |
+| `make curves` | the curves bench at tt, ss_cold and ff_hot on the extracted core, plotted by `doc/plot_curves.py` | `doc/curves.md` and its six plots |
 
 Other tools used: ngspice, xschem, Magic, netgen, KLayout and the sky130A PDK under
 `$PDK_ROOT`, and Python 3 with the packages in `requirements.txt`.
@@ -114,4 +115,4 @@ Other tools used: ngspice, xschem, Magic, netgen, KLayout and the sky130A PDK un
 | benches/ | ngspice decks and command benches, the measurement code they use, and `records.toml` for the runs outside CI |
 | tests/ | tests of the measurement code; `faults/` holds the planted faults |
 | signoff/ | the locked limits, the two configurations and the pending list |
-| doc/ | design review, design notes, crossings, trim search over mismatch, layout picture |
+| doc/ | design review, design notes, crossings, trim search over mismatch, datasheet curves, layout picture |
