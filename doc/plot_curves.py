@@ -1,13 +1,16 @@
+import io
 import subprocess
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
-from matplotlib.ticker import FuncFormatter
+from matplotlib.ticker import EngFormatter, FixedLocator, FuncFormatter, NullFormatter
 import numpy as np
+from PIL import Image
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
@@ -25,10 +28,15 @@ COMPLIANCE = (0.5, 1.6)  # sink volts
 SETTLE_BAND = 0.01
 WIDTH = 6.0  # inches, 600 px at DPI
 DPI = 100
+PALETTE = 64  # colours of a saved PNG
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 LOOP_COLOURS = {"ptat": "tab:purple", "ctat_lin": "tab:orange", "ctat_nl": "tab:brown"}
 RANGES = ("low", "high")
+WRAP = 96  # characters a line of curves.md
 POWER_UP_START = 0.1  # us, left end of the log time axis
+REPLICA_SPAN = (1e-3, 20.0)  # uA, the log axis of the loop replicas
+NOISE_TICKS = (10, 20, 50, 100, 200, 500, 1000, 2000, 5000, 10000)  # pA/rtHz
+LINEARITY_SCALE = 1e6  # plotted in millionths of an LSB
 PLAIN = FuncFormatter(lambda value, _: f"{value:g}")
 
 PLOTS = {
@@ -119,10 +127,14 @@ def new_figure(height, rows=1, columns=1, **options):
     return figure, axes.ravel()
 
 
-def save(figure, path):
-    figure.tight_layout()
-    figure.savefig(path, dpi=DPI)
+def save(figure, path, layout=None):
+    """Write the figure as a PNG of few colours, a third the size of the full-colour one."""
+    figure.tight_layout(rect=layout)
+    buffer = io.BytesIO()
+    figure.savefig(buffer, dpi=DPI, format="png")
     plt.close(figure)
+    image = Image.open(buffer).convert("RGB").quantize(colors=PALETTE, method=Image.Quantize.MEDIANCUT)
+    image.save(path, format="PNG", optimize=True)
 
 
 def corner_label(conditions):
@@ -181,24 +193,25 @@ def plot_supply(runs, path):
 
 
 def plot_linearity(runs, path):
-    figure, axes = new_figure(4.8, 2, 2, sharex=True)
+    figure, axes = new_figure(5.0, 2, 2, sharex=True)
     for column, name in enumerate(RANGES):
         dnl, inl = axes[column], axes[2 + column]
         for corner, (conditions, tables) in runs.items():
             result = linearity(tables)[name]
             codes = np.arange(len(result.inl))
-            dnl.step(codes[1:], result.dnl, where="mid", color=COLOURS[corner], label=corner_label(conditions))
-            inl.plot(codes, result.inl, color=COLOURS[corner], label=corner_label(conditions))
+            dnl.step(codes[1:], result.dnl * LINEARITY_SCALE, where="mid", color=COLOURS[corner],
+                     label=corner_label(conditions))
+            inl.plot(codes, result.inl * LINEARITY_SCALE, color=COLOURS[corner])
         dnl.set_title(f"{name} range, LSB {tb.LSB[name] * 1e6:g} µA")
-        dnl.set_ylabel("DNL (LSB)")
-        inl.set_ylabel("INL (LSB)")
+        dnl.set_ylabel("DNL (10⁻⁶ LSB)")
+        inl.set_ylabel("INL (10⁻⁶ LSB)")
         inl.set_xlabel("code")
         for axis in (dnl, inl):
             axis.set_xticks(range(0, 65, 16))
             axis.grid(alpha=0.3)
-    axes[2].legend(fontsize=7)
+    figure.legend(*axes[0].get_legend_handles_labels(), loc="lower center", ncol=3, fontsize=7)
     figure.suptitle("DNL and INL from the bit currents, nominal devices, extracted core", fontsize=9)
-    save(figure, path)
+    save(figure, path, layout=(0, 0.05, 1, 1))
 
 
 def plot_noise(runs, path):
@@ -208,10 +221,12 @@ def plot_noise(runs, path):
         axis.loglog(spectrum["frequency_hz"], spectrum["noise_pa_rthz"], color=COLOURS[corner],
                     label=f"{corner_label(conditions)}: {noise_at(tables):.1f} pA/√Hz at 100 kHz")
     axis.axvline(curves.NOISE_SPOT, color="0.6", linestyle=":", linewidth=1)
-    axis.set_xlabel("frequency (Hz)")
+    axis.set_xlabel("frequency")
     axis.set_ylabel("IOUT noise (pA/√Hz)")
+    axis.xaxis.set_major_formatter(EngFormatter(unit="Hz"))
+    axis.yaxis.set_major_locator(FixedLocator(NOISE_TICKS))
     axis.yaxis.set_major_formatter(PLAIN)
-    axis.yaxis.set_minor_formatter(PLAIN)
+    axis.yaxis.set_minor_formatter(NullFormatter())
     axis.set_title("Output current noise, high range code 63, extracted core")
     axis.grid(alpha=0.3, which="both")
     axis.legend()
@@ -229,6 +244,10 @@ def plot_power_up(runs, path):
     wave = tables["power_up"]
     for loop, colour in LOOP_COLOURS.items():
         axes[2].plot(wave["time_us"], wave[f"loop_{loop}_ua"], color=colour, label=f"{loop} loop, {TYPICAL}")
+    # the replicas run backwards until VDD passes their 0.6 V drains, which the log axis leaves out
+    axes[2].set_yscale("log")
+    axes[2].set_ylim(*REPLICA_SPAN)
+    axes[2].yaxis.set_major_formatter(PLAIN)
     axes[0].set_ylabel("VDD (V)")
     axes[1].set_ylabel("IOUT (mA)")
     axes[2].set_ylabel("replica current (µA)")
@@ -246,60 +265,50 @@ def plot_power_up(runs, path):
 # RECORD
 
 def revision():
-    """The commit that the bench and this script were run from, and whether either was edited."""
+    """The commit that the runs were made on, and whether the tree held uncommitted changes."""
+    generated = {f"doc/{name}" for name in (*PLOTS.values(), "curves.md")}
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                                 text=True, check=True).stdout.strip()
-        edited = subprocess.run(["git", "status", "--porcelain", "--", "benches", "doc/plot_curves.py"],
-                                cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+        status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                                capture_output=True, text=True, check=True).stdout
     except (OSError, subprocess.CalledProcessError):
         return "a working tree outside git"
-    return f"commit {commit}" + (", with uncommitted changes to the benches" if edited else "")
+    edited = [line[3:] for line in status.splitlines() if line[3:] not in generated]
+    return f"commit {commit}" + (", with uncommitted changes" if edited else "")
 
 
-INTRO = """# Datasheet curves
+DESIGN = ("The curves below are simulated on Magic's extraction of the reference core, with the DAC bias and "
+          "array from their schematic netlists. The res_xhigh_po body TC is restored at each temperature, and its "
+          "body noise in the noise run. Every device is nominal, and no mismatch sample was run. This file and "
+          "its six plots are generated by `make curves` on {revision}, which runs")
+TRIM = ("Each corner is first trimmed by the datasheet's search (27 C, 1.8 V, RNG high, code 63, IOUT at 0.9 V), "
+        "and every curve uses the code found there. A curve holds the corner's temperature and supply unless it "
+        "sweeps one of them.")
 
-The curves below are simulated on Magic's extraction of the reference core, with the DAC bias
-and array from their schematic netlists. The res_xhigh_po body TC is restored at each
-temperature, and its body noise in the noise run. Every device is nominal, and no mismatch
-sample was run. This file and its six plots are generated by `make curves` on {revision}, which
-runs
-
-```
-{commands}
-```
-
-The bench (`benches/curves.py`) leaves its tables in `{runs}/spec/curves/CORNER/`. Each corner is
-first trimmed by the datasheet's search (27 C, 1.8 V, RNG high, code 63, IOUT at 0.9 V), and
-every curve uses the code found there. A curve holds the corner's temperature and supply
-unless it sweeps one of them.
-
-| Corner | Process | Resistors | Temperature | Supply | Trim code |
-|---|---|---|---|---|---|
-"""
 
 SECTIONS = [
-    ("iref", "IREF against temperature", ["iref"],
+    ("iref", "IREF against temperature", "iref",
      "IREF is read at the core's output into the DAC bias, from -40 to 105 C in 10 C steps, at the "
      "corner's supply, each temperature from a fresh operating point."),
-    ("sink", "Full scale against IOUT voltage", ["sink"],
+    ("sink", "Full scale against IOUT voltage", "sink",
      "Both ranges at code 63 and the corner's own supply, IOUT held at each voltage through 10 ohm. "
      "The compliance window (0.5 to 1.6 V) is shaded."),
-    ("supply", "Full scale against supply", ["supply"],
+    ("supply", "Full scale against supply", "supply",
      "Both ranges at code 63 with IOUT at 0.9 V, at 1.62, 1.8 and 1.98 V, shown as the change from "
      "the full scale at 1.8 V."),
-    ("linearity", "DNL and INL", ["bits"],
+    ("linearity", "DNL and INL", "bits",
      "Every code is built from the all-off point, each bit alone and the all-on point at 0.9 V, as "
      "the lin bench builds them, and the all-on point must agree with the sum of its bits within "
      "0.01 LSB. With nominal devices the curves show only systematic error. The signed-off "
      "linearity is the worst of 20 mismatch samples (README)."),
-    ("noise", "Output noise", ["noise"],
-     "Noise of the sunk current at high range code 63, from 1 kHz to 10 MHz, 10 points a decade."),
-    ("power_up", "Power-up", ["power_up"],
+    ("noise", "Output noise", "noise",
+     "Noise of the sunk current at high range code 63, from 1 kHz to 10 MHz with 10 points a decade."),
+    ("power_up", "Power-up", "power_up",
      "VDD ramps from 0 in 10 us through 1 ohm with the high range at code 63 and IOUT at 0.9 V. "
      "Each loop's replica is a 4/4 pfet unit on its kick node with its drain held at 0.6 V, so it "
-     "carries a reverse current until VDD passes 0.6 V. The settling time is read against the end "
-     "of the 1.5 ms window."),
+     "carries a reverse current until VDD passes 0.6 V. The loops are shown at tt. The settling "
+     "time is read against the end of the 1.5 ms window."),
 ]
 
 
@@ -326,7 +335,7 @@ def figures_table(runs):
              for _, tables in runs.values()])
     for name in RANGES:
         row(f"{name} range, DNL and INL (LSB)",
-            [f"{result.dnl_max:.3f}, {result.inl_max:.3f}"
+            [f"{result.dnl_max:.2g}, {result.inl_max:.2g}"
              for result in (linearity(tables)[name] for _, tables in runs.values())])
     row("noise at 100 kHz (pA/rtHz)", [f"{noise_at(tables):.1f}" for _, tables in runs.values()])
     row("power-up, IOUT within 1% of its end value (us)", [f"{power_up_time(tables):.0f}" for _, tables in runs.values()])
@@ -334,14 +343,18 @@ def figures_table(runs):
 
 
 def record(runs, revision_text):
-    lines = [INTRO.format(revision=revision_text, commands="\n".join(COMMANDS), runs=RUNS).rstrip("\n")]
+    lines = ["# Datasheet curves", "", *textwrap.wrap(DESIGN.format(revision=revision_text), WRAP), "",
+             "```", *COMMANDS, "```", "", *textwrap.wrap(TRIM, WRAP), "",
+             "| Corner | Process | Resistors | Temperature | Supply | Trim code |", "|---|---|---|---|---|---|"]
     for corner, (conditions, _) in runs.items():
         lines.append(f"| {corner} | {conditions['process']} | {conditions['resistors']} | {conditions['temp_c']:g} C | "
                      f"{conditions['vdd_v']:g} V | {conditions['trim_code']} |")
-    for plot, title, tables, text in SECTIONS:
-        sources = ", ".join(f"`{curves.TABLES[table][0]}`" for table in tables)
-        lines += ["", f"## {title}", "", f"![{title}]({PLOTS[plot]})", "", text,
-                  f"The plot `{PLOTS[plot]}` is drawn from {sources} of the three runs."]
+    folders = ", ".join(f"`{run_folder(RUNS, corner).as_posix()}/`" for corner in runs)
+    lines += ["", *textwrap.wrap(f"The bench (`benches/curves.py`) leaves one table for each plot in each corner's "
+                                 f"run folder ({folders}).", WRAP), "", "| Plot | Table |", "|---|---|"]
+    lines += [f"| `{PLOTS[plot]}` | `{curves.TABLES[table][0]}` |" for plot, _, table, _ in SECTIONS]
+    for plot, title, _, text in SECTIONS:
+        lines += ["", f"## {title}", "", f"![{title}]({PLOTS[plot]})", "", *textwrap.wrap(text, WRAP)]
     lines += ["", "## Figures read from the tables", "", *figures_table(runs)]
     return "\n".join(lines) + "\n"
 

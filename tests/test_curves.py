@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 import sys
@@ -207,7 +208,7 @@ def test_plots_and_record(runs, tmp_path):
     assert "extraction of the reference core" in record
     assert all(f"]({name})" in record for name in plot.PLOTS.values())
     assert "| ss_cold | ss | high | -40 C | 1.62 V | 17 |" in record
-    assert "| low range, DNL and INL (LSB) | 0.969, 0.484 | 0.969, 0.484 | 0.969, 0.484 |" in record
+    assert "| low range, DNL and INL (LSB) | 0.97, 0.48 | 0.97, 0.48 | 0.97, 0.48 |" in record
 
 
 def test_a_corner_of_another_name_fails(runs, tmp_path):
@@ -233,3 +234,9 @@ def test_the_record_quotes_the_make_target():
     recipe = recipe[:recipe.index("\n\n")]
     assert plot.COMMANDS[0].replace("signoff sim benches/records.toml", "$(RECORDS)") in recipe
     assert plot.COMMANDS[1].replace("python3", "$(PYTHON)") in recipe
+
+
+def test_the_record_names_its_commit(tmp_path, monkeypatch):
+    assert re.fullmatch(r"commit [0-9a-f]{7,}(, with uncommitted changes)?", plot.revision())
+    monkeypatch.setattr(plot, "ROOT", tmp_path)
+    assert plot.revision() == "a working tree outside git"
