@@ -67,6 +67,16 @@ commit 9600f7e with the earlier trim of 71 input units and 55 fixed outputs, not
 | tt_xhigh_low | 655.8 ppm/C | -7.4%, code 22 | 122.2 to 134.3 uA, 977 to 1074 uA |
 | tt_xhigh_high | 585.0 ppm/C | +14.2%, code 7 | 119.3 to 129.9 uA, 954 to 1039 uA |
 
+## Yield with mismatch
+
+`make crossing-yield JOBS="-j 2"` ran the trim search over 20 fixed-seed mismatch samples at
+ss_rc_low_hot, ff_rc_high_hot and ff_hot_low_supply on commit 9e77b4e, on the schematic
+netlists (mismatch moves no wiring). These are the crossings whose 27 C point differs, and the
+trim is made at 27 C. All 60 samples reach both full scales within 7% at -40, 27 and 105 C
+(987 to 1032 uA and 123.4 to 129.0 uA). Two samples need an end code of the trim, so they
+have no step to spare: sample 13 of ss_rc_low_hot reads +31.4% untrimmed and trims to code 0,
+and sample 12 of ff_rc_high_hot reads -17.5% and trims to code 31. `doc/crossing_yield.md` lists every sample.
+
 ## Misses
 
 - **TC with the sheets apart.** The PTAT current runs on res_xhigh_po and both CTAT currents on
