@@ -509,3 +509,8 @@ where the time would come from next.
   ff sweep). A fresh run at that temperature, a `.nodeset` pushed toward it and a power-up
   transient all find the normal point. Every bench therefore starts each temperature from a
   fresh operating point and checks each loop's replica current against its design value.
+- **KLU and noise.** The curves bench solves its operating points with `.option klu`, which
+  halved its time on the extracted core with the same figures, but ngspice refuses a noise
+  analysis under KLU, so the noise run keeps the default solver.
+- **Six digits from echo.** `echo` of a vector prints six significant digits, too few for DNL
+  with nominal devices (about 1e-5 LSB). The curves bench prints its bit currents with ten.
