@@ -1,0 +1,43 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests/cases/characteristics"
+sys.path.insert(0, str(ROOT / "doc"))
+
+import characteristics as ch  # noqa: E402
+
+TC_REF = {"tc_ref": {"name": "tc_ref", "max": 300, "unit": "ppm/C", "about": "box TC"}}
+
+
+def test_min_typical_max_over_corners():
+    values = ch.read_values(CASES / "values.csv")
+    row = ch.table({"ibias": TC_REF}, {"ibias": values}).splitlines()[2]
+    assert row == "| tc_ref | at most 300 | 52.3 | 52.3 | 160 | ppm/C | extracted | box TC |"
+
+
+def test_row_not_run_is_said():
+    row = ch.table({"ibias": TC_REF}, {"ibias": {}}).splitlines()[2]
+    assert "not run" in row
+
+
+def test_garbled_value_fails():
+    with pytest.raises(ch.TableError, match="not a number"):
+        ch.read_values(CASES / "garbled.csv")
+
+
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(ch.TableError, match="was not written"):
+        ch.read_values(tmp_path / "values.csv")
+
+
+def test_markers_must_be_present_once():
+    block = "new"
+    text = f"head\n{ch.BEGIN}\nold\n{ch.END}\ntail\n"
+    assert ch.replace(text, block, "doc") == f"head\n{ch.BEGIN}\nnew\n{ch.END}\ntail\n"
+    with pytest.raises(ch.TableError):
+        ch.replace("head\ntail\n", block, "doc")
+    with pytest.raises(ch.TableError):
+        ch.replace(text + ch.BEGIN, block, "doc")
