@@ -1,3 +1,6 @@
+import fcntl
+import functools
+import hashlib
 import math
 import os
 import re
@@ -40,17 +43,81 @@ class SignoffEnvError(RuntimeError):
 
 def run_deck(folder, deck, expect=(), name="deck", may_fail=(), init=()):
     """Run one ngspice deck in batch mode in folder and return its figures as {name: [values]}."""
+    deck_path, log_path = _write_deck(folder, deck, name, init)
+    returncode, log = _ngspice(deck_path)
+    log_path.write_text(log)
+    return _figures(log, returncode, deck_path, log_path, expect, may_fail)
+
+
+def run_deck_shared(folder, deck, share, expect=(), name="deck", may_fail=(), init=()):
+    """run_deck, except that a deck which has run already is read from its log in share.
+
+    Runs are told apart by a hash of the deck without its comments, of .spiceinit, of the
+    ngspice version and of the size and date of every file that the deck includes. A second
+    caller of the same run waits on a lock until the first has finished. Only a log that passed
+    every check here is kept, and it is checked again for each caller.
+    """
+    deck_path, log_path = _write_deck(folder, deck, name, init)
+    share = Path(share)
+    share.mkdir(parents=True, exist_ok=True)
+    kept = share / f"{run_key(deck_path.read_text(), init, deck_path.parent)}.log"
+    with open(kept.with_suffix(".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if kept.is_file():
+            log = kept.read_text(errors="replace")
+            log_path.write_text(log)
+            return _figures(log, 0, deck_path, log_path, expect, may_fail)
+        returncode, log = _ngspice(deck_path)
+        log_path.write_text(log)
+        figures = _figures(log, returncode, deck_path, log_path, expect, may_fail)
+        partial = kept.with_suffix(".part")
+        partial.write_text(log)
+        partial.replace(kept)
+        return figures
+
+
+INCLUDE = re.compile(r"^\s*\.(?:include|inc|lib)\s+[\"']?([^\s\"']+)", re.IGNORECASE | re.MULTILINE)
+
+
+def run_key(deck, init=(), folder="."):
+    """Hash of all that decides a run's log, but for files that the included files include."""
+    digest = hashlib.sha256()
+    code = [line for line in deck.splitlines() if line.strip() and not line.lstrip().startswith("*")]
+    for part in ("\n".join(code), "\n".join((*SPICEINIT, *init)), ngspice_version()):
+        digest.update(part.encode() + b"\0")
+    for path in INCLUDE.findall(deck):
+        try:
+            status = os.stat(Path(folder) / path)
+        except OSError as error:
+            raise SpiceError(f"the deck includes {path}, which cannot be read: {error}") from None
+        digest.update(f"{path} {status.st_size} {status.st_mtime_ns}".encode() + b"\0")
+    return digest.hexdigest()
+
+
+@functools.lru_cache(maxsize=1)
+def ngspice_version():
+    try:
+        result = subprocess.run(["ngspice", "-v"], stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                stdin=subprocess.DEVNULL, text=True, errors="replace")
+    except FileNotFoundError as error:
+        raise SpiceError("ngspice is not on PATH") from error
+    return result.stdout
+
+
+def _write_deck(folder, deck, name, init):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck_path = folder / f"{name}.sp"
-    log_path = folder / f"{name}.log"
     deck_path.write_text(deck if deck.endswith("\n") else deck + "\n")
     (folder / ".spiceinit").write_text("\n".join((*SPICEINIT, *init)) + "\n")
+    return deck_path, folder / f"{name}.log"
 
+
+def _ngspice(deck_path):
     try:
         result = subprocess.run(
             ["ngspice", "-b", deck_path.name],
-            cwd=folder,
+            cwd=deck_path.parent,
             stdout=subprocess.PIPE,
             stderr=subprocess.STDOUT,
             stdin=subprocess.DEVNULL,
@@ -59,12 +126,13 @@ def run_deck(folder, deck, expect=(), name="deck", may_fail=(), init=()):
         )
     except FileNotFoundError as error:
         raise SpiceError("ngspice is not on PATH") from error
-    log = result.stdout
-    log_path.write_text(log)
+    return result.returncode, result.stdout
 
+
+def _figures(log, returncode, deck_path, log_path, expect, may_fail):
     errors = error_lines(log, may_fail)
-    if result.returncode != 0:
-        raise SpiceError(f"ngspice exited with {result.returncode} on {deck_path} (log {log_path}):\n"
+    if returncode != 0:
+        raise SpiceError(f"ngspice exited with {returncode} on {deck_path} (log {log_path}):\n"
                          + "\n".join(errors or log.splitlines()[-20:]))
     if errors:
         raise SpiceError(f"ngspice reported errors on {deck_path} (log {log_path}):\n"
