@@ -204,28 +204,34 @@ def trim_figures(currents):
 
 # TRIM SEARCH
 
-def trim_search_control(sources, current, target, vhigh, analysis="op"):
+def trim_search_control(sources, current, target, vhigh, analysis="op", after_first="", each=""):
     """ngspice control lines (no .control/.endc) that trim T4..T0 to the code nearest target.
 
     sources names the voltage sources of T4..T0, MSB first. current is an ngspice
     expression that rises with code. The lines leave the code in the shell variable
-    trim_code, echo it and print trim_current.
+    trim_code, echo it and print trim_current. each holds control lines run after every
+    analysis. after_first holds lines run once, when T4 is decided. They may reset, because
+    every pin is set again after them.
     """
     sources, high = _trim_pins(sources, vhigh)
     if not (isinstance(current, str) and current.strip()):
         raise MeasureError("current must be an ngspice expression")
     if not (isinstance(target, (int, float)) and math.isfinite(target) and target > 0):
         raise MeasureError(f"target must be a positive current, not {target!r}")
+    for label, text in (("after_first", after_first), ("each", each)):
+        if not isinstance(text, str):
+            raise MeasureError(f"{label} must be ngspice control lines, not {text!r}")
     goal = f"{target:.9g}"
+    solve = [analysis, *each.strip("\n").splitlines()]
 
     lines = ["* TRIM SEARCH", "set trim_code = 0"]
     lines += [f"alter {source} dc = 0" for source in sources]
 
     # successive approximation, MSB first
-    for source, weight in zip(sources, WEIGHTS):
+    for index, (source, weight) in enumerate(zip(sources, WEIGHTS)):
         lines += [
             f"alter {source} dc = {high}",
-            analysis,
+            *solve,
             f"let trim_now = {current}",
             f"if trim_now > {goal}",
             f"  alter {source} dc = 0",
@@ -234,16 +240,19 @@ def trim_search_control(sources, current, target, vhigh, analysis="op"):
             "  set trim_code = \"$&trim_sum\"",
             "end",
         ]
+        if index == 0 and after_first.strip():
+            lines += [*after_first.strip("\n").splitlines(), "let trim_value = $trim_code",
+                      *_set_pins(sources, high)]
 
     # nearer of the found code and the next one up
     lines += [
-        analysis,
+        *solve,
         f"let trim_error = abs({current} - {goal})",
         "set trim_low_error = \"$&trim_error\"",
         "if $trim_code < 31",
         "  let trim_value = $trim_code + 1",
         *("  " + line for line in _set_pins(sources, high)),
-        "  " + analysis,
+        *("  " + line for line in solve),
         f"  let trim_error = abs({current} - {goal})",
         "  if trim_error < $trim_low_error",
         "    let trim_sum = $trim_code + 1",
@@ -251,7 +260,7 @@ def trim_search_control(sources, current, target, vhigh, analysis="op"):
         "  else",
         "    let trim_value = $trim_code",
         *("    " + line for line in _set_pins(sources, high)),
-        "    " + analysis,
+        *("    " + line for line in solve),
         "  end",
         "end",
         f"let trim_current = {current}",

@@ -329,6 +329,26 @@ def test_trim_apply_bad_code(code):
         measure.trim_apply_control(SOURCES, 1.8, code=code)
 
 
+@pytest.mark.parametrize("target, code", [(60.4e-6, 10), (66.1e-6, 16), (65.4e-6, 15), (90e-6, 31), (45e-6, 0)])
+def test_a_reset_after_the_first_bit_leaves_the_search_unchanged(tmp_path, cases, target, code):
+    each = "let each_current = i(vsum)\necho \"each_current = $&each_current\"\n"
+    lines = measure.trim_search_control(SOURCES, "i(vsum)", target, 1.8, after_first="reset\n", each=each)
+    deck = (cases / "trim_sum.sp").read_text() + ".control\n" + lines + ".endc\n.end\n"
+    figures = spice.run_deck(tmp_path, deck, expect=["trim_code", "trim_current", "each_current"])
+    assert figures["trim_code"] == [code]
+    assert figures["trim_current"][0] == pytest.approx(50e-6 + code * 1e-6, rel=1e-6)
+    # five bits, the found code, the code above it unless 31, and the found code again if that lost
+    analyses = len(figures["each_current"])
+    assert analyses in (6, 7, 8)
+    assert figures["each_current"][-1] == pytest.approx(50e-6 + code * 1e-6, rel=1e-6)
+
+
+def test_search_hooks_must_be_control_lines():
+    for hook in ("after_first", "each"):
+        with pytest.raises(MeasureError, match=hook):
+            measure.trim_search_control(SOURCES, "i(vsum)", 60e-6, 1.8, **{hook: ["reset"]})
+
+
 # TRIM FIGURES
 
 def ideal_trim(unit=1.0):
