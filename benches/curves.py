@@ -1,4 +1,3 @@
-from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -153,17 +152,6 @@ def code_currents(points):
 
 # CURVES
 
-def solver_env(env):
-    """The run's environment with KLU in its kit header.
-
-    KLU halves each operating point of the whole circuit on the extracted core, where every
-    point takes a dynamic gmin stepping, and the benches' own header leaves it out.
-    """
-    path = Path(env.folder) / "header_klu.spice"
-    path.write_text(Path(env.header).read_text() + "\n.option klu\n")
-    return replace(env, header=path)
-
-
 def iref_curve(env, trim):
     currents = [tb.core_point(env, temp, env.vdd, trim) for temp in TEMPS]
     tb.check_alive(np.interp(tb.TRIM_TEMP, TEMPS, currents), tb.IREF_TARGET, "IREF at 27 C")
@@ -234,8 +222,9 @@ def supply_curve(env, trim, own):
 def noise_curve(env, trim):
     """Output noise density of the high range at code 63, with the res_xhigh_po body noise."""
     label = "noise_spectrum"
-    lines = ["* output current noise spectrum, high range code 63", tb.header(env, env.temp, env.vdd),
-             tb.cells(env, env.temp, noise=True), tb.includes(), tb.top(trim=trim),
+    lines = ["* output current noise spectrum, high range code 63",
+             tb.header(env, env.temp, env.vdd, klu=False), tb.cells(env, env.temp, noise=True), tb.includes(),
+             tb.top(trim=trim),
              "* the sunk current as a voltage, through a noiseless transresistance of 1 ohm",
              "Hsense sense 0 vsink 1",
              "* .noise wants an input source with an AC value; this one drives nothing of the IP",
@@ -281,16 +270,14 @@ def run(env):
     if not any(abs(vdd - env.vdd) < 1e-9 for vdd in SUPPLIES):
         raise tb.BenchError(f"the corner's supply {env.vdd:g} V is not one of {SUPPLIES}")
     resistors = tb.RES_CORNER.search(Path(env.header).read_text()).group(1)
-    fast = solver_env(env)
-    trim = tb.trim(fast)
+    trim = tb.trim(env)
     print(f"trim_code = {trim}")
     write_conditions(env.folder, {"corner": env.corner, "process": env.process, "resistors": resistors,
                                   "temp_c": f"{env.temp:g}", "vdd_v": f"{env.vdd:g}", "trim_code": trim})
-    iref_curve(fast, trim)
-    supply_curve(fast, trim, dac_curves(fast, trim))
-    # ngspice refuses a noise analysis under KLU
+    iref_curve(env, trim)
+    supply_curve(env, trim, dac_curves(env, trim))
     noise_curve(env, trim)
-    power_up_curve(fast, trim)
+    power_up_curve(env, trim)
     read_run(env.folder)
 
 

@@ -70,13 +70,19 @@ TRANSIENT_OPTIONS = ".option method=gear klu\n"
 
 # CORNER AND NETLISTS
 
-def header(env, temp, vdd):
-    """The corner's kit header with its own temperature and supply replaced."""
+def header(env, temp, vdd, klu=True):
+    """The corner's kit header with its own temperature and supply replaced.
+
+    KLU solves an operating point of the extracted core in half the time of the default
+    solver. ngspice runs no noise analysis with KLU, so a deck with one passes klu=False.
+    """
     text = Path(env.header).read_text()
     lines = [line for line in text.splitlines()
              if not re.match(r"^\s*\.temp\b", line, re.I)
              and not re.match(r"^\s*\.param\s+vdd\s*=", line, re.I)]
     lines += [f".temp {temp:g}", f".param vdd={vdd:g}"]
+    if klu:
+        lines.append(".option klu")
     return "\n".join(lines) + "\n"
 
 

@@ -175,7 +175,7 @@ def unit_block(env, vbn, vbc):
 
     A single-point noise analysis leaves its spectrum as the current plot, one value long.
     """
-    lines = ["* model: DAC unit alone", tb.header(env, tb.TRIM_TEMP, env.vdd),
+    lines = ["* model: DAC unit alone", tb.header(env, tb.TRIM_TEMP, env.vdd, klu=False),
              f"Vgate gate 0 dc {vbn:.9g}", f"Vcascode cascode 0 dc {vbc:.9g}",
              dac_unit("unit", "gate", "cascode", tb.SINK_VOLTS),
              "Hsense sense 0 vunit_sink 1", "Vnoise_in noise_in 0 dc 0 ac 1", "Rnoise_in noise_in 0 1meg",
@@ -220,28 +220,34 @@ def blocks(env, trim):
 def whole_circuit(env, trim):
     """IOUT at mid-code over temperature, then at 27 C full scale, output noise and VBN's noise.
 
-    The body noise generators carry no DC, so one netlist serves every step.
+    The body noise generators carry no DC, so one netlist serves every step. The noise runs
+    apart from the temperatures, because ngspice runs no noise analysis with KLU.
     """
     temps = [temp for temp in REFERENCE_TEMPS if temp != tb.TRIM_TEMP] + [tb.TRIM_TEMP]
-    code_on = [f"alter {source} dc = {env.vdd:g}" for source in tb.CODE_SOURCES]
     body = [f"let iout_mid = {tb.iout_expression()}", 'echo "iout_mid = $&iout_mid"', tb.loop_lines()]
-    deck = ["* model: whole circuit", tb.header(env, tb.TRIM_TEMP, env.vdd),
-            f".param {TEMP_PARAM} = {tb.TRIM_TEMP:g}", tb.cells(env, TEMP_PARAM, noise=True), tb.includes(),
-            tb.top(code=MID_CODE, trim=trim),
+
+    def netlist(code, klu):
+        return [tb.header(env, tb.TRIM_TEMP, env.vdd, klu=klu), f".param {TEMP_PARAM} = {tb.TRIM_TEMP:g}",
+                tb.cells(env, TEMP_PARAM, noise=True), tb.includes(), tb.top(code=code, trim=trim)]
+
+    deck = ["* model: whole circuit over temperature", *netlist(MID_CODE, True),
+            ".control", *temperature_steps(temps, body), ".endc", ".end"]
+    figures = spice.run_deck(Path(env.folder) / "whole", "\n".join(deck), name="whole", expect=("iout_mid",))
+    loops = [f"loop_{loop}_ua" for loop in tb.LOOPS]
+    steps = per_step(figures, ["iout_mid", *loops], len(temps), "whole circuit")
+    for temp, step in zip(temps, steps):
+        tb.check_loops(step, temp, f"whole circuit at {temp:g} C")
+
+    deck = ["* model: whole circuit at full scale and its noise", *netlist(63, False),
             "Hsense sense 0 vsink 1", "Vnoise_in noise_in 0 dc 0 ac 1", "Rnoise_in noise_in 0 1meg",
-            ".control", *temperature_steps(temps, body),
-            *code_on, "op", f"let iout_full = {tb.iout_expression()}", 'echo "iout_full = $&iout_full"',
+            ".control", "op", f"let iout_full = {tb.iout_expression()}", 'echo "iout_full = $&iout_full"',
             f"noise v(sense) vnoise_in lin 1 {NOISE_FREQUENCY:g} {NOISE_FREQUENCY:g}",
             "let out_noise = onoise_spectrum", 'echo "out_noise = $&out_noise"',
             f"noise v(xdut.vbn) vnoise_in lin 1 {NOISE_FREQUENCY:g} {NOISE_FREQUENCY:g}",
             "let vbn_noise = onoise_spectrum", 'echo "vbn_noise = $&vbn_noise"',
             ".endc", ".end"]
-    figures = spice.run_deck(Path(env.folder) / "whole", "\n".join(deck), name="whole",
-                             expect=("iout_mid", "iout_full", "out_noise", "vbn_noise"))
-    loops = [f"loop_{loop}_ua" for loop in tb.LOOPS]
-    steps = per_step(figures, ["iout_mid", *loops], len(temps), "whole circuit")
-    for temp, step in zip(temps, steps):
-        tb.check_loops(step, temp, f"whole circuit at {temp:g} C")
+    figures = spice.run_deck(Path(env.folder) / "whole_noise", "\n".join(deck), name="whole_noise",
+                             expect=("iout_full", "out_noise", "vbn_noise"))
     by_temp = {temp: tb.figure(step, "iout_mid") for temp, step in zip(temps, steps)}
     return ([by_temp[temp] for temp in REFERENCE_TEMPS],
             {name: tb.figure(figures, name) for name in ("iout_full", "out_noise", "vbn_noise")})

@@ -8,7 +8,7 @@ FREQUENCY_INDEX = 10  # dec 10 from 10 kHz puts 100 kHz at index 10
 
 def spectrum(env, trim, restore):
     label = "noise" if restore else "noise_unrestored"
-    deck = ["* output current noise, high range code 63", tb.header(env, env.temp, env.vdd),
+    deck = ["* output current noise, high range code 63", tb.header(env, env.temp, env.vdd, klu=False),
             tb.cells(env, env.temp, restore=restore, noise=restore), tb.includes(),
             tb.top(trim=trim),
             "* the sunk current as a voltage, through a noiseless transresistance of 1 ohm",

@@ -73,16 +73,15 @@ def test_a_garbled_or_missing_simulator_table_fails(cases, tmp_path):
         curves.simulator_table(tmp_path / "wave.txt", 2)
 
 
-def test_the_solver_header_only_adds_klu(tmp_path):
+def test_the_kit_header_adds_klu_unless_a_noise_analysis_follows(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".include models.spice\n.temp 27\n.param vdd=1.8\n")
     env = spice.SignoffEnv(header=header, netlist=header, folder=tmp_path, corner="tt", process="tt",
                            temp=27.0, vdd=1.8, seed=None)
-    fast = curves.solver_env(env)
-    assert fast.header != env.header and fast.folder == env.folder
-    lines = [line for line in tb.header(fast, 27, 1.8).splitlines() if line.strip()]
+    lines = tb.header(env, 27, 1.8).splitlines()
     assert lines.count(".option klu") == 1
-    assert [line for line in lines if line != ".option klu"] == tb.header(env, 27, 1.8).splitlines()
+    assert [line for line in lines if line != ".option klu"] == tb.header(env, 27, 1.8, klu=False).splitlines()
+    assert ".option klu" not in tb.header(env, 27, 1.8, klu=False)
 
 
 def test_the_sweeps_hold_their_nominal_points():
