@@ -153,7 +153,7 @@ def code_currents(points):
 # CURVES
 
 def iref_curve(env, trim):
-    currents = [tb.core_point(env, temp, env.vdd, trim) for temp in TEMPS]
+    currents = tb.core_points(env, TEMPS, env.vdd, trim)
     tb.check_alive(np.interp(tb.TRIM_TEMP, TEMPS, currents), tb.IREF_TARGET, "IREF at 27 C")
     rows = [(temp, current * 1e6) for temp, current in zip(TEMPS, currents)]
     print(f"iref_points = {write_table(env.folder, 'iref', rows)}")

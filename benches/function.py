@@ -71,17 +71,9 @@ def worst_error(currents):
 
 def dc_errors(env, trim, restore):
     """Code errors from operating points, for the unrestored note."""
-    lines = ["* function at operating points", tb.header(env, env.temp, env.vdd),
-             tb.cells(env, env.temp, restore=restore), tb.includes(), tb.top(trim=trim), ".control"]
-    for high, code in PROBES:
-        lines.append(f"alter vrng dc = {env.vdd if high else 0}")
-        for k, source in enumerate(tb.CODE_SOURCES):
-            lines.append(f"alter {source} dc = {env.vdd if (code >> (5 - k)) & 1 else 0}")
-        lines += ["op", "let probe = -i(vsink)", "echo \"probe_ua = $&probe\""]
-    lines += [".endc", ".end"]
-    figures = spice.run_deck(Path(env.folder) / "function_op", "\n".join(lines), name="function_op",
-                             expect=("probe_ua",))
-    return worst_error(figures["probe_ua"])[0]
+    points = [(high, code, tb.SINK_VOLTS) for high, code in PROBES]
+    currents = tb.top_points(env, env.temp, env.vdd, trim, points, restore=restore, label="function_op")
+    return worst_error(currents)[0]
 
 
 def run(env):

@@ -44,6 +44,11 @@ CORE_SUBCKT = re.compile(r"^\s*\.subckt\s+ibias_core\s", re.I | re.M)
 # the gate of each loop's kick, held low by the nodeset
 STARTUP_NODES = tuple(f"g{node}" for node in LOOPS.values())
 
+# Nets of the core's own level that start a guessed operating point: each loop's pfet gate
+# line and nfet diode gate, ISUM and the kick gates
+GUESS_NODES = (*LOOPS.values(), "sp", "sl", "sn", "isum", *STARTUP_NODES)
+GUESS_RELTOL = 1e-5
+
 # Replica current of each loop at tt, 27 C and 1.8 V, from the schematic's operating point.
 # The PTAT loop runs on res_xhigh_po, whose restored TC the current follows; the other
 # two run on res_high_po.
@@ -152,11 +157,11 @@ def sink(volts=SINK_VOLTS):
     return f"Vsink sink_s 0 dc {volts:g}\nRsink sink_s IOUT {SINK_OHMS:g}\n"
 
 
-def top(code=63, high_range=True, trim=TRIM_CODE_MID, ramp=None, volts=SINK_VOLTS):
+def top(code=63, high_range=True, trim=TRIM_CODE_MID, ramp=None, volts=SINK_VOLTS, guess=False):
     return (supply(ramp)
             + "xdut VDD 0 IOUT D5 D4 D3 D2 D1 D0 RNG T4 T3 T2 T1 T0 ibias_top\n"
             + pins(code, high_range, trim) + sink(volts) + loop_replicas("xdut.xcore.")
-            + startup_nodeset("xdut.xcore."))
+            + startup_nodeset("xdut.xcore.", guess))
 
 
 # The DAC bias diode is two DAC units, W = 5 um and L = 13 um each.
@@ -164,7 +169,7 @@ BIAS_DIODE = "".join(f"Xdiode{k} IREF IREF 0 0 sky130_fd_pr__nfet_01v8 W=5 L=13 
                      "ad=1.45 as=1.45 pd=10.58 ps=10.58\n" for k in range(2))
 
 
-def core(trim=TRIM_CODE_MID, ramp=None, load="bias"):
+def core(trim=TRIM_CODE_MID, ramp=None, load="bias", guess=False):
     """The core sourcing IREF through a 0 V ammeter into the DAC bias, or into its diode alone."""
     text = supply(ramp)
     text += "xcore VDD 0 IREF_CORE T4 T3 T2 T1 T0 ibias_core\n"
@@ -176,17 +181,70 @@ def core(trim=TRIM_CODE_MID, ramp=None, load="bias"):
     else:
         raise BenchError(f"unknown core load {load!r}")
     text += trim_pins(trim)
-    return text + loop_replicas("xcore.") + startup_nodeset("xcore.")
+    return text + loop_replicas("xcore.") + startup_nodeset("xcore.", guess)
 
 
-def startup_nodeset(prefix):
+def startup_nodeset(prefix, guess=False):
     """Start the solver with every kick off; a dead core is no solution there.
 
     A fresh operating point at ss, 1.62 V and 100 C once settled on a stray point with the kicks
     half on and the PTAT loop at 4% of its current, which a power-up transient never visits.
+    With guess, every net of GUESS_NODES is set from a parameter guess_<net>, which is 0 until
+    guess_control moves it.
     """
-    gates = " ".join(f"v({prefix}{node})=0" for node in STARTUP_NODES)
-    return f".nodeset {gates}\n"
+    if not guess:
+        gates = " ".join(f"v({prefix}{node})=0" for node in STARTUP_NODES)
+        return f".nodeset {gates}\n"
+    params = " ".join(f"guess_{node}=0" for node in GUESS_NODES)
+    nodes = " ".join(f"v({prefix}{node})={{guess_{node}}}" for node in GUESS_NODES)
+    return f".param {params}\n.nodeset {nodes}\n"
+
+
+def guess_control(prefix, **params):
+    """Control lines that start the later operating points of a run from the last one's loops.
+
+    From 0 V the extracted core needs dynamic gmin stepping, about 560 Newton iterations. From
+    its own loop voltages at 27 C it converges in about 50, for another trim code, DAC code,
+    sink voltage or supply, and mostly from 10 C away. Below about -10 C Newton fails even from
+    the point's own solution and ngspice steps gmin as before, so there the guess saves nothing.
+    reset applies the guess, and any params given, and undoes every alter and option, so the
+    caller sets its pins and temperature again after it.
+
+    From a guess the default reltol stopped Newton up to 0.5 mV short on the trim mirror's stacks
+    and left IREF 6e-5 off the point that gmin stepping reaches. GUESS_RELTOL holds the guessed
+    points to the stepped ones. At 1e-6 Newton seldom converged from the guess, and one gmin
+    stepping from the guess settled on a stray point.
+    """
+    lines = []
+    for node in GUESS_NODES:
+        lines += [f"let guess = v({prefix}{node})", f"alterparam guess_{node} = $&guess"]
+    lines += [f"alterparam {name} = {value:.10g}" for name, value in params.items()]
+    return "\n".join(lines + ["reset", f"option reltol = {GUESS_RELTOL:g}"]) + "\n"
+
+
+def guessed(solve, label):
+    """solve(True), or solve(False) where a guessed run fails.
+
+    A guess can settle on a stray point that a fresh operating point does not find, and on the
+    whole circuit below 0 C Newton from a guess once ran a body resistor's expression out of
+    range, which ngspice reports as an error before it steps gmin. The fresh points of
+    solve(False) decide then, and any failure of theirs stands.
+    """
+    try:
+        return solve(True)
+    except (BenchError, spice.SpiceError) as error:
+        print(f"note: {label}: {error}; solved again from fresh operating points")
+        return solve(False)
+
+
+def split_steps(figures, names, count, label):
+    """The figures of a run that printed each of names once per step, one dict per step."""
+    for name in names:
+        printed = len(figures.get(name, []))
+        if printed != count:
+            raise BenchError(f"{label}: {name} was printed {printed} times, "
+                             f"not once for each of {count} steps")
+    return [{name: [figures[name][k]] for name in names} for k in range(count)]
 
 
 def loop_replicas(prefix):
@@ -208,6 +266,9 @@ def loop_lines():
     for loop in LOOPS:
         out += [f"let loop_{loop}_ua = i(vrep_{loop})*1e6", f"echo \"loop_{loop}_ua = $&loop_{loop}_ua\""]
     return "\n".join(out) + "\n"
+
+
+LOOP_FIGURES = tuple(f"loop_{loop}_ua" for loop in LOOPS)
 
 
 # CHECKS
@@ -245,9 +306,9 @@ def loop_design(loop, temp, restored=True):
     return LOOP_DESIGN_27[loop] * kelvin / resistor
 
 
-def check_loops(figures, temp, label, restored=True):
+def check_loops(figures, temp, label, restored=True, index=-1):
     for loop in LOOPS:
-        value = figure(figures, f"loop_{loop}_ua") * 1e-6
+        value = figure(figures, f"loop_{loop}_ua", index) * 1e-6
         design = loop_design(loop, temp, restored)
         if not abs(value / design - 1) <= LOOP_TOLERANCE:
             raise BenchError(f"{label}: loop {loop} carries {value * 1e6:.4g} uA, "
@@ -264,37 +325,68 @@ def figure(figures, name, index=-1):
     values = figures.get(name)
     if not values:
         raise BenchError(f"figure {name} was not printed")
+    if not -len(values) <= index < len(values):
+        raise BenchError(f"figure {name} was printed {len(values)} times, so it has no value {index}")
     return values[index]
 
 
 # TRIM
 
+# Logs of runs that several benches share, under the worktree's build folder
+SHARED_RUNS = ROOT / "build" / "shared_runs"
+
+
+def check_every_loop(figures, temp, label, restored=True):
+    count = len(figures.get(LOOP_FIGURES[0], []))
+    if not count:
+        raise BenchError(f"{label}: the loops were not printed")
+    for index in range(count):
+        check_loops(figures, temp, f"{label}, analysis {index}", restored, index)
+
+
 def trim(env, label="trim"):
-    """Search T4..T0 at 27 C and 1.8 V, RNG high, code 63, 0.9 V sink, in one ngspice run."""
-    deck = ["* trim search at 27 C", header(env, TRIM_TEMP, TRIM_VDD), cells(env, TRIM_TEMP), includes(),
-            top(code=63, high_range=True, trim=0), ".control", "op",
-            measure.trim_search_control(TRIM_SOURCES, iout_expression(), FULL_SCALE["high"], TRIM_VDD),
-            loop_lines(), ".endc", ".end"]
-    figures = spice.run_deck(Path(env.folder) / label, "\n".join(deck), name=label,
-                             expect=("trim_code", "trim_current"))
-    check_loops(figures, TRIM_TEMP, label)
-    code = int(round(figure(figures, "trim_code")))
-    check_alive(figure(figures, "trim_current"), FULL_SCALE["high"], label)
-    return code
+    """Search T4..T0 at 27 C and 1.8 V, RNG high, code 63, 0.9 V sink, in one ngspice run.
+
+    Every bench of the whole IP trims the same circuit at its corner, so the run is shared
+    between them, and each bench checks its figures.
+    """
+    def solve(guess):
+        name = label if guess else f"{label}_fresh"
+        after_first = guess_control("xdut.xcore.") if guess else ""
+        deck = ["* trim search at 27 C", header(env, TRIM_TEMP, TRIM_VDD), cells(env, TRIM_TEMP), includes(),
+                top(code=63, high_range=True, trim=0, guess=guess), ".control",
+                measure.trim_search_control(TRIM_SOURCES, iout_expression(), FULL_SCALE["high"], TRIM_VDD,
+                                            after_first=after_first, each=loop_lines()),
+                ".endc", ".end"]
+        figures = spice.run_deck_shared(Path(env.folder) / name, "\n".join(deck), SHARED_RUNS, name=name,
+                                        expect=("trim_code", "trim_current"))
+        check_every_loop(figures, TRIM_TEMP, name)
+        check_alive(figure(figures, "trim_current"), FULL_SCALE["high"], name)
+        return int(round(figure(figures, "trim_code")))
+
+    return guessed(solve, label)
 
 
 def trim_core(env, label="trim_core", load="bias"):
     """Search T4..T0 for IREF nearest 4 uA at 27 C and 1.8 V, the core loaded by the DAC bias."""
-    deck = ["* core trim search at 27 C", header(env, TRIM_TEMP, TRIM_VDD), cells(env, TRIM_TEMP),
-            includes(top=False), core(trim=0, load=load), ".control", "op",
-            measure.trim_search_control(TRIM_SOURCES, "i(viref)", IREF_TARGET, TRIM_VDD),
-            loop_lines(), ".endc", ".end"]
-    figures = spice.run_deck(Path(env.folder) / label, "\n".join(deck), name=label,
-                             expect=("trim_code", "trim_current"))
-    check_loops(figures, TRIM_TEMP, label)
-    check_alive(figure(figures, "trim_current"), IREF_TARGET, label)
-    return int(round(figure(figures, "trim_code")))
+    def solve(guess):
+        name = label if guess else f"{label}_fresh"
+        after_first = guess_control("xcore.") if guess else ""
+        deck = ["* core trim search at 27 C", header(env, TRIM_TEMP, TRIM_VDD), cells(env, TRIM_TEMP),
+                includes(top=False), core(trim=0, load=load, guess=guess), ".control",
+                measure.trim_search_control(TRIM_SOURCES, "i(viref)", IREF_TARGET, TRIM_VDD,
+                                            after_first=after_first, each=loop_lines()),
+                ".endc", ".end"]
+        figures = spice.run_deck(Path(env.folder) / name, "\n".join(deck), name=name,
+                                 expect=("trim_code", "trim_current"))
+        check_every_loop(figures, TRIM_TEMP, name)
+        check_alive(figure(figures, "trim_current"), IREF_TARGET, name)
+        return int(round(figure(figures, "trim_code")))
 
+    return guessed(solve, label)
+
+
+# OPERATING POINTS
 
 def core_point(env, temp, vdd, trim, restore=True, label=None, load="bias"):
     """IREF of the trimmed core at one temperature and supply, from a fresh operating point."""
@@ -307,24 +399,96 @@ def core_point(env, temp, vdd, trim, restore=True, label=None, load="bias"):
     return figure(figures, "iref_ua") * 1e-6
 
 
+def core_points(env, temps, vdd, trim, restore=True, label=None, load="bias"):
+    """IREF of the trimmed core at each temperature and one supply.
+
+    The temperatures run in one ngspice run, each from the last one's loops, so they should
+    step by 10 C or so. The body TC follows the parameter restore_temp, which moves with them.
+    """
+    temps = [float(temp) for temp in temps]
+    if not temps:
+        raise BenchError("core_points needs at least one temperature")
+    label = label or f"core_{temps[0]:g}_to_{temps[-1]:g}_{vdd:g}{'' if restore else '_unrestored'}"
+
+    def solve(guess):
+        if not guess or len(temps) == 1:
+            return [core_point(env, temp, vdd, trim, restore, load=load) for temp in temps]
+        deck = [f"* core from {temps[0]:g} to {temps[-1]:g} C", header(env, temps[0], vdd),
+                f".param restore_temp={temps[0]:g}", cells(env, "restore_temp", restore=restore),
+                includes(top=False), core(trim=trim, load=load, guess=True), ".control"]
+        for index, temp in enumerate(temps):
+            if index > 0:
+                deck += [guess_control("xcore.", restore_temp=temp), f"option temp = {temp:g}"]
+            deck += ["op", "let iref_ua = i(viref)*1e6", 'echo "iref_ua = $&iref_ua"', loop_lines()]
+        deck += [".endc", ".end"]
+        figures = spice.run_deck(Path(env.folder) / label, "\n".join(deck), name=label, expect=("iref_ua",))
+        steps = split_steps(figures, ("iref_ua", *LOOP_FIGURES), len(temps), label)
+        for temp, step in zip(temps, steps):
+            check_loops(step, temp, f"{label} at {temp:g} C", restore)
+        return [figure(step, "iref_ua") * 1e-6 for step in steps]
+
+    return guessed(solve, label)
+
+
+def top_grid(env, conditions, trim, points, restore=True, label=None):
+    """Output current at each (high range, code, sink volts) point under each (temperature,
+    supply), operating points in one ngspice run. Returns one list of currents per condition.
+
+    Every point after the first starts from the loops of the one before it. A new condition
+    resets the run, so its temperature should lie within 10 C or so of the last one's.
+    """
+    conditions = [(float(temp), float(vdd)) for temp, vdd in conditions]
+    points = list(points)
+    if not conditions or not points:
+        raise BenchError("top_grid needs at least one condition and one point")
+    label = label or "top_" + "_".join(f"{temp:g}_{vdd:g}" for temp, vdd in conditions) + \
+        ("" if restore else "_unrestored")
+
+    def run(name, runs, guess):
+        temp, vdd = runs[0]
+        moving = any(other != temp for other, _ in runs)
+        lines = [f"* top at {', '.join(f'{temp:g} C and {vdd:g} V' for temp, vdd in runs)}",
+                 header(env, temp, vdd), f".param restore_temp={temp:g}" if moving else "",
+                 cells(env, "restore_temp" if moving else temp, restore=restore), includes(),
+                 top(trim=trim, guess=guess), ".control"]
+        for step, (temp, vdd) in enumerate(runs):
+            if step > 0 and moving:
+                lines += [guess_control("xdut.xcore.", restore_temp=temp, vdd=vdd), f"option temp = {temp:g}"]
+            elif step > 0:
+                lines.append(guess_control("xdut.xcore.", vdd=vdd))
+            for index, (high, code, volts) in enumerate(points):
+                if guess and step == 0 and index == 1:
+                    lines.append(guess_control("xdut.xcore."))
+                lines.append(f"alter vrng dc = {vdd if high else 0:g}")
+                lines += [f"alter {source} dc = {vdd if (code >> (5 - k)) & 1 else 0:g}"
+                          for k, source in enumerate(CODE_SOURCES)]
+                lines += [f"alter vsink dc = {volts:g}", "op", f"let point = {iout_expression()}",
+                          'echo "point = $&point"', loop_lines()]
+        lines += [".endc", ".end"]
+        figures = spice.run_deck(Path(env.folder) / name, "\n".join(lines), name=name, expect=("point",))
+        steps = split_steps(figures, ("point", *LOOP_FIGURES), len(runs) * len(points), name)
+        currents = []
+        for step, (temp, vdd) in enumerate(runs):
+            own = steps[step * len(points):(step + 1) * len(points)]
+            for index, figures in enumerate(own):
+                check_loops(figures, temp, f"{name} at {temp:g} C and {vdd:g} V, point {index}", restore)
+            currents.append([figure(figures, "point") for figures in own])
+        return currents
+
+    def solve(guess):
+        if guess:
+            return run(label, conditions, len(conditions) * len(points) > 1)
+        if len(conditions) == 1:
+            return run(f"{label}_fresh", conditions, False)
+        return [run(f"{label}_fresh_{temp:g}_{vdd:g}", [(temp, vdd)], False)[0] for temp, vdd in conditions]
+
+    return guessed(solve, label)
+
+
 def top_points(env, temp, vdd, trim, points, restore=True, label=None):
     """Output current at each (high range, code, sink volts) point, operating points in one run."""
     label = label or f"top_{temp:g}_{vdd:g}{'' if restore else '_unrestored'}"
-    lines = [f"* top at {temp:g} C and {vdd:g} V", header(env, temp, vdd), cells(env, temp, restore=restore),
-             includes(), top(trim=trim), ".control"]
-    for high, code, volts in points:
-        lines.append(f"alter vrng dc = {vdd if high else 0:g}")
-        lines += [f"alter {source} dc = {vdd if (code >> (5 - k)) & 1 else 0:g}"
-                  for k, source in enumerate(CODE_SOURCES)]
-        lines += [f"alter vsink dc = {volts:g}", "op", f"let point = {iout_expression()}",
-                  'echo "point = $&point"']
-    lines += [loop_lines(), ".endc", ".end"]
-    figures = spice.run_deck(Path(env.folder) / label, "\n".join(lines), name=label, expect=("point",))
-    currents = figures["point"]
-    if len(currents) != len(points):
-        raise BenchError(f"{label}: {len(currents)} operating points printed, {len(points)} expected")
-    check_loops(figures, temp, label, restore)
-    return currents
+    return top_grid(env, [(temp, vdd)], trim, points, restore, label)[0]
 
 
 def check_probes(env):
@@ -335,7 +499,7 @@ def check_probes(env):
     text = Path(env.netlist).read_text()
     if not CORE_SUBCKT.search(text):
         text = CORE_SPICE.read_text() + "\n" + text
-    paths = [f"xcore.{node}" for node in (*LOOPS.values(), *STARTUP_NODES)]
+    paths = [f"xcore.{node}" for node in GUESS_NODES]
     missing = spice.missing_nodes(text, {"xcore": "ibias_core"}, paths)
     if missing:
         raise BenchError(f"the netlist has no node {', '.join(missing)}, which the benches probe")

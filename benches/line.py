@@ -12,11 +12,11 @@ def spread_pct(grid, reference):
 def run(env):
     trim = tb.trim(env)
     worst = {"low": [], "high": []}
+    points = [(high, 63, volts) for high in (False, True) for volts in SINKS]
     for temp in TEMPS:
         grid = {"low": {}, "high": {}}
-        for vdd in SUPPLIES:
-            points = [(high, 63, volts) for high in (False, True) for volts in SINKS]
-            currents = tb.top_points(env, temp, vdd, trim, points, label=f"line_{temp:g}_{vdd:g}")
+        by_supply = tb.top_grid(env, [(temp, vdd) for vdd in SUPPLIES], trim, points, label=f"line_{temp:g}")
+        for vdd, currents in zip(SUPPLIES, by_supply):
             for (high, _, volts), current in zip(points, currents):
                 grid["high" if high else "low"][(vdd, volts)] = current
         for name in ("low", "high"):

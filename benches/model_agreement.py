@@ -221,16 +221,17 @@ def whole_circuit(env, trim):
     """IOUT at mid-code over temperature, then at 27 C full scale, output noise and VBN's noise.
 
     The body noise generators carry no DC, so one netlist serves every step. The noise runs
-    apart from the temperatures, because ngspice runs no noise analysis with KLU.
+    apart from the temperatures, because ngspice runs no noise analysis with KLU. Its analyses
+    start from the loops of the full-scale point.
     """
     temps = [temp for temp in REFERENCE_TEMPS if temp != tb.TRIM_TEMP] + [tb.TRIM_TEMP]
     body = [f"let iout_mid = {tb.iout_expression()}", 'echo "iout_mid = $&iout_mid"', tb.loop_lines()]
 
-    def netlist(code, klu):
+    def netlist(code, klu, guess):
         return [tb.header(env, tb.TRIM_TEMP, env.vdd, klu=klu), f".param {TEMP_PARAM} = {tb.TRIM_TEMP:g}",
-                tb.cells(env, TEMP_PARAM, noise=True), tb.includes(), tb.top(code=code, trim=trim)]
+                tb.cells(env, TEMP_PARAM, noise=True), tb.includes(), tb.top(code=code, trim=trim, guess=guess)]
 
-    deck = ["* model: whole circuit over temperature", *netlist(MID_CODE, True),
+    deck = ["* model: whole circuit over temperature", *netlist(MID_CODE, True, False),
             ".control", *temperature_steps(temps, body), ".endc", ".end"]
     figures = spice.run_deck(Path(env.folder) / "whole", "\n".join(deck), name="whole", expect=("iout_mid",))
     loops = [f"loop_{loop}_ua" for loop in tb.LOOPS]
@@ -238,16 +239,23 @@ def whole_circuit(env, trim):
     for temp, step in zip(temps, steps):
         tb.check_loops(step, temp, f"whole circuit at {temp:g} C")
 
-    deck = ["* model: whole circuit at full scale and its noise", *netlist(63, False),
-            "Hsense sense 0 vsink 1", "Vnoise_in noise_in 0 dc 0 ac 1", "Rnoise_in noise_in 0 1meg",
-            ".control", "op", f"let iout_full = {tb.iout_expression()}", 'echo "iout_full = $&iout_full"',
-            f"noise v(sense) vnoise_in lin 1 {NOISE_FREQUENCY:g} {NOISE_FREQUENCY:g}",
-            "let out_noise = onoise_spectrum", 'echo "out_noise = $&out_noise"',
-            f"noise v(xdut.vbn) vnoise_in lin 1 {NOISE_FREQUENCY:g} {NOISE_FREQUENCY:g}",
-            "let vbn_noise = onoise_spectrum", 'echo "vbn_noise = $&vbn_noise"',
-            ".endc", ".end"]
-    figures = spice.run_deck(Path(env.folder) / "whole_noise", "\n".join(deck), name="whole_noise",
-                             expect=("iout_full", "out_noise", "vbn_noise"))
+    def full_scale(guess):
+        name = "whole_noise" if guess else "whole_noise_fresh"
+        deck = ["* model: whole circuit at full scale and its noise", *netlist(63, False, guess),
+                "Hsense sense 0 vsink 1", "Vnoise_in noise_in 0 dc 0 ac 1", "Rnoise_in noise_in 0 1meg",
+                ".control", "op", f"let iout_full = {tb.iout_expression()}", 'echo "iout_full = $&iout_full"',
+                tb.loop_lines(), tb.guess_control("xdut.xcore.") if guess else "",
+                f"noise v(sense) vnoise_in lin 1 {NOISE_FREQUENCY:g} {NOISE_FREQUENCY:g}",
+                "let out_noise = onoise_spectrum", 'echo "out_noise = $&out_noise"',
+                f"noise v(xdut.vbn) vnoise_in lin 1 {NOISE_FREQUENCY:g} {NOISE_FREQUENCY:g}",
+                "let vbn_noise = onoise_spectrum", 'echo "vbn_noise = $&vbn_noise"',
+                ".endc", ".end"]
+        figures = spice.run_deck(Path(env.folder) / name, "\n".join(deck), name=name,
+                                 expect=("iout_full", "out_noise", "vbn_noise"))
+        tb.check_loops(figures, tb.TRIM_TEMP, "whole circuit at full scale")
+        return figures
+
+    figures = tb.guessed(full_scale, "whole circuit at full scale")
     by_temp = {temp: tb.figure(step, "iout_mid") for temp, step in zip(temps, steps)}
     return ([by_temp[temp] for temp in REFERENCE_TEMPS],
             {name: tb.figure(figures, name) for name in ("iout_full", "out_noise", "vbn_noise")})
