@@ -4,6 +4,8 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 import measure
 import spice
 import xhigh
@@ -313,6 +315,23 @@ def check_loops(figures, temp, label, restored=True, index=-1):
         if not abs(value / design - 1) <= LOOP_TOLERANCE:
             raise BenchError(f"{label}: loop {loop} carries {value * 1e6:.4g} uA, "
                              f"{design * 1e6:.4g} uA by design at {temp:g} C; the circuit is not alive")
+
+
+def check_loop_table(path, temp, label, count, restored=True):
+    """Hold every loop at each point of a DC sweep, from a wrdata table of the replica currents."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} was not written")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"{path} is garbled: {error}") from None
+    if table.shape != (count, 1 + len(LOOPS)) or not np.allclose(table[:, 0], np.arange(count)):
+        raise BenchError(f"{path} does not hold the {len(LOOPS)} loop currents "
+                         f"at each of points 0 to {count - 1}")
+    for index, row in enumerate(table):
+        figures = {f"loop_{loop}_ua": [current * 1e6] for loop, current in zip(LOOPS, row[1:])}
+        check_loops(figures, temp, f"{label}, point {index}", restored)
 
 
 def check_alive(current, target, label, tolerance=ALIVE_TOLERANCE):

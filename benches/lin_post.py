@@ -48,6 +48,9 @@ def main():
         if garbled:
             raise measure.MeasureError(f"run.log holds unreadable figures: {garbled}")
         tb.check_loops(figures, temp, "lin, every bit off", restored=False)
+        for name in ("low", "high"):
+            tb.check_loop_table(folder / f"lin_loops_{name}.txt", temp, f"lin, {name} range", POINTS,
+                                restored=False)
         print(f"untrimmed_fs_27_err_pct = {100 * check_untrimmed(figures):.6g}")
         for name in ("low", "high"):
             built = measure.superpose(read(folder / f"lin_{name}.txt"), BITS)

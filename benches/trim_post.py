@@ -29,6 +29,7 @@ def main():
         # The deck runs at the corner's temperature without the restored body TC, so each loop
         # is held to its own unrestored law and IREF is not held to the trimmed 4 uA.
         tb.check_loops(loops, temp, "trim, code 00000", restored=False)
+        tb.check_loop_table(folder / "trim_loops.txt", temp, "trim, code", CODES, restored=False)
         figures = measure.trim_figures(table[:, 1])
     except (KeyError, measure.MeasureError, tb.BenchError, ValueError, OSError, spice.SpiceError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -19,9 +19,17 @@ def points(lsb, offset=0.0, bit_errors=None):
     return [offset] + [offset + current for current in alone] + [offset + sum(alone)]
 
 
+LOOP_ROW = [0.1706e-6, 0.2997e-6, 0.0888e-6]
+
+
+def loop_table(points=8):
+    return np.column_stack([np.arange(points), np.tile(LOOP_ROW, (points, 1))])
+
+
 def write(folder, low, high, log=LOOPS_27 + FS_27):
     for name, currents in (("low", low), ("high", high)):
         np.savetxt(folder / f"lin_{name}.txt", np.column_stack([np.arange(len(currents)), currents]))
+        np.savetxt(folder / f"lin_loops_{name}.txt", loop_table())
     (folder / "run.log").write_text(log + "points = 8\n")
     (folder / "run.sp").write_text(".include /pdk/combined/continuous/parameters_res_nom.spice\n")
 
@@ -93,3 +101,22 @@ def test_a_missing_short_or_garbled_input_fails(tmp_path):
     assert run_post(tmp_path).returncode != 0
     write(tmp_path, points(2e-6), points(16e-6), "")
     assert run_post(tmp_path).returncode != 0
+
+
+def test_a_loop_that_dies_at_a_later_point_fails(tmp_path):
+    write(tmp_path, points(2e-6), points(16e-6))
+    loops = loop_table()
+    loops[5, 1] = 0.01e-6
+    np.savetxt(tmp_path / "lin_loops_low.txt", loops)
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "low range, point 5" in result.stderr and "ptat" in result.stderr
+
+
+def test_a_missing_or_short_loop_table_fails(tmp_path):
+    write(tmp_path, points(2e-6), points(16e-6))
+    np.savetxt(tmp_path / "lin_loops_high.txt", loop_table(7))
+    assert run_post(tmp_path).returncode != 0
+    (tmp_path / "lin_loops_high.txt").unlink()
+    result = run_post(tmp_path)
+    assert result.returncode != 0 and "was not written" in result.stderr

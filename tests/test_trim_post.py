@@ -15,12 +15,20 @@ LOOPS_ALIVE = "loop_ptat_ua = 0.1706\nloop_ctat_lin_ua = 0.2997\nloop_ctat_nl_ua
 LOG = "Note: Simulation executed from .control section\n" + LOOPS_ALIVE
 
 
-def run_post(folder, currents=None, log=LOG, temp="27", corner="nom"):
+def loop_table(log, codes=32):
+    """Every code's loop replica currents in A, as wrdata writes them, from the log's first code."""
+    figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in log.splitlines() if " = " in line}
+    row = [figures.get(f"loop_{loop}_ua", 0.1) * 1e-6 for loop in ("ptat", "ctat_lin", "ctat_nl")]
+    return np.column_stack([np.arange(codes), np.tile(row, (codes, 1))])
+
+
+def run_post(folder, currents=None, log=LOG, temp="27", corner="nom", loops=None):
     (folder / "run.sp").write_text(f".lib /pdk/libs.tech/combined/parameters_res_{corner}.spice\n")
     if log is not None:
         (folder / "run.log").write_text(log)
     if currents is not None:
         np.savetxt(folder / "trim_codes.txt", np.column_stack([np.arange(len(currents)), currents]))
+        np.savetxt(folder / "trim_loops.txt", loop_table(log or "") if loops is None else loops)
     return subprocess.run([sys.executable, str(ROOT / "benches" / "trim_post.py")], capture_output=True,
                           text=True, env={**os.environ, "SIGNOFF_DIR": str(folder), "SIGNOFF_TEMP": temp})
 
@@ -72,3 +80,21 @@ def test_a_warned_nodeset_or_missing_log_fails(tmp_path):
     assert result.returncode == 1 and "non-existent node" in result.stderr
     (tmp_path / "run.log").unlink()
     assert run_post(tmp_path, ideal, log=None).returncode == 1
+
+
+def test_a_loop_that_dies_at_a_later_code_fails(tmp_path):
+    ideal = 4e-6 * (53 + np.arange(32)) / 68
+    loops = loop_table(LOG)
+    loops[20, 2] *= 0.5
+    result = run_post(tmp_path, ideal, loops=loops)
+    assert result.returncode == 1 and "point 20" in result.stderr and "ctat_lin" in result.stderr
+
+
+def test_a_missing_short_or_garbled_loop_table_fails(tmp_path):
+    ideal = 4e-6 * (53 + np.arange(32)) / 68
+    assert run_post(tmp_path, ideal, loops=loop_table(LOG, codes=31)).returncode == 1
+    (tmp_path / "trim_loops.txt").write_text("0 x y z\n")
+    assert run_post(tmp_path).returncode == 1
+    (tmp_path / "trim_loops.txt").unlink()
+    result = run_post(tmp_path)
+    assert result.returncode == 1 and "trim_loops.txt was not written" in result.stderr
