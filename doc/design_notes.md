@@ -495,17 +495,74 @@ The benches take about 13,000 s against the budget of 10,000, and the run is 5.8
 run, with or without `itl2=300`), about 70 CPU-s a run against 22 on the schematic. That is
 where the time would come from next.
 
+### Gmin stepping on every fresh point
+
+Every fresh operating point of the extracted core takes dynamic gmin stepping, about 560
+Newton iterations, and the benches solved one for each trim step, temperature, code and sink
+voltage. We now solve fewer of them and solve each one faster:
+
+- **Guessed points.** The loop nets (KP, SP, KL, SL, KN, SN, ISUM and the kick gates) carry a
+  `.nodeset` from parameters, which `alterparam` and `reset` move to the voltages of the last
+  solved point. At 27 C a later point then mostly converges in about 50 iterations (in the
+  trim search, function's operating points and lin, all points but the first). Below about
+  -10 C Newton fails even from the point's own solution and ngspice steps gmin as before, and
+  so do most points of line, which moves the supply and the range. After a guess reltol is
+  1e-5, because with the default a guessed IREF stopped 6e-5 short of the stepped point.
+- **Checks.** Every guessed point of a command bench prints its loops. If one misses its law,
+  or ngspice reports an error, the bench solves that run again from fresh points. lin and trim
+  write the loops of every DC step, and their post scripts hold each of them.
+- **KLU.** The command benches and trim now solve with KLU, as lin and the transients did,
+  which takes about half the time of the default solver on the core. The noise analyses keep
+  the default solver, because ngspice does not run them with KLU.
+- **One trim search per corner.** The seven benches of the whole IP searched the same trim at
+  27 C. The search now runs once for each corner and sample, and the other benches read its
+  log from `build/shared_runs/` and check it again. A run there is found by a hash of the deck
+  without comments, of the files it includes and of the ngspice version.
+- **Fewer runs.** tc steps its 16 temperatures in one run, the restored body following the
+  parameter restore_temp, and line runs its three supplies in one run per temperature.
+
+CPU seconds of each bench at tt, one corner, from `signoff sim signoff/ibias.toml BENCH
+--corner tt --samples 0` on the extracted core, commit 288d1f8 before and cbf6fdf after.
+tc_core is from signoff/ibias_core.toml. Each run includes about 25 s of Magic extraction,
+and each bench of the whole IP searched its own trim, which in a full run only the first of
+them does.
+
+| Bench | Before | After |
+|---|---|---|
+| line | 497 | 257 |
+| settle | 331 | 299 |
+| function | 325 | 176 |
+| tc | 236 | 99 |
+| tc_core | 231 | 83 |
+| model | 167 | 105 |
+| fs | 167 | 106 |
+| iq | 119 | 78 |
+| trim | 119 | 79 |
+| noise | 116 | 71 |
+| lin | 110 | 52 |
+| loops | 64 | 54 |
+| startup | 61 | 61 |
+| All | 2,544 | 1,519 |
+
+lin with two mismatch samples took 181 s before and 73 s after. The transients of settle,
+function, iq and startup are unchanged, and lin at ss_cold took 117 s both ways, because every
+step there still needs gmin stepping. Every printed figure at tt agrees to its last digit,
+except the figures of lin and trim that are small differences of currents. The currents
+themselves agree within 1e-8 in lin and 6e-6 in trim. The low range's DNL moves from 9.40e-6
+to 9.47e-6 LSB, and trim's largest step from 1.44937% to 1.44977%.
+
 ## Simulator
 
 - **Temperature steps inside one run.** In a control loop, `set temp` changed nothing, and
-  `option temp` placed before `reset` was undone by it. `reset` must come first. Benches
-  avoid the question: a restored netlist holds one temperature, so each temperature is its
-  own ngspice run.
+  `option temp` placed before `reset` was undone by it. `reset` must come first. tc and the
+  model step temperature that way, the restored body following a parameter that `alterparam`
+  moves, and read the same currents as one run per temperature.
 - **Mismatch draws follow the netlist order.** A debug deck that added a probe device drew
   different mismatch from the bench it copied, and at first looked like a second operating
   point. Mismatch samples are compared only through the signoff benches.
 - **Stray operating points.** Sweeping temperature with `reset` and `op` in one run now and
   then converged to a point with 130 to 250 uA in one loop (for example at 40 C in an
   ff sweep). A fresh run at that temperature, a `.nodeset` pushed toward it and a power-up
-  transient all find the normal point. Every bench therefore starts each temperature from a
-  fresh operating point and checks each loop's replica current against its design value.
+  transient all find the normal point. Every bench checks each loop's replica current against
+  its design value at every point, and a run whose guessed point misses is solved again from
+  fresh points.
