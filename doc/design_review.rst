@@ -233,10 +233,14 @@ Review of the revised plan
      - Passives against transistors. ss devices with low resistors read about +27%
        untrimmed, at the edge of the trim's reach.
      - serious
-     - The crossings are run outside CI and recorded, with the yield over mismatch.
-     - ``make crossings`` (doc/crossings.md), ``make trim-mismatch``
+     - The crossings are run outside CI and recorded, with the yield over mismatch. The trim
+       takes ISUM into 68 units and gives 53 + code units out, so every crossing trims to
+       codes 3 to 30, with a step to spare.
+     - ``make crossings`` (doc/crossings.md), ``make trim-mismatch``, ``make crossing-yield``
    * - G4
      - CI time with faults, two extractions and the model bench.
      - minor
-     - CPU seconds of each bench are recorded from the CI run.
+     - CPU seconds of each bench are recorded from the CI run. Later operating points start
+       from the loop nets of an earlier one, the command benches solve with KLU, and the
+       trim search runs once per corner and sample.
      - per-bench CPU times in the design notes
