@@ -242,5 +242,6 @@ Review of the revised plan
      - minor
      - CPU seconds of each bench are recorded from the CI run. Later operating points start
        from the loop nets of an earlier one, the command benches solve with KLU, and the
-       trim search runs once per corner and sample.
+       trim search runs once per corner and sample. The CI run of commit f11a766 took
+       23.3 minutes and 8,885 CPU-s.
      - per-bench CPU times in the design notes

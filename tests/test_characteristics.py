@@ -14,12 +14,12 @@ TC_REF = {"tc_ref": {"name": "tc_ref", "max": 300, "unit": "ppm/C", "about": "bo
 
 def test_min_typical_max_over_corners():
     values = ch.read_values(CASES / "values.csv")
-    row = ch.table({"ibias": TC_REF}, {"ibias": values}).splitlines()[2]
-    assert row == "| tc_ref | at most 300 | 52.3 | 52.3 | 160 | ppm/C | extracted | box TC |"
+    row = ch.table({"ibias": TC_REF}, {"ibias": values}, {"ibias": "core extracted"}).splitlines()[2]
+    assert row == "| tc_ref | at most 300 | 52.3 | 52.3 | 160 | ppm/C | core extracted | box TC |"
 
 
 def test_row_not_run_is_said():
-    row = ch.table({"ibias": TC_REF}, {"ibias": {}}).splitlines()[2]
+    row = ch.table({"ibias": TC_REF}, {"ibias": {}}, {"ibias": "core extracted"}).splitlines()[2]
     assert "not run" in row
 
 
@@ -41,3 +41,25 @@ def test_markers_must_be_present_once():
         ch.replace("head\ntail\n", block, "doc")
     with pytest.raises(ch.TableError):
         ch.replace(text + ch.BEGIN, block, "doc")
+
+
+def netlist_file(tmp_path, config, first_line):
+    path = tmp_path / "signoff" / config / "netlists/ibias_core.spice"
+    path.parent.mkdir(parents=True)
+    path.write_text(first_line)
+    return tmp_path
+
+
+def test_core_netlist_named_from_the_run(tmp_path):
+    build = netlist_file(tmp_path, "ibias", "* ibias_core, extracted by Magic\n.subckt ibias_core VDD\n")
+    assert ch.core_netlist(build, "ibias") == "core extracted, DAC schematic"
+    build = netlist_file(tmp_path, "ibias_core", "** sch_path: ibias_ptat.sch\n")
+    assert ch.core_netlist(build, "ibias_core") == "core schematic"
+
+
+def test_missing_or_empty_core_netlist_fails(tmp_path):
+    with pytest.raises(ch.TableError, match="was not written"):
+        ch.core_netlist(tmp_path, "ibias")
+    build = netlist_file(tmp_path, "ibias", "")
+    with pytest.raises(ch.TableError, match="is empty"):
+        ch.core_netlist(build, "ibias")

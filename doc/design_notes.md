@@ -467,33 +467,38 @@ dummies at the row ends.
 
 ## Bench time
 
-Seconds of each bench in the CI run of `.ci/run` on a clean clone of commit d6977ef (8 cores),
-summed over its runs from the times of each run folder's first and last files. signoff runs
-up to eight of them at a time, one thread each, so the sum stands for CPU time and overstates
-it a little where runs shared a core. The whole run took 35.8 minutes and 221 CPU-minutes in
-all, of which the spec check of signoff/ibias.toml took 1,642 s of wall time, its two faults
-232 s and the core's own configuration (DRC, LVS, extraction, tc_core and its fault) about
-6 minutes.
+Seconds of each bench in the CI run of `.ci/run` on a clean clone of commit f11a766 (8 cores,
+empty HOME), summed over its runs from the times of each run folder's first and last files
+(`python3 doc/bench_time.py build/signoff/ibias/spec`). signoff runs up to eight of them at a
+time, one thread each, so the sum stands for CPU time and overstates it a little where runs
+shared a core. The whole run took 23.3 minutes of wall time and 8,885 CPU-s (user and system,
+from `time`), which includes the Python set-up, the tests, the layout, DRC, LVS, both
+extractions and the four faults. The spec check of signoff/ibias.toml took 1,023 s of wall
+time and its three faults 298 s. The core's own configuration took 102 s of DRC, 30 s of LVS,
+26 s of extraction, 126 s for tc_core (263 CPU-s over its three corners) and 88 s for its
+layout fault, side by side with the first.
 
 | Bench | Runs | Seconds |
 |---|---|---|
-| lin | 60 | 4,785 |
-| tc | 23 | 2,486 |
-| line | 3 | 1,578 |
-| settle | 3 | 1,059 |
-| function | 3 | 847 |
-| fs | 23 | 734 |
-| tc_core | 3 | 393 |
-| trim | 3 | 376 |
-| noise | 3 | 318 |
-| loops | 3 | 151 |
-| startup | 3 | 139 |
-| iq | 1 | 119 |
+| lin | 60 | 3,670 |
+| tc | 23 | 1,046 |
+| settle | 3 | 731 |
+| line | 3 | 658 |
+| function | 3 | 592 |
+| fs | 23 | 378 |
+| model | 3 | 214 |
+| trim | 3 | 170 |
+| noise | 3 | 130 |
+| startup | 3 | 102 |
+| loops | 3 | 79 |
+| iq | 1 | 41 |
+| All | 131 | 7,810 |
 
-The benches take about 13,000 s against the budget of 10,000, and the run is 5.8 minutes over
-30. On the extracted core every DC step of lin still takes a dynamic gmin stepping (34 in a
-run, with or without `itl2=300`), about 70 CPU-s a run against 22 on the schematic. That is
-where the time would come from next.
+Both limits of the plan are met: 23.3 minutes against 30, and 8,885 CPU-s for the whole run
+against 10,000 for the benches with faults and extraction. The run before the changes below
+(commit d6977ef) took 35.8 minutes and about 13,000 CPU-s in its benches, lin 4,785 and tc
+2,486 of them. lin is still the largest, because below about -10 C every DC step of the
+extracted core needs gmin stepping (next section).
 
 ### Gmin stepping on every fresh point
 
