@@ -84,7 +84,9 @@ and sample 12 of ff_rc_high_hot reads -17.5% and trims to code 31. `doc/crossing
   tilts it. With the sheets at opposite kit limits the box TC reaches 656 and 585 ppm/C
   against 300, while the full scale stays inside 7% (1074 uA at worst against 1078.6). The
   plan's remedy, taking the PTAT output as the pair's delta-VGS across a res_high_po so that
-  the xhigh value sets only the loop current, is not built. This case stands in
+  the xhigh value sets only the loop current, was tried on a patched schematic netlist and
+  gives 180 and 288 ppm/C there, with 76.5, 129.9 and 110.8 ppm/C at tt, ss_cold and ff_hot
+  (design notes, Resistor sheets apart). It is not yet drawn, so this case stands in
   `signoff/pending` as `crossing-resistor-ratio`.
 
 - **Trim reach at ff_rc_high, mended.** With 71 input units and 55 fixed outputs, fast

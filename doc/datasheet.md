@@ -183,4 +183,5 @@ These items stand in `signoff/pending` and are not met:
   585 ppm/C against 300, because the PTAT current runs on res_xhigh_po and both CTAT currents
   on res_high_po. Full scale stays within 7% there. The kit's own corners move both sheets
   together, and at those corners the TC is met. Taking the PTAT output across a res_high_po,
-  so that the xhigh sheet sets only the loop current, is not built.
+  so that the xhigh sheet sets only the loop current, gives 180 and 288 ppm/C there on a
+  patched schematic netlist and is not yet built into the drawn core.

@@ -343,6 +343,54 @@ which the total of 25.7 pA already includes. The output resistance at ff_hot was
 with the old units. The array's wire-load estimates now take a unit pitch of 10.5 um for the
 wider units.
 
+## Resistor sheets apart
+
+With the res_xhigh_po sheet at one kit limit and res_high_po at the other (nominal devices,
+1.8 V), the box TC of IREF reads 627.5 and 617.2 ppm/C on the schematic (`signoff sim
+benches/records.toml tc --corner tt,tt_xhigh_low,tt_xhigh_high --samples 0 --schematic` on
+commit 995ed7b, 44.8 ppm/C at tt). The PTAT output goes as 1/R_xhigh and both CTAT currents
+as 1/R_high_po, so the ratio of the sheets sets the weight of the PTAT slope, about
+2,000 ppm/C of cancelled slope in the sum. A ratio that moves by 25 to 35% tilts the sum by
+about a third of that, and the limit of 300 ppm/C allows a ratio error near 13% at most.
+
+**Attempt 1: the PTAT output taken across a res_high_po.** A third copy of the 1:8 pair's
+eight-unit half (MN3, with its low-Vt cascodes, gate on SENSE) runs at the loop current from
+one more loop mirror unit, and a pfet follower (gate on the copy's drain F, drain on its
+source s3) holds s3 at the loop's own delta-VGS, so that R3 (res_high_po) carries
+delta-VGS/R3. One copy of the follower's current and one of the loop unit's replace the three
+loop units in ISUM, so the output is delta-VGS/R3 and R_xhigh only sets the loop current. The
+PTAT current then falls from about 5,800 to about 2,800 ppm/C (the high_po body TC is
++514 ppm/C, the xhigh body -2,470), so its share of ISUM roughly doubles. Each variant was a
+patched copy of the schematic netlists, run with `signoff sim ... tc --schematic --samples 0`
+on commit 995ed7b. The trim mirror took 8 more input units to bring code 16 back to the
+target.
+
+| R3 (um of 0p35) | Nonlinear-CTAT units | tt | ss_cold | ff_hot | tt_xhigh_low | tt_xhigh_high |
+|---|---|---|---|---|---|---|
+| 80 | 5 | 100.2 | | | 244.5 | 289.0 |
+| 86 | 4 | 84.9 | 116.3 | 121.7 | 200.8 | 270.9 |
+| 84 | 5 | 82.4 | 148.1 | 120.0 | 201.3 | 324.5 |
+| 88 | 4 | 76.5 | 129.9 | 110.8 | 180.0 | 288.1 |
+| 91 | 4 | 85.2 | 152.5 | 95.5 | 149.4 | 313.3 |
+
+Box TC in ppm/C, schematic, no mismatch; the first two rows used 13 and 17 extra trim input
+units. With R3 of 88 um and four nonlinear-CTAT output units every case is within 300 ppm/C,
+and the stretch goal of 150 is met at the three signoff corners. The other benches at tt
+(`signoff sim signoff/ibias.toml function fs noise line settle iq trim startup loops lin
+--corner tt --samples 0 --schematic` on the same patched copy) meet every row: full scale
+125.5 to 126.8 and 1004 to 1015 uA, noise 26.1 pA/rtHz, line 0.26%, settle 506 and 328 us,
+iq 18.5 uA, start-up 100%, loop margin 8.8 dB.
+
+What is left at tt_xhigh_high comes from the nonlinear CTAT, whose exponent is
+I1*RD/(n*VT) with RD on res_xhigh_po and I1 set by res_high_po: the cell draws its curvature
+from the two sheets' TCs, so its current follows their ratio by design. The concave bow of
+IREF (about 1% over the range) comes from the new PTAT law and sets the floor of about
+75 ppm/C at tt.
+
+The fix is not yet in the leaf, the layout, the model or the faults, and mismatch, the
+corners' other benches and the crossings' other benches have not been run on it. Until then
+`crossing-resistor-ratio` stays in `signoff/pending`.
+
 ## Benches and faults
 
 - **A planted fault that stops a bench is not caught.** The first circuit fault drew the PTAT
