@@ -387,8 +387,18 @@ from the two sheets' TCs, so its current follows their ratio by design. The conc
 IREF (about 1% over the range) comes from the new PTAT law and sets the floor of about
 75 ppm/C at tt.
 
-The fix is not yet in the leaf, the layout, the model or the faults, and mismatch, the
-corners' other benches and the crossings' other benches have not been run on it. Until then
+The follower is a feedback loop of its own, from F through the pfet to s3 and back through
+the copy's source. Broken at the follower's gate (1e15 H and 1e15 F, tt, 27 C, code 16 into
+100 kohm, a plain ngspice deck on the patched netlist) its return ratio is 77.7 dB at DC.
+With no capacitance added it crosses 0 dB at 8.0 MHz with the phase well past -180 degrees,
+so it is unstable. A capacitance from F to VDD fixes it: 1 pF gives 40 degrees of phase
+margin at 267 kHz, 2 pF 62 degrees at 140 kHz and 4 pF 75 degrees at 72 kHz (the tc and tt
+runs above had 1 pF). A pfet gate of about 500 um2 serves.
+
+The fix is not yet in the leaf, the layout, the model or the faults. Mismatch has not been
+run on it, and neither have the other benches at the corners and crossings, nor the
+follower's margin at ss_cold and ff_hot. The follower's margin also needs a row and a bench
+item of its own, because loop_margin holds only the positive-feedback loops. Until then
 `crossing-resistor-ratio` stays in `signoff/pending`.
 
 ## Benches and faults
