@@ -553,7 +553,9 @@ layout fault, side by side with the first.
 | All | 131 | 7,810 |
 
 Both limits of the plan are met: 23.3 minutes against 30, and 8,885 CPU-s for the whole run
-against 10,000 for the benches with faults and extraction. The run before the changes below
+against 10,000 for the benches with faults and extraction. The CI run of commit 26a43db, with
+the same circuit and every figure the same, took 21.1 minutes and 8,293 CPU-s, of which the
+benches of signoff/ibias.toml took 7,353 s. The run before the changes below
 (commit d6977ef) took 35.8 minutes and about 13,000 CPU-s in its benches, lin 4,785 and tc
 2,486 of them. lin is still the largest, because below about -10 C every DC step of the
 extracted core needs gmin stepping (next section).
