@@ -22,7 +22,7 @@ T {5 units of 16/16 on na, dV above MN19. 5:4 with dV about 0.8*n*VT makes I18 a
 T {lvt 8/4 cascodes, gate on na, so both halves see the same VDS} 1320 220 0 0 0.2 0.2 {}
 T {4 units of 8/8 pfet each: MP19 to MP19C moves I19 to node y. Both drains sit one VSG below VDD} 1020 -60 0 0 0.2 0.2 {}
 T {4 units of 8/8 pfet diode carry I3 = I18 - I19, each with an lvt 8/4 cascode} 1320 -60 0 0 0.2 0.2 {}
-T {5 units against the 4 of MPY: the weight c of I3 in ISUM. The cascodes match their VDS to MPY} 1620 -60 0 0 0.2 0.2 {}
+T {4 units against the 4 of MPY: the weight c = 1 of I3 in ISUM. The cascodes match their VDS to MPY} 1620 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MP1[1:0]
 L=16
 W=16
@@ -317,7 +317,7 @@ C {devices/lab_pin.sym} 1420 90 0 1 {name=l65 sig_type=std_logic lab=xy}
 C {devices/lab_pin.sym} 1380 120 0 0 {name=l66 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 1420 150 0 1 {name=l67 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 1420 120 0 1 {name=l68 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 0 0 0 {name=MPO[4:0]
+C {sky130_fd_pr/pfet_01v8.sym} 1700 0 0 0 {name=MPO[3:0]
 L=8
 W=8
 nf=1
@@ -335,7 +335,7 @@ C {devices/lab_pin.sym} 1720 -30 0 1 {name=l69 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1680 0 0 0 {name=l70 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 1720 30 0 1 {name=l71 sig_type=std_logic lab=xo}
 C {devices/lab_pin.sym} 1720 0 0 1 {name=l72 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 120 0 0 {name=MCPO[4:0]
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 120 0 0 {name=MCPO[3:0]
 L=4
 W=8
 nf=1
