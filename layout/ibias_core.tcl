@@ -369,12 +369,12 @@ proc trim_rows {} {
     set p sky130_fd_pr__pfet_01v8
     set rows {}
 
-    # input and mirror cascode pairs, the 36 mirror pairs spread evenly among the 68 input pairs
+    # input and mirror cascode pairs, the 32 mirror pairs spread evenly among the 68 input pairs
     set pairs {}
     set mirror 0
     for {set i 0} {$i < 68} {incr i} {
         lappend pairs [list [list $n 6 4 ngate ISUM input_cas_$i] [list $n 2 8 input_cas_$i ngate VSS]]
-        if {($i + 1) * 36 / 68 > $mirror} {
+        if {($i + 1) * 32 / 68 > $mirror} {
             lappend pairs [list [list $n 6 4 pgate ISUM mirror_cas_$mirror] [list $n 2 8 mirror_cas_$mirror ngate VSS]]
             incr mirror
         }
@@ -458,24 +458,32 @@ proc repeat {count device} {
 proc dummy {model w l} { return [list $model $w $l VSS VSS VSS] }
 
 # PTAT GENERATOR
-# The 1:8 pair as one row, four units either side of the diode, with dummies at both ends.
-# Each loop mirror is a self-cascode: long units in one row, low-Vt cascodes in the next.
+# The 1:8 pair and the follower's copy of its K side as one row, about the diode, with dummies
+# at both ends. Each mirror is a self-cascode: long units in one row, low-Vt cascodes in the next.
 proc ptat_rows {} {
     set n sky130_fd_pr__nfet_01v8
     set nl sky130_fd_pr__nfet_01v8_lvt
     set p sky130_fd_pr__pfet_01v8
     set pl sky130_fd_pr__pfet_01v8_lvt
     set unit [list $n 8 8 ptat_x3 SP ptat_s2]
-    set pair [concat [list [dummy $n 8 8]] [repeat 4 $unit] [list [list $n 8 8 SP SP VSS]] \
-                  [repeat 4 $unit] [list [dummy $n 8 8]]]
-    set cascodes [concat [list [dummy $nl 8 4]] [repeat 8 [list $nl 8 4 KP SP ptat_x3]] [list [dummy $nl 8 4]]]
-    set out [list $p 8 8 VDD KP ptat_xo]
-    set mirror [list $out [list $p 8 8 VDD KP ptat_x1] $out [list $p 8 8 VDD KP ptat_x2] $out]
-    set top [list $pl 8 4 ptat_xo KP ISUM]
-    set upper [list $top [list $pl 8 4 ptat_x1 KP SP] $top [list $pl 8 4 ptat_x2 KP KP] $top]
+    set copy [list $n 8 8 ptat_x5 SP ptat_s3]
+    set half [concat [repeat 2 $copy] [repeat 4 $unit] [repeat 2 $copy]]
+    set pair [concat [list [dummy $n 8 8]] $half [list [list $n 8 8 SP SP VSS]] $half [list [dummy $n 8 8]]]
+    set cascode [list $nl 8 4 KP SP ptat_x3]
+    set copy_cascode [list $nl 8 4 ptat_f SP ptat_x5]
+    set half [concat [repeat 2 $copy_cascode] [repeat 4 $cascode] [repeat 2 $copy_cascode]]
+    set cascodes [concat [list [dummy $nl 8 4]] $half $half [list [dummy $nl 8 4]]]
+    set mirror [list [list $p 8 8 VDD ptat_f ptat_xfo] [list $p 8 8 VDD KP ptat_x1] \
+                    [list $p 8 8 VDD KP ptat_x6] [list $p 8 8 VDD KP ptat_x2] \
+                    [list $p 8 8 VDD KP ptat_xo] [list $p 8 8 VDD ptat_f ptat_xf]]
+    set upper [list [list $pl 8 4 ptat_xfo ptat_f ISUM] [list $pl 8 4 ptat_x1 KP SP] \
+                   [list $pl 8 4 ptat_x6 KP ptat_f] [list $pl 8 4 ptat_x2 KP KP] \
+                   [list $pl 8 4 ptat_xo KP ISUM] [list $pl 8 4 ptat_xf ptat_f ptat_s3]]
+    set compensation [repeat 4 [list $p 8 16 VDD ptat_f VDD]]
     return [list [list mos VSS $pair] [list mos VSS $cascodes] [list mos VDD $mirror] \
-                [list mos VDD $upper] [list diode [list ptat_s2]] \
-                [list res [list [list sky130_fd_pr__res_xhigh_po_0p35 76.7 2 ptat_s2 VSS]]]]
+                [list mos VDD $upper] [list mos VDD $compensation] [list diode [list ptat_s2 ptat_s3]] \
+                [list res [list [list sky130_fd_pr__res_xhigh_po_0p35 76.7 2 ptat_s2 VSS] \
+                               [list sky130_fd_pr__res_high_po_0p35 88 2 ptat_s3 VSS]]]]
 }
 
 # LINEAR CTAT GENERATOR
@@ -540,10 +548,10 @@ proc ctat_nl_rows {} {
     set fold [list $e $f $e $f $f $e $f $e]
     set y [list $p 8 8 VDD nl_y nl_xy]
     set o [list $p 8 8 VDD nl_y nl_xo]
-    set copy [list $o $y $o $y $o $y $o $y $o]
+    set copy [list $y $o $y $o $o $y $o $y]
     set cy [list $pl 8 4 nl_xy nl_y nl_y]
     set co [list $pl 8 4 nl_xo nl_y ISUM]
-    set copy_cascodes [list $co $cy $co $cy $co $cy $co $cy $co]
+    set copy_cascodes [list $cy $co $cy $co $co $cy $co $cy]
     set resistors [list [list sky130_fd_pr__res_xhigh_po_0p35 40.5 1 SN nl_na] \
                        [list sky130_fd_pr__res_high_po_0p35 588.6 8 VSS nl_nbs]]
     return [list [list mos VSS $pair] [list mos VSS $cascodes] [list mos VSS $quad] \
