@@ -21,14 +21,19 @@ GM_STEP = 1e-3
 NOISE_FREQUENCY = 1e5
 
 # Each generator's output unit is a pfet of 8/8 under a low-Vt cascode of 8/4, both gates on
-# one net. The replica copies one unit, so the model counts units from the design.
-# Net of each gate: (drawn core, flat; schematic, hierarchical)
+# one net. A replica copies one unit, so the model counts units from the design. The PTAT
+# output is one loop unit on KP and one copy of the follower on F, and the model takes the
+# two replicas together as its whole PTAT current.
+# Net of each replica's gate: (drawn core, flat; schematic, hierarchical)
 UNIT_GATES = {
-    "ptat": ("xcore.kp", "xcore.kp"),
+    "ptat_loop": ("xcore.kp", "xcore.kp"),
+    "ptat_follower": ("xcore.xptat_f", "xcore.xptat.f"),
     "ctat_lin": ("xcore.xctat_lin_q", "xcore.xctat_lin.q"),
     "ctat_nl": ("xcore.xctat_nl_y", "xcore.xctat_nl.y"),
 }
+GENERATOR_REPLICAS = {"ptat": ("ptat_loop", "ptat_follower"), "ctat_lin": ("ctat_lin",), "ctat_nl": ("ctat_nl",)}
 DIODE_UNITS = {"ptat": 1, "ctat_lin": equations.CTAT_LIN_DIODE_UNITS, "ctat_nl": equations.CTAT_NL_DIODE_UNITS}
+OUTPUT_GATES = {flat.split(".", 1)[1] for flat, _ in UNIT_GATES.values()}  # as the flat core names them
 AMMETER = "v.xcore.visum"
 
 
@@ -58,8 +63,7 @@ def split_isum(text):
         if head.startswith("x") and len(words) > 5 and "pfet" in words[5].lower():
             terminals = [word.lower() for word in words[1:4]]
             if "isum" in (terminals[0], terminals[2]):
-                gate_ok = terminals[1] in {"kp", "xctat_lin_q", "xctat_nl_y"}
-                if not gate_ok:
+                if terminals[1] not in OUTPUT_GATES:
                     raise tb.BenchError(f"a pfet on isum has its gate on {terminals[1]}, not on a generator")
                 words = [("isum_gen" if index_word in (1, 3) and word.lower() == "isum" else word)
                          for index_word, word in enumerate(words)]
@@ -80,27 +84,27 @@ def split_isum(text):
 
 
 def unit_gates(netlist_text):
-    """The gate net of each generator's output unit, as the netlist names it."""
+    """The gate net of each replicated output unit, as the netlist names it."""
     text = netlist_text if tb.CORE_SUBCKT.search(netlist_text) else \
         tb.CORE_SPICE.read_text() + "\n" + netlist_text
     gates = {}
-    for generator, names in UNIT_GATES.items():
+    for replica, names in UNIT_GATES.items():
         found = [name for name in names if not spice.missing_nodes(text, {"xcore": "ibias_core"}, [name])]
         if not found:
-            raise tb.BenchError(f"the netlist has no node {' or '.join(names)} for the {generator} unit")
-        gates[generator] = found[0]
+            raise tb.BenchError(f"the netlist has no node {' or '.join(names)} for the {replica} unit")
+        gates[replica] = found[0]
     return gates
 
 
 def generator_replicas(gates):
     lines = ["Erep_hold rep_hold 0 xcore.isum 0 1"]
-    for generator, gate in gates.items():
+    for replica, gate in gates.items():
         lines += [
-            f"Xrep_{generator}_low rep_{generator}_mid {gate} VDD VDD sky130_fd_pr__pfet_01v8 "
+            f"Xrep_{replica}_low rep_{replica}_mid {gate} VDD VDD sky130_fd_pr__pfet_01v8 "
             "W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58",
-            f"Xrep_{generator}_cas rep_{generator}_d {gate} rep_{generator}_mid VDD sky130_fd_pr__pfet_01v8_lvt "
+            f"Xrep_{replica}_cas rep_{replica}_d {gate} rep_{replica}_mid VDD sky130_fd_pr__pfet_01v8_lvt "
             "W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58",
-            f"Vrep_{generator}_out rep_{generator}_d rep_hold 0",
+            f"Vrep_{replica}_out rep_{replica}_d rep_hold 0",
         ]
     return "\n".join(lines) + "\n"
 
@@ -141,9 +145,9 @@ def core_blocks(env, trim, gates):
     """
     temps = [temp for temp in FIT_TEMPS if temp != tb.TRIM_TEMP] + [tb.TRIM_TEMP]
     cells, moved = split_isum(tb.cells(env, TEMP_PARAM))
-    names = ["isum", "iref", "unit", *[f"rep_{generator}" for generator in gates]]
+    names = ["isum", "iref", "unit", *[f"rep_{replica}" for replica in gates]]
     body = [f"let isum = i({AMMETER})", "let iref = i(viref)", "let unit = -i(vunit_sink)",
-            *[f"let rep_{generator} = i(vrep_{generator}_out)" for generator in gates],
+            *[f"let rep_{replica} = i(vrep_{replica}_out)" for replica in gates],
             *[f'echo "{name} = $&{name}"' for name in names], tb.loop_lines()]
     lines = ["* model: core blocks", tb.header(env, tb.TRIM_TEMP, env.vdd),
              f".param {TEMP_PARAM} = {tb.TRIM_TEMP:g}", cells, tb.includes(top=False),
@@ -199,10 +203,15 @@ def blocks(env, trim):
     for temp, step in zip(temps, steps):
         isum, iref, unit = (tb.figure(step, name) for name in ("isum", "iref", "unit"))
         tb.check_alive(iref, tb.IREF_TARGET, f"model core block at {temp:g} C", tb.UNTRIMMED_TOLERANCE)
-        for generator in gates:
-            table[generator].append(tb.figure(step, f"rep_{generator}") * DIODE_UNITS[generator])
+        for generator, replicas in GENERATOR_REPLICAS.items():
+            current = sum(tb.figure(step, f"rep_{replica}") for replica in replicas)
+            table[generator].append(current * DIODE_UNITS[generator])
         table["trim_gain"].append(iref / (isum * equations.trim_ratio(trim)))
         table["unit_gain"].append(unit / (iref / equations.BIAS_DIODE_UNITS))
+
+    counted = sum(equations.WEIGHTS[generator] * table[generator][-1] for generator in GENERATOR_REPLICAS)
+    share = counted / tb.figure(steps[-1], "isum")
+    print(f"note: replicas as the model counts them over ISUM at 27 C: {share:.6f}")
 
     unit, iref = tb.figure(steps[-1], "unit"), tb.figure(steps[-1], "iref")
     low, high = figures["unit_sink"]

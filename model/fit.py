@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .ibias import T_TRIM, ModelError, Parameters, high_po_ratio, kelvin_ratio, xhigh_ratio
+from .ibias import T_TRIM, ModelError, Parameters, high_po_ratio, kelvin_ratio
 
 
 def _columns(temps, values, label):
@@ -29,7 +29,7 @@ def polynomial_about_trim(temps, values, degree, label):
 
 def ptat_shape(temps):
     temps = np.asarray(temps, dtype=float)
-    return kelvin_ratio(temps) * xhigh_ratio(T_TRIM) / xhigh_ratio(temps)
+    return kelvin_ratio(temps) * high_po_ratio(T_TRIM) / high_po_ratio(temps)
 
 
 def ctat_lin_shape(temps):

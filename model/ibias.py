@@ -5,27 +5,25 @@ T_TRIM = 27.0
 KELVIN = 273.15
 SINK_VOLTS = 0.9
 
-# res_xhigh_po body TC from the kit's card (about 25 C, nominal sheet), as the benches restore
-# it, and res_high_po's, which ngspice keeps
-XHIGH_TC = (-1.47e-3 - 5e-7 * 2000, 2.7e-6)
+# res_high_po body TC, which ngspice keeps from the kit's card (about 25 C)
 HIGH_PO_TC = (0.514e-3, 1.22e-6)
 TNOM = 25.0
 
 # DESIGN RATIOS
-# ISUM = a*I_PTAT + I_CTAT1 + c*I_CTAT2, each term in output units of its generator
-PTAT_OUTPUT_UNITS = 3  # a: three copies of the PTAT loop unit
+# ISUM = a*I_PTAT + I_CTAT1 + c*I_CTAT2, the CTAT terms in currents of their four-unit diodes
+PTAT_WEIGHT = 1  # a: the whole output, a loop unit (I_L) and a follower copy (I_x)
 CTAT_LIN_OUTPUT_UNITS = 4  # four copies on the four-unit Q diode, so weight 1
 CTAT_LIN_DIODE_UNITS = 4
-CTAT_NL_OUTPUT_UNITS = 5  # c = 5/4: five copies on the four-unit Y diode
+CTAT_NL_OUTPUT_UNITS = 4  # c = 1: four copies on the four-unit Y diode
 CTAT_NL_DIODE_UNITS = 4
 TRIM_INPUT_UNITS = 68  # nfet diode taking ISUM
-TRIM_MIRROR_UNITS = 36  # nfet copy into the pfet diode
+TRIM_MIRROR_UNITS = 32  # nfet copy into the pfet diode
 TRIM_DIODE_UNITS = 18
 TRIM_FIXED_UNITS = 53  # pfet outputs always on, plus one per code step of 1/68
 BIAS_DIODE_UNITS = 2
 RANGE_UNITS = {"low": 1, "high": 8}  # units of bit 0 in each range
 WEIGHTS = {
-    "ptat": PTAT_OUTPUT_UNITS,
+    "ptat": PTAT_WEIGHT,
     "ctat_lin": CTAT_LIN_OUTPUT_UNITS / CTAT_LIN_DIODE_UNITS,
     "ctat_nl": CTAT_NL_OUTPUT_UNITS / CTAT_NL_DIODE_UNITS,
 }
@@ -38,7 +36,7 @@ class ModelError(ValueError):
 @dataclass(frozen=True)
 class Parameters:
     """Fitted at one corner from block simulations; currents in A, temperatures in C."""
-    ptat_27: float  # loop unit current
+    ptat_27: float  # whole PTAT output, I_L + I_x
     ptat_c1: float  # per C, beyond T/R
     ptat_c2: float
     ctat_lin_27: float  # Q branch current
@@ -78,11 +76,6 @@ class Parameters:
 
 # RESISTORS
 
-def xhigh_ratio(temp):
-    delta = temp - TNOM
-    return 1 + XHIGH_TC[0] * delta + XHIGH_TC[1] * delta ** 2
-
-
 def high_po_ratio(temp):
     delta = temp - TNOM
     return 1 + HIGH_PO_TC[0] * delta + HIGH_PO_TC[1] * delta ** 2
@@ -95,10 +88,14 @@ def kelvin_ratio(temp):
 
 
 def ptat_current(temp, p):
-    """Delta-VGS of the 1:8 pair over the res_xhigh_po, with a small quadratic beyond kT/q."""
+    """Delta-VGS of the 1:8 pair across the res_high_po R3, as T/R(T) times a small quadratic.
+
+    The loop unit carries I_L, which the res_xhigh_po R1 sets, and the follower copy makes up
+    the rest of delta-VGS/R3, so the xhigh sheet drops out of the sum.
+    """
     delta = temp - T_TRIM
     return (p.ptat_27 * kelvin_ratio(temp) * (1 + p.ptat_c1 * delta + p.ptat_c2 * delta ** 2)
-            * xhigh_ratio(T_TRIM) / xhigh_ratio(temp))
+            * high_po_ratio(T_TRIM) / high_po_ratio(temp))
 
 
 def ctat_lin_current(temp, p):

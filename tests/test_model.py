@@ -30,11 +30,11 @@ def parameters(**changes):
 
 # EQUATIONS
 
-def test_trim_ratio_is_one_at_code_15_times_the_pmos_gain():
-    assert eq.trim_ratio(15) == pytest.approx(2.0, rel=1e-12)
-    assert eq.trim_ratio(16) == pytest.approx(2 * 69 / 68)
-    assert eq.trim_ratio(0) == pytest.approx(2 * 53 / 68)
-    assert eq.trim_ratio(31) == pytest.approx(2 * 84 / 68)
+def test_trim_ratio_is_32_over_18_at_code_15():
+    assert eq.trim_ratio(15) == pytest.approx(32 / 18, rel=1e-12)
+    assert eq.trim_ratio(16) == pytest.approx(32 / 18 * 69 / 68)
+    assert eq.trim_ratio(0) == pytest.approx(32 / 18 * 53 / 68)
+    assert eq.trim_ratio(31) == pytest.approx(32 / 18 * 84 / 68)
     with pytest.raises(eq.ModelError):
         eq.trim_ratio(32)
 
@@ -48,16 +48,24 @@ def test_trim_units_follow_the_schematic():
         return int(found[0]) + 1
 
     assert units("MN_INPUT") == eq.TRIM_INPUT_UNITS == 68
-    assert units("MN_MIRROR") == eq.TRIM_MIRROR_UNITS
+    assert units("MN_MIRROR") == eq.TRIM_MIRROR_UNITS == 32
     assert units("MP_DIODE_1") == eq.TRIM_DIODE_UNITS
     assert units("MP_FIXED_1") == eq.TRIM_FIXED_UNITS == 53
 
 
+def test_output_units_follow_the_schematic():
+    ptat = (ROOT / "cells" / "ibias_ptat.sch").read_text()
+    for name in ("MPO", "MCPO", "MFO", "MCFO"):
+        assert len(re.findall(rf"name={name}\n", ptat)) == 1, name
+    nonlinear = (ROOT / "cells" / "ibias_ctat_nl.sch").read_text()
+    assert re.findall(r"name=MPO\[(\d+):0\]", nonlinear) == [str(eq.CTAT_NL_OUTPUT_UNITS - 1)]
+
+
 def test_isum_weights_follow_the_design():
     p = parameters()
-    assert eq.isum(27.0, p) == pytest.approx(3 * 1e-7 + 8e-7 + 1.25 * 4e-7)
+    assert eq.isum(27.0, p) == pytest.approx(1e-7 + 8e-7 + 4e-7)
     doubled = parameters(ptat_27=2e-7)
-    assert eq.isum(27.0, doubled) - eq.isum(27.0, p) == pytest.approx(3e-7)
+    assert eq.isum(27.0, doubled) - eq.isum(27.0, p) == pytest.approx(1e-7)
 
 
 def test_iout_at_mid_code_known_answer():
@@ -65,15 +73,28 @@ def test_iout_at_mid_code_known_answer():
     expected = 32 * 8 * eq.iref(27.0, 16, p) / 2
     assert eq.iout(27.0, 32, True, 16, p) == pytest.approx(expected)
     assert eq.iout(27.0, 32, False, 16, p) == pytest.approx(expected / 8)
-    assert eq.iref(27.0, 15, p) == pytest.approx(2 * eq.isum(27.0, p))
+    assert eq.iref(27.0, 15, p) == pytest.approx(32 / 18 * eq.isum(27.0, p))
 
 
 def test_ptat_rises_and_ctat_lin_falls_with_temperature():
     p = parameters(ctat_lin_c1=-2e-3)
-    assert eq.ptat_current(105.0, p) > 1.4 * eq.ptat_current(27.0, p)
-    assert eq.ptat_current(-40.0, p) < 0.8 * eq.ptat_current(27.0, p)
+    assert eq.ptat_current(105.0, p) > 1.15 * eq.ptat_current(27.0, p)
+    assert eq.ptat_current(-40.0, p) < 0.85 * eq.ptat_current(27.0, p)
     assert eq.ctat_lin_current(105.0, p) < eq.ctat_lin_current(27.0, p)
     assert eq.ptat_current(27.0, p) == pytest.approx(1e-7)
+
+
+def test_ptat_law_is_kelvin_over_the_high_po_sheet(monkeypatch):
+    p = parameters()
+    # kit TC: 378.15/233.15 * R(-40 C)/R(105 C) = 1.621917 * 0.971745/1.048928
+    assert eq.ptat_current(105.0, p) / eq.ptat_current(-40.0, p) == pytest.approx(1.502571, rel=1e-6)
+
+    # 378.15/298.15 over 1 + 1e-3*80
+    monkeypatch.setattr(eq, "HIGH_PO_TC", (1e-3, 0.0))
+    assert eq.ptat_current(105.0, p) / eq.ptat_current(25.0, p) == pytest.approx(1.174372, rel=1e-6)
+    bent = parameters(ptat_c1=1e-3, ptat_c2=1e-5)
+    ratio = eq.ptat_current(77.0, bent) / eq.ptat_current(77.0, p)
+    assert ratio == pytest.approx(1 + 1e-3 * 50 + 1e-5 * 2500)
 
 
 def test_sink_and_supply_terms_have_their_sign():
@@ -157,13 +178,15 @@ def test_parameter_file_missing_or_garbled_fails(tmp_path):
 
 def test_isum_ammeter_on_the_flat_core(cases):
     text, moved = model_agreement.split_isum((cases / "isum_flat.spice").read_text())
-    assert moved == 3
+    assert moved == 4
     lines = text.splitlines()
     assert "Visum isum_gen isum 0" in lines
     assert lines.index("Visum isum_gen isum 0") == len(lines) - 2
     assert any(line.startswith("X4 net_1 isum ") for line in lines)
     assert any(line.startswith("X1 isum_gen kp ") for line in lines)
     assert any(line.startswith("X2 xctat_lin_xo xctat_lin_q isum_gen ") for line in lines)
+    assert any(line.startswith("X7 xptat_xfo xptat_f isum_gen ") for line in lines)
+    assert any(line.startswith("X8 VDD xptat_f VDD ") for line in lines)
 
 
 def test_isum_ammeter_on_the_schematic_core():
@@ -179,6 +202,36 @@ def test_isum_ammeter_refuses_a_stray_pfet_or_no_core(cases):
         model_agreement.split_isum(text)
     with pytest.raises(tb.BenchError, match="no ibias_core"):
         model_agreement.split_isum("* nothing\n")
+
+
+LEAVES = """
+.subckt ibias_ptat VDD VSS ISUM KICK SENSE
+XMFO xfo F VDD VDD sky130_fd_pr__pfet_01v8 L=8 W=8
+.ends
+.subckt ibias_ctat_lin VDD VSS ISUM KICK SENSE
+XMPO xo q VDD VDD sky130_fd_pr__pfet_01v8 L=8 W=8
+.ends
+.subckt ibias_ctat_nl VDD VSS ISUM KICK SENSE
+XMPO xo y VDD VDD sky130_fd_pr__pfet_01v8 L=8 W=8
+.ends
+"""
+
+
+def test_unit_gates_on_the_schematic_and_the_flat_core(cases):
+    gates = model_agreement.unit_gates(LEAVES)
+    assert gates == {"ptat_loop": "xcore.kp", "ptat_follower": "xcore.xptat.f",
+                     "ctat_lin": "xcore.xctat_lin.q", "ctat_nl": "xcore.xctat_nl.y"}
+    gates = model_agreement.unit_gates((cases / "isum_flat.spice").read_text())
+    assert gates["ptat_follower"] == "xcore.xptat_f"
+    assert set(model_agreement.GENERATOR_REPLICAS["ptat"]) == {"ptat_loop", "ptat_follower"}
+
+
+def test_unit_gates_fail_without_the_follower(cases):
+    with pytest.raises(tb.BenchError, match="xcore.xptat_f or xcore.xptat.f"):
+        model_agreement.unit_gates(LEAVES.replace(" F ", " G "))
+    flat = (cases / "isum_flat.spice").read_text().replace("xptat_f", "xptat_g")
+    with pytest.raises(tb.BenchError, match="ptat_follower"):
+        model_agreement.unit_gates(flat)
 
 
 def test_worst_error_in_both_orders():
