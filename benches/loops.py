@@ -1,5 +1,5 @@
-import re
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -11,14 +11,32 @@ import spice
 # pair's diode side. A gate draws no current, so driving it at its own operating voltage
 # leaves the operating point unchanged. On the drawn core the stack is found in Magic's flat
 # extraction by the labelled nets of the core's top cell; on the schematic, in its leaf.
-# Each entry: (subcircuit, stack's low net, gate net, where the broken net lands).
+# The PTAT output follower is broken the same way, at the stack from s3 to VDD whose gates
+# are on F. Its copy into ISUM and the gate capacitors on F stay on F.
+# Each entry: (subcircuit, stack's low net, gate net, where the broken net lands, the gate net
+# as the top level names it). A port of a leaf has no name of its own inside the instance.
 BREAKS = {
-    "ptat": [("ibias_core", "sp", "kp", "xcore."), ("ibias_ptat", "sense", "kick", "xcore.xptat.")],
-    "ctat_lin": [("ibias_core", "sl", "kl", "xcore."), ("ibias_ctat_lin", "sense", "kick", "xcore.xctat_lin.")],
-    "ctat_nl": [("ibias_core", "xctat_nl_na", "kn", "xcore."), ("ibias_ctat_nl", "na", "kick", "xcore.xctat_nl.")],
+    "ptat": [("ibias_core", "sp", "kp", "xcore.", "xcore.kp"),
+             ("ibias_ptat", "sense", "kick", "xcore.xptat.", "xcore.kp")],
+    "ctat_lin": [("ibias_core", "sl", "kl", "xcore.", "xcore.kl"),
+                 ("ibias_ctat_lin", "sense", "kick", "xcore.xctat_lin.", "xcore.kl")],
+    "ctat_nl": [("ibias_core", "xctat_nl_na", "kn", "xcore.", "xcore.kn"),
+                ("ibias_ctat_nl", "na", "kick", "xcore.xctat_nl.", "xcore.kn")],
+    "follower": [("ibias_core", "xptat_s3", "xptat_f", "xcore.", "xcore.xptat_f"),
+                 ("ibias_ptat", "s3", "f", "xcore.xptat.", "xcore.xptat.f")],
 }
 BROKEN_NET = "loop_break"
 MAX_STACK = 4
+
+# The follower's loop gain is near 80 dB, so the gate's operating voltage is printed and driven
+# with 12 digits. The 6 that echo prints moved F by 2.2 mV in the broken deck.
+GATE_TOLERANCE = 2e-3
+
+
+class Break(NamedTuple):
+    netlist: str
+    node: str  # the new net that drives the moved gates
+    gate: str  # the loop's own gate net, which keeps every other device on it
 
 
 def pfets_on(lines, subckt, gate):
@@ -44,11 +62,11 @@ def pfets_on(lines, subckt, gate):
 def break_loop(netlist, loop):
     """Move the gates of the pfet stack from the loop's low net up to VDD onto a new net.
 
-    Returns the netlist and the full name of the new net. Magic may swap drain and source, so
-    the stack is followed through either terminal, one level at a time.
+    Magic may swap drain and source, so the stack is followed through either terminal, one
+    level at a time.
     """
     lines = netlist.splitlines()
-    for subckt, low, gate, prefix in BREAKS[loop]:
+    for subckt, low, gate, prefix, seen in BREAKS[loop]:
         pfets = pfets_on(lines, subckt, gate)
         if not pfets:
             continue
@@ -70,47 +88,60 @@ def break_loop(netlist, loop):
             words = lines[index].split()
             words[2] = BROKEN_NET
             lines[index] = " ".join(words)
-        return "\n".join(lines) + "\n", prefix + BROKEN_NET
+        return Break("\n".join(lines) + "\n", prefix + BROKEN_NET, seen)
     raise tb.BenchError(f"{loop}: the netlist holds no pfet on the loop's gate net in "
                         f"{' or '.join(entry[0] for entry in BREAKS[loop])}")
 
 
-def loop_ratio(env, loop):
-    kick_node = f"xcore.{tb.LOOPS[loop]}"
+def return_ratio(env, loop, sign=1):
+    """Frequencies and return ratio sign * v(gate) with 1 V AC on the broken gates."""
     cells = tb.cells(env, env.temp)
+    broken = break_loop(cells, loop)
     closed = ["* loops: closed operating point", tb.header(env, env.temp, env.vdd), cells,
-              tb.includes(top=False), tb.core(), ".control", "op",
-              f"let kick = v({kick_node})", 'echo "kick = $&kick"', tb.loop_lines(),
+              tb.includes(top=False), tb.core(), ".control", "set numdgt=12", "op",
+              f"let gate = v({broken.gate})", "print gate", tb.loop_lines(),
               ".endc", ".end"]
     figures = spice.run_deck(Path(env.folder) / f"{loop}_op", "\n".join(closed), name=f"{loop}_op",
-                             expect=("kick",))
+                             expect=("gate",))
     tb.check_loops(figures, env.temp, f"{loop} closed")
-    kick = tb.figure(figures, "kick")
+    gate = tb.figure(figures, "gate")
 
     data = "ratio.txt"
-    broken, node = break_loop(cells, loop)
-    opened = ["* loops: broken at the mirror gate", tb.header(env, env.temp, env.vdd),
-              broken, tb.includes(top=False), tb.core(),
-              f"Vbreak {node} 0 dc {kick:.9g} ac 1",
-              ".control", "op", f"let kick_open = v({kick_node})", 'echo "kick_open = $&kick_open"',
-              "ac dec 10 1 1g", f"let ratio = v({kick_node})",
-              f"wrdata {data} real(ratio) imag(ratio)", "let points = length(ratio)", 'echo "points = $&points"', ".endc", ".end"]
+    opened = ["* loops: broken at the stack's gates", tb.header(env, env.temp, env.vdd),
+              broken.netlist, tb.includes(top=False), tb.core(),
+              f"Vbreak {broken.node} 0 dc {gate:.12g} ac 1",
+              ".control", "set numdgt=12", "op", f"let gate_open = v({broken.gate})", "print gate_open",
+              "ac dec 10 1 1g", f"let ratio = v({broken.gate})",
+              f"wrdata {data} real(ratio) imag(ratio)", "let points = length(ratio)", 'echo "points = $&points"',
+              ".endc", ".end"]
     folder = Path(env.folder) / f"{loop}_open"
-    figures = spice.run_deck(folder, "\n".join(opened), name=f"{loop}_open", expect=("kick_open", "points"))
-    if abs(tb.figure(figures, "kick_open") - kick) > 2e-3:
-        raise tb.BenchError(f"{loop}: breaking the loop moved KICK from {kick:.4f} V to "
-                            f"{tb.figure(figures, 'kick_open'):.4f} V")
-    table = np.loadtxt(folder / data, ndmin=2)
-    if table.ndim != 2 or table.shape[1] < 4:
-        raise tb.BenchError(f"{loop}: {folder / data} is garbled")
-    return measure.loop_margin_db(table[:, 0], table[:, 1] + 1j * table[:, 3])
+    figures = spice.run_deck(folder, "\n".join(opened), name=f"{loop}_open", expect=("gate_open", "points"))
+    moved = tb.figure(figures, "gate_open") - gate
+    if not abs(moved) <= GATE_TOLERANCE:
+        raise tb.BenchError(f"{loop}: breaking the loop moved {broken.gate} from {gate:.4f} V "
+                            f"to {gate + moved:.4f} V")
+    path = folder / data
+    if not path.is_file():
+        raise tb.BenchError(f"{loop}: {path} was not written")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise tb.BenchError(f"{loop}: {path} is garbled: {error}") from None
+    if table.ndim != 2 or table.shape[1] < 4 or len(table) != int(tb.figure(figures, "points")):
+        raise tb.BenchError(f"{loop}: {path} is garbled")
+    return table[:, 0], sign * (table[:, 1] + 1j * table[:, 3])
 
 
 def run(env):
-    for loop in BREAKS:
-        margin = loop_ratio(env, loop)
+    for loop in tb.LOOPS:
+        margin = measure.loop_margin_db(*return_ratio(env, loop))
         print(f"note: loop {loop}: peak positive return ratio {10 ** (-margin / 20):.3f}")
         print(f"margin_db = {margin:.6g}")
+
+    # F falls as the broken gates rise, so T = -v(F)
+    follower = measure.phase_margin(*return_ratio(env, "follower", sign=-1))
+    print(f"note: follower: |T| crosses 1 at {follower.crossing_hz / 1e3:.4g} kHz")
+    print(f"follower_margin_deg = {follower.degrees:.6g}")
 
 
 if __name__ == "__main__":

@@ -160,6 +160,49 @@ def loop_margin_db(freqs, ratio):
     return float(-20 * math.log10(peak))
 
 
+class PhaseMargin(NamedTuple):
+    degrees: float
+    crossing_hz: float
+
+
+def phase_margin(freqs, ratio):
+    """180 degrees plus the phase of a negative-feedback return ratio where |T| first falls
+    through 1, with the crossing interpolated in log frequency and log magnitude."""
+    freqs, ratio = _pair(freqs, ratio, "freqs", "ratio", complex)
+    if len(freqs) < 2:
+        raise MeasureError(f"a phase margin needs at least 2 frequencies, got {len(freqs)}")
+    if np.any(freqs <= 0):
+        raise MeasureError("freqs must be positive")
+    order = np.argsort(freqs)
+    freqs, ratio = freqs[order], ratio[order]
+    if np.any(np.diff(freqs) == 0):
+        raise MeasureError("freqs hold the same frequency twice")
+
+    # The return ratio is taken with the sign that makes it real and positive at low
+    # frequency, so a negative real part there means the loop was read the wrong way.
+    if not ratio[0].real > 0:
+        raise MeasureError(f"return ratio at the lowest frequency is {ratio[0]:.4g}; "
+                           "a negative-feedback return ratio must be positive there")
+    magnitude = np.abs(ratio)
+    if not magnitude[0] > 1:
+        raise MeasureError(f"|T| is {magnitude[0]:.4g} at the lowest frequency, so it never "
+                           "falls through 1")
+    below = np.nonzero(magnitude < 1)[0]
+    if len(below) == 0:
+        raise MeasureError(f"|T| stays above 1 up to {freqs[-1]:.4g} Hz, where it is "
+                           f"{magnitude[-1]:.4g}")
+
+    # the phase unwrapped from the lowest frequency, so that it may run past -180 degrees
+    phase = np.degrees(np.unwrap(np.angle(ratio)))
+    last = below[0] - 1
+    gain = np.log10(magnitude[last:last + 2])
+    fraction = gain[0] / (gain[0] - gain[1])
+    decade = np.log10(freqs[last:last + 2])
+    crossing = 10 ** (decade[0] + fraction * (decade[1] - decade[0]))
+    angle = phase[last] + fraction * (phase[last + 1] - phase[last])
+    return PhaseMargin(float(180 + angle), float(crossing))
+
+
 # PINS
 
 def code_pins(code, bits, vhigh):

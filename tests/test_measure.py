@@ -246,6 +246,74 @@ def test_margin_bad_input(freqs, ratio):
         measure.loop_margin_db(freqs, ratio)
 
 
+# PHASE MARGIN
+
+def two_poles(freqs, gain, first, second):
+    freqs = np.asarray(freqs)
+    return gain / ((1 + 1j * freqs / first) * (1 + 1j * freqs / second))
+
+
+def test_phase_margin_two_poles():
+    # |T| is 1 at the second pole, where the phase is -45 degrees less atan(1000)
+    gain = math.sqrt(2) * math.sqrt(1 + 1000 ** 2)
+    freqs = np.logspace(0, 6, 121)
+    margin = measure.phase_margin(freqs, two_poles(freqs, gain, 1.0, 1e3))
+    assert margin.degrees == pytest.approx(45 + math.degrees(math.atan(1e-3)), abs=1e-3)
+    assert margin.crossing_hz == pytest.approx(1e3, rel=1e-4)
+
+
+def test_phase_margin_interpolates_between_points():
+    gain = math.sqrt(2) * math.sqrt(1 + 1000 ** 2)
+    freqs = np.logspace(0.05, 6.05, 61)[::-1]
+    margin = measure.phase_margin(freqs, two_poles(freqs, gain, 1.0, 1e3))
+    assert margin.degrees == pytest.approx(45.057, abs=0.2)
+    assert margin.crossing_hz == pytest.approx(1e3, rel=0.01)
+
+
+def test_phase_margin_past_minus_180():
+    # 27 / (1 + jf)^3 crosses at f = sqrt(8) with a phase of -3 atan(sqrt(8))
+    freqs = np.logspace(-2, 3, 501)
+    margin = measure.phase_margin(freqs, 27 / (1 + 1j * freqs) ** 3)
+    assert margin.degrees == pytest.approx(180 - 3 * math.degrees(math.atan(math.sqrt(8))), abs=1e-2)
+    assert margin.degrees < 0
+    assert margin.crossing_hz == pytest.approx(math.sqrt(8), rel=1e-3)
+
+
+def test_phase_margin_never_crosses():
+    freqs = np.logspace(0, 6, 61)
+    with pytest.raises(MeasureError, match="stays above 1"):
+        measure.phase_margin(freqs, two_poles(freqs, 1e4, 1e7, 1e9))
+
+
+def test_phase_margin_starts_below_one():
+    freqs = np.logspace(0, 6, 61)
+    with pytest.raises(MeasureError, match="never falls through 1"):
+        measure.phase_margin(freqs, two_poles(freqs, 0.5, 1.0, 1e3))
+
+
+def test_phase_margin_flipped_sign():
+    freqs = np.logspace(0, 6, 61)
+    with pytest.raises(MeasureError, match="positive there"):
+        measure.phase_margin(freqs, -two_poles(freqs, 1e3, 1.0, 1e3))
+
+
+@pytest.mark.parametrize("freqs, ratio", [
+    ([], []),
+    ([1.0], [10.0]),
+    ([1.0, 2.0], [10.0]),
+    ([1.0, 2.0], [10.0, math.nan]),
+    ([1.0, math.inf], [10.0, 0.1]),
+    ([0.0, 2.0], [10.0, 0.1]),
+    ([-1.0, 2.0], [10.0, 0.1]),
+    ([1.0, 1.0], [10.0, 0.1]),
+    ([1.0, 2.0], ["x", "y"]),
+    ([[1.0, 2.0]], [[10.0, 0.1]]),
+])
+def test_phase_margin_bad_input(freqs, ratio):
+    with pytest.raises(MeasureError):
+        measure.phase_margin(freqs, ratio)
+
+
 # CODE PINS
 
 def test_code_pins():

@@ -395,10 +395,26 @@ so it is unstable. A capacitance from F to VDD fixes it: 1 pF gives 40 degrees o
 margin at 267 kHz, 2 pF 62 degrees at 140 kHz and 4 pF 75 degrees at 72 kHz (the tc and tt
 runs above had 1 pF). A pfet gate of about 500 um2 serves.
 
-The fix is not yet in the leaf, the layout, the model or the faults. Mismatch has not been
-run on it, and neither have the other benches at the corners and crossings, nor the
-follower's margin at ss_cold and ff_hot. The follower's margin also needs a row and a bench
-item of its own, because loop_margin holds only the positive-feedback loops. Until then
+The loops bench breaks the follower the way it breaks the self-biased loops. The gates of MF
+and MCF move onto a new net, driven at F's operating voltage with AC 1, and MFO, MCFO and
+the four MCC gates stay on F. The return ratio is -v(F), and row `follower_margin` in
+`signoff/ibias.toml` asks for at least 45 degrees where |T| first falls through 1. On the
+schematic (`signoff sim signoff/ibias.toml loops --samples 0 --schematic`, DAC bias as the
+load):
+
+| Corner | Phase margin (deg) | Crossing (kHz) | loop_margin (dB) |
+|---|---|---|---|
+| tt | 73.2 | 81.2 | 8.81 to 9.12 |
+| ss_cold | 72.5 | 63.7 | 8.68 to 8.96 |
+| ff_hot | 73.5 | 104.3 | 8.85 to 9.26 |
+
+A break by 1e15 H and 1e15 F on the same tt deck gives the same 73.2 degrees at 81.2 kHz.
+The follower's loop gain is about 80 dB there, so F's operating voltage is carried into the
+broken deck with 12 digits. With the 6 that echo prints, F moved by 2.2 mV when the loop was
+broken, and now it moves by less than 1 uV.
+
+The fix is not yet in the layout, the model or the faults. Mismatch has not been run on it,
+and neither have the other benches at the corners and crossings. Until then
 `crossing-resistor-ratio` stays in `signoff/pending`.
 
 ## Benches and faults
