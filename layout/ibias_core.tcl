@@ -482,7 +482,7 @@ proc ptat_rows {} {
     set compensation [repeat 4 [list $p 8 16 VDD ptat_f VDD]]
     return [list [list mos VSS $pair] [list mos VSS $cascodes] [list mos VDD $mirror] \
                 [list mos VDD $upper] [list mos VDD $compensation] [list diode [list ptat_s2 ptat_s3]] \
-                [list res [list [list sky130_fd_pr__res_xhigh_po_0p35 76.7 2 ptat_s2 VSS] \
+                [list res [list [list sky130_fd_pr__res_xhigh_po_0p35 76.7 1 ptat_s2 VSS] \
                                [list sky130_fd_pr__res_high_po_0p35 88 2 ptat_s3 VSS]]]]
 }
 
@@ -570,7 +570,7 @@ proc startup_rows {} {
     set p sky130_fd_pr__pfet_01v8
     set rows {}
     foreach loop {p l n} size {8 4 16} resistor {
-        {sky130_fd_pr__res_xhigh_po_0p35 76.7 2} {sky130_fd_pr__res_high_po_0p35 236.5 4}
+        {sky130_fd_pr__res_xhigh_po_0p35 76.7 1} {sky130_fd_pr__res_high_po_0p35 236.5 4}
         {sky130_fd_pr__res_high_po_0p35 588.6 8}} {
         set LOOP [string toupper $loop]
         set sense S$LOOP

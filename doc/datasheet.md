@@ -9,9 +9,9 @@ bias and array are schematics.
 ```
   VDD 1.62..1.98 V
   +-------------------------- ibias_core ---------------------------+
-  |  ibias_ptat ------ 3 I_PTAT ---+                                 |
+  |  ibias_ptat ------ I_PTAT -----+                                 |
   |  ibias_ctat_lin -- I_CTAT1 ----+-- ISUM --> ibias_trim -- IREF --+--> ibias_dac_bias --VBN,VBC--> ibias_dac --> IOUT
-  |  ibias_ctat_nl --- 5/4 I_CTAT2 +            T4..T0     4 uA      |    diode, RC filter            D5..D0, RNG  (sink)
+  |  ibias_ctat_nl --- I_CTAT2 ----+            T4..T0     4 uA      |    diode, RC filter            D5..D0, RNG  (sink)
   |  ibias_startup (one kick for each self-biased loop)              |
   +-----------------------------------------------------------------+
 ```
