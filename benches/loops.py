@@ -93,8 +93,13 @@ def break_loop(netlist, loop):
                         f"{' or '.join(entry[0] for entry in BREAKS[loop])}")
 
 
-def return_ratio(env, loop, sign=1):
-    """Frequencies and return ratio sign * v(gate) with 1 V AC on the broken gates."""
+def return_ratio(env, loop, sign=1, inductive=False):
+    """Frequencies and return ratio sign * v(gate) with 1 V AC on the broken gates.
+
+    A loop of high DC gain is broken for AC only: an inductor of 1e15 H keeps the gates on
+    their net at DC, and 1 V AC reaches them through 1e15 F. A DC source at the closed-loop
+    voltage would leave the gain times the solver's tolerance on the open node.
+    """
     cells = tb.cells(env, env.temp)
     broken = break_loop(cells, loop)
     closed = ["* loops: closed operating point", tb.header(env, env.temp, env.vdd), cells,
@@ -107,11 +112,16 @@ def return_ratio(env, loop, sign=1):
     gate = tb.figure(figures, "gate")
 
     data = "ratio.txt"
+    if inductive:
+        drive = [f"Lbreak {broken.gate} {broken.node} 1e15", f"Cbreak {broken.node} break_ac 1e15",
+                 "Vbreak break_ac 0 dc 0 ac 1"]
+    else:
+        drive = [f"Vbreak {broken.node} 0 dc {gate:.12g} ac 1"]
     opened = ["* loops: broken at the stack's gates", tb.header(env, env.temp, env.vdd),
               broken.netlist, tb.includes(top=False), tb.core(),
-              f"Vbreak {broken.node} 0 dc {gate:.12g} ac 1",
+              *drive,
               ".control", "set numdgt=12", "op", f"let gate_open = v({broken.gate})", "print gate_open",
-              "ac dec 10 1 1g", f"let ratio = v({broken.gate})",
+              "ac dec 10 1 1g", f"let ratio = v({broken.gate}) / v({broken.node})",
               f"wrdata {data} real(ratio) imag(ratio)", "let points = length(ratio)", 'echo "points = $&points"',
               ".endc", ".end"]
     folder = Path(env.folder) / f"{loop}_open"
@@ -139,7 +149,7 @@ def run(env):
         print(f"margin_db = {margin:.6g}")
 
     # F falls as the broken gates rise, so T = -v(F)
-    follower = measure.phase_margin(*return_ratio(env, "follower", sign=-1))
+    follower = measure.phase_margin(*return_ratio(env, "follower", sign=-1, inductive=True))
     print(f"note: follower: |T| crosses 1 at {follower.crossing_hz / 1e3:.4g} kHz")
     print(f"follower_margin_deg = {follower.degrees:.6g}")
 
