@@ -369,12 +369,12 @@ proc trim_rows {} {
     set p sky130_fd_pr__pfet_01v8
     set rows {}
 
-    # input and mirror cascode pairs, the 32 mirror pairs spread evenly among the 68 input pairs
+    # input and mirror cascode pairs, the 33 mirror pairs spread evenly among the 68 input pairs
     set pairs {}
     set mirror 0
     for {set i 0} {$i < 68} {incr i} {
         lappend pairs [list [list $n 6 4 ngate ISUM input_cas_$i] [list $n 2 8 input_cas_$i ngate VSS]]
-        if {($i + 1) * 32 / 68 > $mirror} {
+        if {($i + 1) * 33 / 68 > $mirror} {
             lappend pairs [list [list $n 6 4 pgate ISUM mirror_cas_$mirror] [list $n 2 8 mirror_cas_$mirror ngate VSS]]
             incr mirror
         }

@@ -17,7 +17,7 @@ CTAT_LIN_DIODE_UNITS = 4
 CTAT_NL_OUTPUT_UNITS = 4  # c = 1: four copies on the four-unit Y diode
 CTAT_NL_DIODE_UNITS = 4
 TRIM_INPUT_UNITS = 68  # nfet diode taking ISUM
-TRIM_MIRROR_UNITS = 32  # nfet copy into the pfet diode
+TRIM_MIRROR_UNITS = 33  # nfet copy into the pfet diode
 TRIM_DIODE_UNITS = 18
 TRIM_FIXED_UNITS = 53  # pfet outputs always on, plus one per code step of 1/68
 BIAS_DIODE_UNITS = 2
