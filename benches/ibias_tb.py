@@ -26,6 +26,8 @@ IREF_TARGET = 4e-6
 ALIVE_TOLERANCE = 0.07
 UNTRIMMED_TOLERANCE = 0.25  # alive window of an untrimmed figure
 UNTRIMMED_BUDGET = (-0.16, 0.27)  # untrimmed full scale with 3 sigma, inside the trim's reach
+# what codes 31 and 0 correct from the untrimmed code 16, IREF going as 53 + code
+TRIM_REACH = ((53 + TRIM_CODE_MID) / (53 + 31) - 1, (53 + TRIM_CODE_MID) / 53 - 1)
 LOOP_TOLERANCE = 0.30
 
 PIN_OHMS = 1e3  # static pins, as from a register bank's output

@@ -3,6 +3,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import ibias_tb as tb
+import pytest
 import spice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -36,3 +38,11 @@ def test_a_bench_fails_on_a_start_up_node_the_netlist_lacks(tmp_path):
                             capture_output=True, text=True, env=environment)
     assert result.returncode != 0
     assert "xcore.gkl" in result.stderr
+
+
+def test_trim_reach_from_the_trim_law():
+
+    low, high = tb.TRIM_REACH
+    assert low == pytest.approx(69 / 84 - 1)
+    assert high == pytest.approx(69 / 53 - 1)
+    assert low < tb.UNTRIMMED_BUDGET[0] and high > tb.UNTRIMMED_BUDGET[1]
