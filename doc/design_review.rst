@@ -100,11 +100,12 @@ Second review
      - res_xhigh_po and res_high_po have separate implants, so their ratio can move where
        no corner moves it, and the trimmed TC tilts.
      - serious
-     - Still open. The kit's corners move both sheets by the same fraction, so no signoff
-       corner shows it. ``make crossings`` scales the xhigh sheet against res_high_po to
-       opposite kit limits: the box TC reaches 656 and 585 ppm/C while full scale stays
-       within 7%. Taking the PTAT output across a res_high_po is not built.
-     - ``make crossings`` (doc/crossings.md), pending row ``crossing-resistor-ratio``
+     - The kit's corners move both sheets by the same fraction, so no signoff corner shows
+       it. ``make crossings`` scales the xhigh sheet against res_high_po to opposite kit
+       limits, where the first core read 656 and 585 ppm/C. The PTAT output is now the
+       pair's delta-VGS across a res_high_po, through a follower, and reads 190.7 and
+       269.6 ppm/C there.
+     - ``make crossings`` (doc/crossings.md), tc and fs at tt_xhigh_low and tt_xhigh_high
    * - 2
      - Only leaves are drawn, so a core layout with swapped kicks or a short on ISUM would
        pass every leaf check.

@@ -79,12 +79,12 @@ Figures from the CI run of .ci/run on a clean clone of commit 26a43db.
 | area_core | reported | 9.605e+05 |  | 9.605e+05 | um2 | core extracted | bounding box of the drawn core, reported |
 <!-- end of characteristics -->
 
-The stretch goals (tc_ref_stretch at 150 ppm/C, noise_stretch at 25 pA/rtHz) are reported
-beside the limits, and both are missed at ff_hot (160 ppm/C and 28.8 pA/rtHz). That run took
-21.1 minutes on 8 cores and 8,293 CPU-s in all (`doc/design_notes.md`, Bench time). Outside CI,
-the crossings (`doc/crossings.md`) show the TC at 656 ppm/C with the two resistor sheets at
-opposite kit limits. That case stands in `signoff/pending` as `crossing-resistor-ratio`, and
-is not met. The layout of the core is in `doc/ibias_core_layout.png`.
+The stretch goal for noise (noise_stretch, 25 pA/rtHz) is reported beside the limits and
+missed at every corner; the stretch goal for the TC (150 ppm/C) is met. That run took
+@@MIN@@ minutes on 8 cores and @@CPU@@ CPU-s in all (`doc/design_notes.md`, Bench time).
+Outside CI, the crossings (`doc/crossings.md`) meet every row they run, with the TC at
+190.7 and 269.6 ppm/C when the two resistor sheets sit at opposite kit limits.
+`signoff/pending` is empty. The layout of the core is in `doc/ibias_core_layout.png`.
 
 The datasheet, with the trim procedure, the curves and the records outside CI, is
 [doc/datasheet.md](doc/datasheet.md).

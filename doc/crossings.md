@@ -22,50 +22,43 @@ The last two put the two resistor sheets at opposite kit limits (1700 against 37
 so the benches scale every res_xhigh_po body through its length instead (the corner parameter
 `xhigh_sheet_scale`).
 
-The runs were made with `make crossings JOBS="-j 2"`, which runs
+The runs were made with `make crossings JOBS="-j 5"` on commit 0d31ffd, which runs
 
 ```
-signoff sim benches/records.toml startup trim loops fs --corner ss_cold,ff_hot_low_supply,ss_rc_low_cold,ss_rc_low_hot,ff_rc_high_cold,ff_rc_high_hot --samples 0 -j 2 --out build/crossings
-signoff sim benches/records.toml tc fs --corner tt_xhigh_low,tt_xhigh_high --samples 0 -j 2 --out build/crossings_ratio
+signoff sim benches/records.toml startup trim loops fs --corner ss_cold,ff_hot_low_supply,ss_rc_low_cold,ss_rc_low_hot,ff_rc_high_cold,ff_rc_high_hot --samples 0 -j 5 --out build/crossings
+signoff sim benches/records.toml tc fs --corner tt_xhigh_low,tt_xhigh_high --samples 0 -j 5 --out build/crossings_ratio
 ```
 
-The first command ran on commit 62d0a9a, before the off pfet that clamps the nonlinear CTAT's
-sense node was added in 9600f7e; that device carries no current at these points. The second
-ran on 9600f7e. After the trim mirror was changed to 68 input units and 53 fixed outputs
-(commit e931dd8), trim and fs were run again at the six crossings with
-
-```
-signoff sim benches/records.toml trim fs --corner ff_rc_high_hot,ss_rc_low_hot --samples 0 -j 2
-signoff sim benches/records.toml trim fs --corner ss_cold,ff_hot_low_supply,ss_rc_low_cold,ff_rc_high_cold --samples 0 -j 2
-```
-
-and their columns below are from those runs. The trim does not act on the generators, the
-start-up or the loops, so startup and loops were not run again.
+and every row of both ended met.
 
 ## Results
 
-| Crossing | startup: smallest loop at probe, release points (PTAT, linear, nonlinear) | trim: span down, up, largest step | loops: smallest margin | fs: untrimmed, trim code, full scale over -40 to 105 C |
+| Crossing | startup: smallest loop at probe, release points (PTAT, linear, nonlinear) | trim: span down, up, largest step | loops: smallest margin, follower margin | fs: untrimmed, trim code, full scale over -40 to 105 C |
 |---|---|---|---|---|
-| ss_cold | 99.99%; 61.3, 68.2, 56.4% | 23.2%, 21.7%, 1.45% | 8.68 dB | -8.1%, code 22; 124.9 to 126.6 uA, 999 to 1013 uA |
-| ff_hot_low_supply | 100.0%; 63.2, 67.3, 58.2% | 23.2%, 21.7%, 1.45% | 8.85 dB | +12.2%, code 8; 123.7 to 126.6 uA, 990 to 1013 uA |
-| ss_rc_low_cold | 99.995%; 63.5, 68.3, 59.9% (rerun, see below) | 23.2%, 21.7%, 1.45% | 8.54 dB | +23.1%, code 3; 125.6 to 125.8 uA, 1005 to 1006 uA |
-| ss_rc_low_hot | 100.0%; 63.6, 67.6, 59.3% | 23.2%, 21.7%, 1.45% | 8.76 dB | as ss_rc_low_cold |
-| ff_rc_high_cold | 99.99%; 62.7, 70.2, 56.5% | 23.2%, 21.7%, 1.45% | 8.75 dB | -16.4%, code 30; 126.6 to 127.9 uA, 1013 to 1023 uA |
-| ff_rc_high_hot | 99.99%; 62.6, 68.5, 56.9% | 23.2%, 21.7%, 1.45% | 9.02 dB | as ff_rc_high_cold |
+| ss_cold | 99.99%; 60.0, 68.2, 56.3% | 23.2%, 21.7%, 1.45% | 8.68 dB, 72.0 deg | -6.5%, code 21; 124.2 to 126.2 uA, 993 to 1009 uA |
+| ff_hot_low_supply | 100.0%; 62.3, 67.3, 58.2% | 23.2%, 21.7%, 1.45% | 8.85 dB, 73.2 deg | +14.0%, code 8; 124.8 to 126.9 uA, 998 to 1015 uA |
+| ss_rc_low_cold | 100.0%; 62.4, 68.3, 59.7% | 23.2%, 21.7%, 1.45% | 8.54 dB, 72.9 deg | +25.4%, code 2; 124.2 to 125.9 uA, 994 to 1007 uA |
+| ss_rc_low_hot | 100.0%; 62.7, 67.6, 59.7% | 23.2%, 21.7%, 1.45% | 8.76 dB, 73.3 deg | as ss_rc_low_cold |
+| ff_rc_high_cold | 99.99%; 61.4, 70.2, 56.4% | 23.2%, 21.7%, 1.45% | 8.75 dB, 72.1 deg | -15.2%, code 28; 124.3 to 125.6 uA, 994 to 1004 uA |
+| ff_rc_high_hot | 99.99%; 61.5, 68.5, 56.4% | 23.2%, 21.7%, 1.45% | 9.02 dB, 72.5 deg | as ff_rc_high_cold |
 
 The fs bench trims at 27 C and reads both ranges at -40, 27 and 105 C whatever the corner's
 temperature, so the cold and hot rows of one process and sheet pair are the same run twice.
 Every full scale stays inside 7% of its target at every crossing, and every start-up release
-lies between 50 and 80% of its loop's current. The trim search ends on codes 3 to 30, so
-every crossing is trimmed with at least one step to spare.
+lies between 50 and 80% of its loop's current. The trim search ends on codes 2 to 28, so
+every crossing is trimmed with at least two steps to spare.
 
-At the two sheet-ratio crossings (tc and fs, trimmed at 27 C with nominal devices, run on
-commit 9600f7e with the earlier trim of 71 input units and 55 fixed outputs, not run again):
+At the two sheet-ratio crossings (tc and fs, trimmed at 27 C with nominal devices):
 
 | Crossing | tc of IREF, -40 to 105 C | untrimmed, trim code | full scale over -40 to 105 C |
 |---|---|---|---|
-| tt_xhigh_low | 655.8 ppm/C | -7.4%, code 22 | 122.2 to 134.3 uA, 977 to 1074 uA |
-| tt_xhigh_high | 585.0 ppm/C | +14.2%, code 7 | 119.3 to 129.9 uA, 954 to 1039 uA |
+| tt_xhigh_low | 190.7 ppm/C | -7.1%, code 21 | 122.9 to 126.4 uA, 983 to 1011 uA |
+| tt_xhigh_high | 269.6 ppm/C | +16.4%, code 6 | 121.5 to 126.1 uA, 972 to 1009 uA |
+
+The PTAT output is taken across a res_high_po, so the xhigh sheet sets only the PTAT loop's
+own current. The nonlinear CTAT still follows the ratio, because its exponent is
+I1*RD/(n*VT) with RD on res_xhigh_po and I1 set by res_high_po: the cell draws its curvature
+from the two sheets' TCs. We take that to be what is left, though no run has split it out.
 
 ## Yield with mismatch
 
@@ -79,27 +72,31 @@ and sample 12 of ff_rc_high_hot reads -17.5% and trims to code 31. `doc/crossing
 
 ## Misses
 
-- **TC with the sheets apart.** The PTAT current runs on res_xhigh_po and both CTAT currents on
-  res_high_po, so a shift of one sheet against the other changes the weights of the sum and
-  tilts it. With the sheets at opposite kit limits the box TC reaches 656 and 585 ppm/C
-  against 300, while the full scale stays inside 7% (1074 uA at worst against 1078.6). The
-  plan's remedy, taking the PTAT output as the pair's delta-VGS across a res_high_po so that
-  the xhigh value sets only the loop current, was tried on a patched schematic netlist and
-  gives 180 and 288 ppm/C there, with 76.5, 129.9 and 110.8 ppm/C at tt, ss_cold and ff_hot
-  (design notes, Resistor sheets apart). It is not yet drawn, so this case stands in
-  `signoff/pending` as `crossing-resistor-ratio`.
+None in the last run. These were found and mended on the way:
 
-- **Trim reach at ff_rc_high, mended.** With 71 input units and 55 fixed outputs, fast
+- **TC with the sheets apart, mended.** While the PTAT output ran on res_xhigh_po and both
+  CTAT currents on res_high_po, a shift of one sheet against the other changed the weights of
+  the sum and tilted it: 656 and 585 ppm/C on the extracted core (commit 9600f7e) against 300.
+  The PTAT output is now the pair's delta-VGS across a res_high_po (design notes, Resistor
+  sheets apart), which gives the rows above.
+- **Trim reach at ff_rc_high, mended twice.** With 71 input units and 55 fixed outputs, fast
   devices with high resistors read -17.6% untrimmed and the search ended on code 11111 with
-  no step to spare. A unit of 1/68 with 52 fixed outputs still ended on code 11111. With 53
-  fixed outputs the same crossing reads -16.4% at code 10000 and trims to code 30.
+  no step to spare. With 53 fixed outputs of 1/68 the crossing trimmed to code 30. With the
+  new PTAT output and a copy of 32 mirror units it read -17.7% and ended on code 31 again,
+  so the copy now has 33 units, which moves every untrimmed figure up by 3.1%.
+- **fs at ss_rc_low_hot, mended.** With 33 mirror units the fs bench stopped before the trim:
+  the untrimmed full scale read +25.4%, outside the bench's alive window of 25%, while the
+  trim corrects up to +30.2%. The bench now holds the untrimmed figure to the trim's reach
+  (-17.9% to +30.2%) and the search ends on code 2.
+- **loops at ff_rc_high_cold, mended.** Broken at its gates by a DC source at the closed-loop
+  voltage, the follower's loop (about 80 dB of DC gain) left F at 0.24 V against 0.76 V, so
+  the bench stopped. The follower is now broken for AC only, through 1e15 H and 1e15 F.
 - **startup at ss_rc_low_cold, mended.** The bench first stopped at its alive check before the
   ramps: the PTAT loop carried 0.163 uA at the intended operating point against its law of
   0.113 uA, 45% over the 30% window, because the law followed temperature and not the sheet
   corner. Every loop law now takes the sheet of the run's own resistor corner from the kit
-  header, and `signoff sim benches/records.toml startup --corner ss_rc_low_cold --samples 0`
-  on commit ed2be05 gives the row above.
+  header.
 - **trim at ss_rc_low_hot, mended.** The trim deck is a plain deck without the restored body
   TC, and at 105 C IREF at code 10000 read 5.10 uA, 27.5% above 4 uA, outside the deck's 25%
   alive window around the trimmed target. The deck now holds each loop's replica current to
-  its unrestored law at the run's resistor corner instead, and gives the row above.
+  its unrestored law at the run's resistor corner instead.

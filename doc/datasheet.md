@@ -85,12 +85,12 @@ Outside CI, over mismatch and at the crossings:
 |---|---|---|---|---|---|---|
 | Trimmed full scale, low range, over mismatch | 20 samples each at ss_cold and ff_hot, -40 to 105 C | 122.8 | | 129.2 | uA | `make trim-mismatch`, schematic |
 | Trimmed full scale, high range, over mismatch | as above | 982 | | 1034 | uA | `make trim-mismatch`, schematic |
-| Trimmed full scale, low range, at the crossings | six crossings, -40 to 105 C | 123.7 | | 127.9 | uA | `make crossings` trim and fs, extracted core |
-| Trimmed full scale, high range, at the crossings | six crossings, -40 to 105 C | 990 | | 1023 | uA | `make crossings` trim and fs, extracted core |
-| Trim code found at the crossings | six crossings | 3 | | 30 | | as above |
+| Trimmed full scale, low range, at the crossings | six crossings, -40 to 105 C | 124.2 | | 126.9 | uA | `make crossings` trim and fs, extracted core |
+| Trimmed full scale, high range, at the crossings | six crossings, -40 to 105 C | 993 | | 1015 | uA | `make crossings` trim and fs, extracted core |
+| Trim code found at the crossings | six crossings | 2 | | 28 | | as above |
 | Trimmed full scale, low range, crossings with mismatch | 20 samples each at three crossings, -40 to 105 C | 123.4 | | 129.0 | uA | `make crossing-yield`, schematic |
 | Trimmed full scale, high range, crossings with mismatch | as above | 987 | | 1032 | uA | `make crossing-yield`, schematic |
-| Box TC of IREF, resistor sheets at opposite kit limits | nominal devices, 1.8 V | | | 656 | ppm/C | `make crossings` tc, extracted core (limit 300, missed) |
+| Box TC of IREF, resistor sheets at opposite kit limits | nominal devices, 1.8 V | 190.7 | | 269.6 | ppm/C | `make crossings` tc, extracted core (limit 300) |
 | 99.9% quantile of largest DNL, low range | 10,000 samples per corner | 0.079 | 0.099 | 0.132 | LSB | `make mc`, model from schematic unit sigma |
 | 99.9% quantile of largest INL, low range | 10,000 samples per corner | 0.044 | 0.055 | 0.073 | LSB | `make mc`, model |
 | Yield against 0.5 LSB DNL and 1 LSB INL | both ranges, tt, ss_cold, ff_hot | 100 | | | % | `make mc`, model |
@@ -176,12 +176,6 @@ and the error model runs the same search on its own equations (`model.trim_searc
 
 ## Open items
 
-These items stand in `signoff/pending` and are not met:
-
-- **TC with the resistor sheets apart.** With the res_xhigh_po sheet at one kit limit and the
-  res_high_po sheet at the other (nominal devices, 1.8 V), the box TC of IREF reads 656 and
-  585 ppm/C against 300, because the PTAT current runs on res_xhigh_po and both CTAT currents
-  on res_high_po. Full scale stays within 7% there. The kit's own corners move both sheets
-  together, and at those corners the TC is met. Taking the PTAT output across a res_high_po,
-  so that the xhigh sheet sets only the loop current, gives 180 and 288 ppm/C there on a
-  patched schematic netlist and is not yet built into the drawn core.
+`signoff/pending` is empty: every limit is met at the three signoff corners and over mismatch,
+and every figure recorded at the crossings is within its limit. The stretch goal for noise (25 pA/rtHz) is
+missed at every corner.

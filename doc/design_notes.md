@@ -345,25 +345,28 @@ wider units.
 
 ## Resistor sheets apart
 
-With the res_xhigh_po sheet at one kit limit and res_high_po at the other (nominal devices,
-1.8 V), the box TC of IREF reads 627.5 and 617.2 ppm/C on the schematic (`signoff sim
-benches/records.toml tc --corner tt,tt_xhigh_low,tt_xhigh_high --samples 0 --schematic` on
-commit 995ed7b, 44.8 ppm/C at tt). The PTAT output goes as 1/R_xhigh and both CTAT currents
-as 1/R_high_po, so the ratio of the sheets sets the weight of the PTAT slope, about
-2,000 ppm/C of cancelled slope in the sum. A ratio that moves by 25 to 35% tilts the sum by
-about a third of that, and the limit of 300 ppm/C allows a ratio error near 13% at most.
+res_xhigh_po and res_high_po have separate implants, so their sheets can sit at opposite kit
+limits where no corner of the kit moves them apart. In the first core the PTAT output went
+as 1/R_xhigh and both CTAT currents as 1/R_high_po, so the ratio of the sheets set the weight
+of the PTAT slope, about 2,000 ppm/C of cancelled slope in the sum. With the sheets at
+opposite limits (nominal devices, 1.8 V) the box TC of IREF read 656 and 585 ppm/C on the
+extracted core (`make crossings` on commit 9600f7e) and 627.5 and 617.2 ppm/C on the
+schematic (commit 995ed7b), against 300. The limit allows a ratio error near 13% at most.
 
-**Attempt 1: the PTAT output taken across a res_high_po.** A third copy of the 1:8 pair's
-eight-unit half (MN3, with its low-Vt cascodes, gate on SENSE) runs at the loop current from
-one more loop mirror unit, and a pfet follower (gate on the copy's drain F, drain on its
-source s3) holds s3 at the loop's own delta-VGS, so that R3 (res_high_po) carries
-delta-VGS/R3. One copy of the follower's current and one of the loop unit's replace the three
-loop units in ISUM, so the output is delta-VGS/R3 and R_xhigh only sets the loop current. The
-PTAT current then falls from about 5,800 to about 2,800 ppm/C (the high_po body TC is
-+514 ppm/C, the xhigh body -2,470), so its share of ISUM roughly doubles. Each variant was a
-patched copy of the schematic netlists, run with `signoff sim ... tc --schematic --samples 0`
-on commit 995ed7b. The trim mirror took 8 more input units to bring code 16 back to the
-target.
+- **PTAT output across a res_high_po.** Eight more units of the pair's K side (MN3, gate on
+  SENSE, with lvt cascodes MCN3), interleaved with MN2 in the pair's row, run at the loop
+  current that one more loop unit (MP3, MCP3) feeds into their drain F. The pfet stack MF,
+  MCF (gates on F) tops up R3, 88 um of res_high_po on the copy's source s3, until the copy
+  carries the loop current, so s3 sits at s2 and R3 carries delta-VGS/R3. One copy of MF
+  (MFO, MCFO) and one loop unit (MPO, MCPO) put that current into ISUM, where three loop
+  units used to. R1 now sets only the loop current, and on the schematic s3 sits within
+  10 uV of s2. The PTAT current falls from about 5,800 to about 2,800 ppm/C (the high_po body
+  TC is +514 ppm/C, the xhigh body -2,470), so its share of ISUM roughly doubles, to about
+  0.8 uA.
+- **Weights.** Each variant was a patched copy of the schematic netlists, run with
+  `signoff sim benches/records.toml tc --samples 0 --schematic` on commit 995ed7b (box TC
+  in ppm/C, no mismatch, 1 pF on F, 8 to 17 extra trim input units in place of the later
+  mirror change):
 
 | R3 (um of 0p35) | Nonlinear-CTAT units | tt | ss_cold | ff_hot | tt_xhigh_low | tt_xhigh_high |
 |---|---|---|---|---|---|---|
@@ -373,49 +376,37 @@ target.
 | 88 | 4 | 76.5 | 129.9 | 110.8 | 180.0 | 288.1 |
 | 91 | 4 | 85.2 | 152.5 | 95.5 | 149.4 | 313.3 |
 
-Box TC in ppm/C, schematic, no mismatch; the first two rows used 13 and 17 extra trim input
-units. With R3 of 88 um and four nonlinear-CTAT output units every case is within 300 ppm/C,
-and the stretch goal of 150 is met at the three signoff corners. The other benches at tt
-(`signoff sim signoff/ibias.toml function fs noise line settle iq trim startup loops lin
---corner tt --samples 0 --schematic` on the same patched copy) meet every row: full scale
-125.5 to 126.8 and 1004 to 1015 uA, noise 26.1 pA/rtHz, line 0.26%, settle 506 and 328 us,
-iq 18.5 uA, start-up 100%, loop margin 8.8 dB.
+  R3 of 88 um and four nonlinear-CTAT output units (c = 1, was 5/4) were kept. The
+  remaining concave bow of IREF, about 1% over the range, comes from the new PTAT law and
+  sets a floor of about 75 ppm/C at tt.
+- **The follower's own loop.** It runs from F through MF to s3 and back through the copy's
+  source. Broken at MF's gate by 1e15 H and 1e15 F (tt, 27 C, code 16 into 100 kohm, a plain
+  ngspice deck on the patched netlist) its return ratio is 77.7 dB at DC. With nothing on F it
+  crosses 0 dB at 8.0 MHz with the phase well past -180 degrees, so it is unstable. 1 pF from
+  F to VDD gave 40 degrees of phase margin at 267 kHz, 2 pF 62 degrees and 4 pF 75 degrees at
+  72 kHz. Four pfet gates of 8/16 (MCC, about 4 pF) now load F, and the loops bench shows the
+  margin as row `follower_margin` (at least 45 degrees): it breaks the loop at the gates of MF
+  and MCF, leaves MFO, MCFO and MCC on F, and reads T = -v(F).
+- **Follower broken at DC, mended.** The bench first drove the broken gates from a DC source
+  at F's closed-loop voltage, carried with 12 digits. At ff with high resistors and -40 C the
+  loop's DC gain left F at 0.24 V against 0.76 V, and the bench stopped. The follower is now
+  broken for AC only: 1e15 H keeps its gates on F at DC and 1 V AC reaches them through
+  1e15 F. The margin at tt is 72.8 degrees either way.
+- **Floating xhigh joint.** The model bench's whole-circuit deck on the extracted core stopped
+  at every corner on an overflow of the res_xhigh_po body model during gmin stepping, in one
+  half of R1 and of its start-up copy, whose two folded segments met at a joint with nothing
+  else on it. Both are drawn in one piece now, as RD already was.
+- **Trim centre.** With the copy into the trim's pfet diode at 32 units, ff with high
+  resistors read -17.7% untrimmed and trimmed to code 31 with no step to spare, while ss with
+  low resistors read +21.6% at code 4. The copy now has 33 units, which moves every untrimmed
+  figure up by 3.1%: the two crossings trim to codes 28 and 2. fs then stopped at ss with low
+  resistors, because its untrimmed alive window was 25% and the crossing reads +25.4%. The
+  bench now holds the untrimmed full scale to what the trim corrects, -17.9% to +30.2%.
 
-What is left at tt_xhigh_high comes from the nonlinear CTAT, whose exponent is
-I1*RD/(n*VT) with RD on res_xhigh_po and I1 set by res_high_po: the cell draws its curvature
-from the two sheets' TCs, so its current follows their ratio by design. The concave bow of
-IREF (about 1% over the range) comes from the new PTAT law and sets the floor of about
-75 ppm/C at tt.
-
-The follower is a feedback loop of its own, from F through the pfet to s3 and back through
-the copy's source. Broken at the follower's gate (1e15 H and 1e15 F, tt, 27 C, code 16 into
-100 kohm, a plain ngspice deck on the patched netlist) its return ratio is 77.7 dB at DC.
-With no capacitance added it crosses 0 dB at 8.0 MHz with the phase well past -180 degrees,
-so it is unstable. A capacitance from F to VDD fixes it: 1 pF gives 40 degrees of phase
-margin at 267 kHz, 2 pF 62 degrees at 140 kHz and 4 pF 75 degrees at 72 kHz (the tc and tt
-runs above had 1 pF). A pfet gate of about 500 um2 serves.
-
-The loops bench breaks the follower the way it breaks the self-biased loops. The gates of MF
-and MCF move onto a new net, driven at F's operating voltage with AC 1, and MFO, MCFO and
-the four MCC gates stay on F. The return ratio is -v(F), and row `follower_margin` in
-`signoff/ibias.toml` asks for at least 45 degrees where |T| first falls through 1. On the
-schematic (`signoff sim signoff/ibias.toml loops --samples 0 --schematic`, DAC bias as the
-load):
-
-| Corner | Phase margin (deg) | Crossing (kHz) | loop_margin (dB) |
-|---|---|---|---|
-| tt | 73.2 | 81.2 | 8.81 to 9.12 |
-| ss_cold | 72.5 | 63.7 | 8.68 to 8.96 |
-| ff_hot | 73.5 | 104.3 | 8.85 to 9.26 |
-
-A break by 1e15 H and 1e15 F on the same tt deck gives the same 73.2 degrees at 81.2 kHz.
-The follower's loop gain is about 80 dB there, so F's operating voltage is carried into the
-broken deck with 12 digits. With the 6 that echo prints, F moved by 2.2 mV when the loop was
-broken, and now it moves by less than 1 uV.
-
-The fix is not yet in the layout, the model or the faults. Mismatch has not been run on it,
-and neither have the other benches at the corners and crossings. Until then
-`crossing-resistor-ratio` stays in `signoff/pending`.
+With the sheets at opposite limits the extracted core now reads 190.7 and 269.6 ppm/C
+(`make crossings` on commit 0d31ffd, doc/crossings.md). The nonlinear CTAT still follows the
+ratio, because its exponent is I1*RD/(n*VT) with RD on res_xhigh_po and I1 set by
+res_high_po. At the three signoff corners the CI run of commit @@CI@@ reads @@TC@@ ppm/C.
 
 ## Benches and faults
 
@@ -491,28 +482,29 @@ the extracted core and the DAC bias, then holds the model against the whole circ
 
 - **Generator currents.** The three generators sum on ISUM inside the drawn core, so each one's
   current is read through an exact replica of one of its output units (a pfet of 8/8 under a
-  low-Vt cascode of 8/4), hung on the unit's gate net (KP, `xctat_lin_q`, `xctat_nl_y`) with
-  its drain held at ISUM. The model counts the units from the design: ISUM = 3 I_PTAT +
-  I_CTAT1 + 5/4 I_CTAT2, where I_CTAT1 and I_CTAT2 are the currents of the four-unit Q and Y
-  diodes. On the extracted core at tt the replicas add up to the current in a 0 V ammeter
-  placed between the generators and the trim input to within 1e-5.
-- **Laws.** I_PTAT goes as T/R_xhigh(T) times a quadratic, I_CTAT1 as a quadratic over
+  low-Vt cascode of 8/4), hung on the unit's gate net with its drain held at ISUM. The PTAT
+  output takes two, one on KP (the loop unit) and one on the follower's gate F
+  (`xptat_f`), and the others hang on `xctat_lin_q` and `xctat_nl_y`. The model counts the
+  units from the design: ISUM = I_PTAT + I_CTAT1 + I_CTAT2, where I_PTAT is the whole PTAT
+  output and I_CTAT1 and I_CTAT2 are the currents of the four-unit Q and Y diodes. On the
+  extracted core at tt the replicas add up to the current in a 0 V ammeter placed between
+  the generators and the trim input to within 2e-6.
+- **Laws.** I_PTAT goes as T/R_high_po(T) times a quadratic, I_CTAT1 as a quadratic over
   R_high_po(T), and I_CTAT2 as T times a quadratic, each about 27 C and fitted at -40, 0, 27,
-  60 and 105 C. A straight line beyond T/R left the PTAT fit 0.5% out and a plain quadratic
-  left the curvature term 0.5% out, which put the model 0.41% off the transistors at 80 C
-  (tt). With the laws above it is 0.25%.
-- **Trim and DAC.** The trim ratio is 36/68 x (53 + code)/18, which is 2 at code 15. The
+  60 and 105 C. With the PTAT output on res_xhigh_po, a straight line beyond T/R left the PTAT
+  fit 0.5% out and a plain quadratic left the curvature term 0.5% out, which put the model
+  0.41% off the transistors at 80 C (tt).
+- **Trim and DAC.** The trim ratio is 33/68 x (53 + code)/18, which is 11/6 at code 15. The
   mirror's own gain (IREF over that share of ISUM, read through the ammeter) is 1.0001 at tt,
   and a DAC unit beside the array gives 1.0005 times IREF/2. Output conductance and supply
   sensitivity come from the same run at 27 C, and the noise from one unit alone (its own
   drain noise and gm) and from VBN with the array as its load.
 - **Agreement.** The worst error over eight temperatures at code 32, high range, after trim
-  is 0.25% at tt, 0.29% at ss_cold and 0.20% at ff_hot (`signoff sim signoff/ibias.toml model
-  --corner tt` and `--corner ss_cold,ff_hot`, extracted core). The model puts the box TC at 41,
-  110 and 157 ppm/C against 51, 126 and 160 from the transistors, and the noise at 100 kHz at
-  25.6, 25.1 and 26.7 pA/rtHz against 25.9, 25.7 and 26.9.
-- **Fault.** With the PTAT output drawn as one unit the model, still counting three, reads
-  22.7% off at tt (trim code 27 against 17) and the row fails, while every loop runs.
+  is @@MODEL_ERR@@ (CI run of commit @@CI@@, extracted core). The model puts the box TC at
+  @@MODEL_TC@@ ppm/C against @@TRAN_TC@@ from the transistors, and the noise at 100 kHz at
+  @@MODEL_NOISE@@ pA/rtHz against @@TRAN_NOISE@@.
+- **Fault.** With the follower's copy into ISUM left out, the model, which still reads the
+  follower through its replica on F, reads @@FAULT@@ and the row fails, while every loop runs.
 - **Cost.** One run at tt took about 195 CPU-s, of which the trim search on the whole circuit
   took 78 s and the whole circuit over eight temperatures 68 s. Temperature is stepped inside
   one ngspice run with `alterparam` and `reset`, which gave the same currents to the last digit
