@@ -235,8 +235,8 @@ Review of the revised plan
        untrimmed, at the edge of the trim's reach.
      - serious
      - The crossings are run outside CI and recorded, with the yield over mismatch. The trim
-       takes ISUM into 68 units and gives 53 + code units out, so every crossing trims to
-       codes 3 to 30, with a step to spare.
+       takes ISUM into 68 units and gives 53 + code units out, and its copy into the pfet
+       diode has 33 units, so every crossing trims to codes 2 to 28, with a step to spare.
      - ``make crossings`` (doc/crossings.md), ``make trim-mismatch``, ``make crossing-yield``
    * - G4
      - CI time with faults, two extractions and the model bench.

@@ -62,13 +62,14 @@ from the two sheets' TCs. We take that to be what is left, though no run has spl
 
 ## Yield with mismatch
 
-`make crossing-yield JOBS="-j 2"` ran the trim search over 20 fixed-seed mismatch samples at
-ss_rc_low_hot, ff_rc_high_hot and ff_hot_low_supply on commit 9e77b4e, on the schematic
+`make crossing-yield JOBS="-j 5"` ran the trim search over 20 fixed-seed mismatch samples at
+ss_rc_low_hot, ff_rc_high_hot and ff_hot_low_supply on commit 0d31ffd, on the schematic
 netlists (mismatch moves no wiring). These are the crossings whose 27 C point differs, and the
 trim is made at 27 C. All 60 samples reach both full scales within 7% at -40, 27 and 105 C
-(987 to 1032 uA and 123.4 to 129.0 uA). Two samples need an end code of the trim, so they
-have no step to spare: sample 13 of ss_rc_low_hot reads +31.4% untrimmed and trims to code 0,
-and sample 12 of ff_rc_high_hot reads -17.5% and trims to code 31. `doc/crossing_yield.md` lists every sample.
+(982 to 1016 uA and 122.8 to 127.1 uA). Five samples of ss_rc_low_hot read +29.0 to +30.4%
+untrimmed and trim to code 0, so they have no step to spare; the other samples end on codes
+1 to 3 there, 5 to 8 at ff_hot_low_supply and 25 to 30 at ff_rc_high_hot.
+`doc/crossing_yield.md` lists every sample.
 
 ## Misses
 
