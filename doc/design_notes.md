@@ -86,7 +86,8 @@ restored from its model card unless an entry says otherwise.
   71 ppm/C at -4.5% or 42 ppm/C at +5.1% untrimmed, so the second set was kept and every
   resistor was lengthened by 5.1% (R1 76.7 um, RW 236.5 um, R2 1366 um, RN 588.6 um and
   RD 40.5 um, which keeps dV = I1*RD). At tt the tc bench reads 44.5 ppm/C and the fs bench
-  reads an untrimmed full scale of -0.04%.
+  reads an untrimmed full scale of -0.04%. The weights changed again when the PTAT output
+  moved onto a res_high_po (see Resistor sheets apart).
 - **Untrimmed full scale at the corners.** The fs bench reads -8.0% at ss_cold and +12.3% at
   ff_hot (-0.04% at tt). With 3 sigma of mismatch (6.4%) both stay inside the -16% to +27%
   that the trim corrects with a step spared.
@@ -406,7 +407,8 @@ schematic (commit 995ed7b), against 300. The limit allows a ratio error near 13%
 With the sheets at opposite limits the extracted core now reads 190.7 and 269.6 ppm/C
 (`make crossings` on commit 0d31ffd, doc/crossings.md). The nonlinear CTAT still follows the
 ratio, because its exponent is I1*RD/(n*VT) with RD on res_xhigh_po and I1 set by
-res_high_po. At the three signoff corners the CI run of commit @@CI@@ reads @@TC@@ ppm/C.
+res_high_po. At the three signoff corners the CI run of commit 20d1707 reads 81.8, 118.8 and
+117.5 ppm/C (tt, ss_cold, ff_hot).
 
 ## Benches and faults
 
@@ -414,9 +416,11 @@ res_high_po. At the three signoff corners the CI run of commit @@CI@@ reads @@TC
   pair 1:1. Its loop then carries about 10% of its design current, every bench stops at its
   alive check, and signoff counts a bench that stops as a crash rather than a catch (seen on a
   two-fault test project: the fault whose bench exited 1 was reported as not caught). The
-  fault is now the PTAT output drawn as one unit instead of three. Every loop still runs, the
-  trim still reaches full scale at 27 C, and tc reads 792.5 ppm/C at tt against 300 with the
-  self-cascoded cells.
+  fault became the PTAT output drawn as one unit instead of three. With the follower's
+  output the same trap returned (see Error and noise model), and the faults are now R3 drawn
+  in res_xhigh_po of the same resistance, which tc reads at 752 to 968 ppm/C over the three
+  corners, and the loop unit's copy into ISUM left out, which the model row catches. Every
+  loop still runs and the trim still reaches full scale at 27 C in both.
 - **Settling read a ringing tail.** At ss_cold the trapezoidal rule rang by 0.7% from step to
   step on the low-range output, and settle reported the waveform as still moving. The
   transient benches now integrate with Gear.
@@ -500,11 +504,16 @@ the extracted core and the DAC bias, then holds the model against the whole circ
   sensitivity come from the same run at 27 C, and the noise from one unit alone (its own
   drain noise and gm) and from VBN with the array as its load.
 - **Agreement.** The worst error over eight temperatures at code 32, high range, after trim
-  is @@MODEL_ERR@@ (CI run of commit @@CI@@, extracted core). The model puts the box TC at
-  @@MODEL_TC@@ ppm/C against @@TRAN_TC@@ from the transistors, and the noise at 100 kHz at
-  @@MODEL_NOISE@@ pA/rtHz against @@TRAN_NOISE@@.
-- **Fault.** With the follower's copy into ISUM left out, the model, which still reads the
-  follower through its replica on F, reads @@FAULT@@ and the row fails, while every loop runs.
+  is 0.17% at tt, 0.20% at ss_cold and 0.14% at ff_hot (CI run of commit 20d1707, extracted
+  core). The model puts the box TC at 79.3, 118.1 and 115.8 ppm/C against 82.0, 117.3 and
+  117.6 from the transistors, and the noise at 100 kHz at 25.6, 25.1 and 26.8 pA/rtHz against
+  25.9, 25.7 and 27.0.
+- **Fault.** With the loop unit's copy into ISUM left out, the model, which still counts it
+  through its replica on KP, reads 8.8 to 9.6% off at the three corners and the row fails,
+  while every loop runs (`signoff run signoff/ibias.toml --only faults`, run on the working
+  tree with the patches of tests/faults/ before they were committed). A first fault that left the follower's copy out
+  took 85% of the PTAT output away, so the trim could not reach the target and the benches
+  stopped at their alive checks, which signoff does not count as a catch.
 - **Cost.** One run at tt took about 195 CPU-s, of which the trim search on the whole circuit
   took 78 s and the whole circuit over eight temperatures 68 s. Temperature is stepped inside
   one ngspice run with `alterparam` and `reset`, which gave the same currents to the last digit
@@ -527,7 +536,8 @@ dummies at the row ends.
   of the core's own level (KP, SP, GKP and so on), and the nonlinear-CTAT loop, whose break
   point lies inside its cell, is broken at xctat_nl_na.
 - **Area.** The rows are stacked in one column, so the core is about 500 by 1,900 um. The
-  trim mirror's 104 units of four L = 20 um pfets take most of it.
+  trim mirror's 104 units of four L = 20 um pfets take most of it. The follower added a
+  row of 19 pair units, 18 cascodes and the four gates on F, about 3% of the area.
 - **Wire loads.** The estimated wire loads of the trim mirror and of ISUM are gone, because the extraction
   carries the drawn wiring.
 
