@@ -543,40 +543,44 @@ dummies at the row ends.
 
 ## Bench time
 
-Seconds of each bench in the CI run of `.ci/run` on a clean clone of commit f11a766 (8 cores,
+Seconds of each bench in the CI run of `.ci/run` on a clean clone of commit 45b8b30 (8 cores,
 empty HOME), summed over its runs from the times of each run folder's first and last files
 (`python3 doc/bench_time.py build/signoff/ibias/spec`). signoff runs up to eight of them at a
 time, one thread each, so the sum stands for CPU time and overstates it a little where runs
-shared a core. The whole run took 23.3 minutes of wall time and 8,885 CPU-s (user and system,
-from `time`), which includes the Python set-up, the tests, the layout, DRC, LVS, both
-extractions and the four faults. The spec check of signoff/ibias.toml took 1,023 s of wall
-time and its three faults 298 s. The core's own configuration took 102 s of DRC, 30 s of LVS,
-26 s of extraction, 126 s for tc_core (263 CPU-s over its three corners) and 88 s for its
-layout fault, side by side with the first.
+shared a core. The whole run took 30.2 minutes of wall time and 11,823 CPU-s (user and
+system, from `time`), which includes the Python set-up, the tests, the layout, DRC, LVS, both
+extractions and the four faults. The spec check of signoff/ibias.toml took 1,374 s of wall
+time and its three faults 365 s. The core's own configuration took 124 s of DRC, 34 s of LVS,
+29 s of extraction, 178 s for tc_core and 102 s for its layout fault, side by side with the
+first.
 
 | Bench | Runs | Seconds |
 |---|---|---|
-| lin | 60 | 3,670 |
-| tc | 23 | 1,046 |
-| settle | 3 | 731 |
-| line | 3 | 658 |
-| function | 3 | 592 |
-| fs | 23 | 378 |
-| model | 3 | 214 |
-| trim | 3 | 170 |
-| noise | 3 | 130 |
-| startup | 3 | 102 |
-| loops | 3 | 79 |
-| iq | 1 | 41 |
-| All | 131 | 7,810 |
+| lin | 60 | 5,124 |
+| tc | 23 | 1,764 |
+| function | 3 | 872 |
+| settle | 3 | 782 |
+| line | 3 | 747 |
+| fs | 23 | 420 |
+| model | 3 | 250 |
+| trim | 3 | 199 |
+| loops | 3 | 129 |
+| noise | 3 | 128 |
+| startup | 3 | 110 |
+| iq | 1 | 43 |
+| All | 131 | 10,567 |
 
-Both limits of the plan are met: 23.3 minutes against 30, and 8,885 CPU-s for the whole run
-against 10,000 for the benches with faults and extraction. The CI run of commit 26a43db, with
-the same circuit and every figure the same, took 21.1 minutes and 8,293 CPU-s, of which the
-benches of signoff/ibias.toml took 7,353 s. The run before the changes below
-(commit d6977ef) took 35.8 minutes and about 13,000 CPU-s in its benches, lin 4,785 and tc
-2,486 of them. lin is still the largest, because below about -10 C every DC step of the
-extracted core needs gmin stepping (next section).
+Both limits of the plan are missed again: 30.2 minutes against 30, and 11,823 CPU-s against
+10,000. Before the follower was drawn, the CI runs of f11a766 and 26a43db took 23.3 and 21.1
+minutes and 8,885 and 8,293 CPU-s, with 7,810 and 7,353 s in the benches. The CI run of
+20d1707, with the follower and the same benches, took 24.6 minutes and 9,864 CPU-s, with
+9,030 s in the benches, but two of its faults stopped early. The same benches thus took 17%
+longer in the later run, so the machine's own speed moves these figures as much as the
+circuit does. The extracted core with the follower costs lin and tc 25 to 40% more than
+before, and the faults now run their rows to the end. lin is still the largest, because below
+about -10 C every DC step of the extracted core needs gmin stepping (next section); that is
+where the time would come from next. The run before any of this work (commit d6977ef) took
+35.8 minutes and about 13,000 CPU-s in its benches.
 
 ### Gmin stepping on every fresh point
 
