@@ -244,5 +244,6 @@ Review of the revised plan
      - CPU seconds of each bench are recorded from the CI run. Later operating points start
        from the loop nets of an earlier one, the command benches solve with KLU, and the
        trim search runs once per corner and sample. The CI run of commit f11a766 took
-       23.3 minutes and 8,885 CPU-s.
+       23.3 minutes and 8,885 CPU-s; with the follower drawn, the run of 45b8b30 took 30.2
+       minutes and 11,823 CPU-s, so ``ci-time`` is pending again.
      - per-bench CPU times in the design notes
