@@ -6,12 +6,7 @@ POINTS = [(False, 63, tb.SINK_VOLTS), (True, 63, tb.SINK_VOLTS)]
 
 def untrimmed(env):
     current = tb.top_points(env, tb.TRIM_TEMP, tb.TRIM_VDD, tb.TRIM_CODE_MID, POINTS[1:], label="untrimmed")[0]
-    low, high = tb.TRIM_REACH
-    error = current / tb.FULL_SCALE["high"] - 1
-    if not low <= error <= high:
-        raise tb.BenchError(f"untrimmed full scale: output {current * 1e6:.5g} uA is {error * 100:+.1f}% "
-                            f"from {tb.FULL_SCALE['high'] * 1e6:.5g} uA, outside the trim's reach of "
-                            f"{low * 100:+.1f}% to {high * 100:+.1f}%")
+    tb.check_window(current, tb.FULL_SCALE["high"], tb.TRIM_REACH, "untrimmed full scale", "the trim's reach")
     return current
 
 

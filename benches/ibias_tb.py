@@ -336,6 +336,16 @@ def check_loop_table(path, temp, label, count, restored=True):
         check_loops(figures, temp, f"{label}, point {index}", restored)
 
 
+def check_window(current, target, window, label, name):
+    """The relative error of current against target, which must lie inside window (low, high)."""
+    low, high = window
+    error = current / target - 1
+    if not low <= error <= high:
+        raise BenchError(f"{label} {current * 1e6:.5g} uA is {100 * error:+.1f}% from {target * 1e6:.5g} uA, "
+                         f"outside {name} ({100 * low:+.1f}% to {100 * high:+.1f}%)")
+    return error
+
+
 def check_alive(current, target, label, tolerance=ALIVE_TOLERANCE):
     if not (math.isfinite(current) and abs(current / target - 1) <= tolerance):
         raise BenchError(f"{label}: output {current * 1e6:.5g} uA against {target * 1e6:.5g} uA; "

@@ -30,13 +30,8 @@ def check_untrimmed(figures):
     follows another law; the budget is held at 27 C, where restoring changes little.
     """
     current = tb.figure(figures, "untrimmed_fs_27_ua") * 1e-6
-    low, high = tb.UNTRIMMED_BUDGET
-    error = current / tb.FULL_SCALE["high"] - 1
-    if not low <= error <= high:
-        raise measure.MeasureError(f"untrimmed full scale at 27 C {current * 1e6:.5g} uA is "
-                                   f"{100 * error:+.1f}% from {tb.FULL_SCALE['high'] * 1e6:g} uA, outside "
-                                   f"the untrimmed budget ({100 * low:+g}% to {100 * high:+g}%)")
-    return error
+    return tb.check_window(current, tb.FULL_SCALE["high"], tb.UNTRIMMED_BUDGET, "untrimmed full scale at 27 C",
+                           "the untrimmed budget")
 
 
 def main():

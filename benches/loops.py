@@ -28,8 +28,8 @@ BREAKS = {
 BROKEN_NET = "loop_break"
 MAX_STACK = 4
 
-# The follower's loop gain is near 80 dB, so the gate's operating voltage is printed and driven
-# with 12 digits. The 6 that echo prints moved F by 2.2 mV in the broken deck.
+# The gate's operating voltage is printed and driven with 12 digits, because the 6 that echo
+# prints moved F by 2.2 mV when the follower was still broken at DC.
 GATE_TOLERANCE = 2e-3
 
 
