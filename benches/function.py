@@ -79,7 +79,7 @@ def dc_errors(env, trim, restore):
 def run(env):
     trim = tb.trim(env)
     times = schedule()
-    deck = ["* function: power-up, then every probed code", tb.header(env, env.temp, env.vdd),
+    deck = ["* function: power-up, then every probed code", tb.header(env, env.temp, env.vdd, dc=False),
             tb.cells(env, env.temp), tb.includes(), stimulus(trim), tb.TRANSIENT_OPTIONS, control(times)]
     figures = spice.run_deck(Path(env.folder) / "function", "\n".join(deck), name="function",
                              expect=("probe_ua",))

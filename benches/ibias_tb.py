@@ -72,6 +72,13 @@ def fail(message):
     sys.exit(1)
 
 
+# Since the PTAT follower was drawn, Newton converges neither from 0 V nor from a guess, and every
+# operating point of the core steps gmin (about 560 Newton iterations; in the CI run of 45b8b30
+# every DC analysis of tc, line, model, trim and function did). noopiter skips the plain try of
+# up to 100 iterations before it, and itl2 = 20 bounds each gmin step. Both solvers take them.
+DC_OPTIONS = ".option noopiter itl2=20"
+
+
 # Gear integration, because the trapezoidal rule rang by 0.7% from step to step on the
 # low-range output at ss_cold; KLU because the whole circuit has about 2,000 devices.
 TRANSIENT_OPTIONS = ".option method=gear klu\n"
@@ -79,11 +86,13 @@ TRANSIENT_OPTIONS = ".option method=gear klu\n"
 
 # CORNER AND NETLISTS
 
-def header(env, temp, vdd, klu=True):
+def header(env, temp, vdd, klu=True, dc=True):
     """The corner's kit header with its own temperature and supply replaced.
 
     KLU solves an operating point of the extracted core in half the time of the default
     solver. ngspice runs no noise analysis with KLU, so a deck with one passes klu=False.
+    A deck of operating points gets DC_OPTIONS; a transient, whose supply starts at 0 V, does
+    not (dc=False).
     """
     text = Path(env.header).read_text()
     lines = [line for line in text.splitlines()
@@ -92,6 +101,8 @@ def header(env, temp, vdd, klu=True):
     lines += [f".temp {temp:g}", f".param vdd={vdd:g}"]
     if klu:
         lines.append(".option klu")
+    if dc:
+        lines.append(DC_OPTIONS)
     return "\n".join(lines) + "\n"
 
 
@@ -207,10 +218,10 @@ def startup_nodeset(prefix, guess=False):
 def guess_control(prefix, **params):
     """Control lines that start the later operating points of a run from the last one's loops.
 
-    From 0 V the extracted core needs dynamic gmin stepping, about 560 Newton iterations. From
-    its own loop voltages at 27 C it converges in about 50, for another trim code, DAC code,
-    sink voltage or supply, and mostly from 10 C away. Below about -10 C Newton fails even from
-    the point's own solution and ngspice steps gmin as before, so there the guess saves nothing.
+    From 0 V the extracted core needs dynamic gmin stepping, about 560 Newton iterations. Before
+    the PTAT follower was drawn, Newton converged from the loop voltages of the last point in
+    about 50 at 27 C; since then it converges from them at no temperature, and with DC_OPTIONS
+    every point goes straight to gmin stepping, whose first step starts from these nodesets.
     reset applies the guess, and any params given, and undoes every alter and option, so the
     caller sets its pins and temperature again after it.
 

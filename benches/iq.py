@@ -32,7 +32,7 @@ def stimulus(trim):
 def run(env):
     trim = tb.trim(env)
     text, ends = stimulus(trim)
-    lines = ["* iq: current drawn from VDD, high range", tb.header(env, env.temp, env.vdd),
+    lines = ["* iq: current drawn from VDD, high range", tb.header(env, env.temp, env.vdd, dc=False),
              tb.cells(env, env.temp), tb.includes(), text, tb.TRANSIENT_OPTIONS, ".control",
              "save vsup#branch vsink#branch vrep_ptat#branch vrep_ctat_lin#branch vrep_ctat_nl#branch",
              f"tran 0.5u {ends[-1]:.9g} 0 2u"]

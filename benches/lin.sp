@@ -1,18 +1,18 @@
 * lin: every bit off, each bit alone and every bit on, per range, untrimmed reference
-.option klu
+* SOLVER: since the PTAT follower was drawn, Newton converges neither from 0 V nor from the
+* last point's solution, so every point steps gmin (about 560 Newton iterations). noopiter
+* skips the plain try of up to 100 iterations before it, and itl2 = 20 ends each point's
+* failing try from the last point sooner and bounds each gmin step. reltol = 1e-5 as before.
+.option klu noopiter itl2=20
+.option reltol=1e-5
 .include spice/ibias_top.spice
 
 * SUPPLY AND DUT
 Vsup vsup 0 dc {vdd}
 Rsup vsup VDD 1
 xdut VDD 0 IOUT D5 D4 D3 D2 D1 D0 RNG T4 T3 T2 T1 T0 ibias_top
-* the solver starts with the kicks off, where a dead core is no solution; the loop nets start
-* from the guess_ parameters, which hold 0 until the first operating point is solved
-.param guess_kp=0 guess_kl=0 guess_kn=0 guess_sp=0 guess_sl=0 guess_sn=0 guess_isum=0 guess_gkp=0 guess_gkl=0 guess_gkn=0
-.nodeset v(xdut.xcore.kp)={guess_kp} v(xdut.xcore.kl)={guess_kl} v(xdut.xcore.kn)={guess_kn}
-.nodeset v(xdut.xcore.sp)={guess_sp} v(xdut.xcore.sl)={guess_sl} v(xdut.xcore.sn)={guess_sn}
-.nodeset v(xdut.xcore.isum)={guess_isum}
-.nodeset v(xdut.xcore.gkp)={guess_gkp} v(xdut.xcore.gkl)={guess_gkl} v(xdut.xcore.gkn)={guess_gkn}
+* the solver starts with the kicks off, where a dead core is no solution
+.nodeset v(xdut.xcore.gkp)=0 v(xdut.xcore.gkl)=0 v(xdut.xcore.gkn)=0
 
 * LOOP REPLICAS: A 4/4 PFET UNIT ON EACH LOOP'S KICK NODE
 Xrep_ptat rep_ptat xdut.xcore.kp VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -59,35 +59,6 @@ Rsink sink_s IOUT 10
 .control
 set wr_singlescale
 
-* INITIAL GUESS
-* A DC step that the previous point does not solve starts again from 0 V, where the extracted
-* core needs dynamic gmin stepping. The loop nets of the first point start every later one
-* instead. reset applies them and undoes the options, so reltol is tightened after it: from a
-* guess the default left IREF up to 6e-5 off the stepped point.
-op
-let guess = v(xdut.xcore.kp)
-alterparam guess_kp = $&guess
-let guess = v(xdut.xcore.kl)
-alterparam guess_kl = $&guess
-let guess = v(xdut.xcore.kn)
-alterparam guess_kn = $&guess
-let guess = v(xdut.xcore.sp)
-alterparam guess_sp = $&guess
-let guess = v(xdut.xcore.sl)
-alterparam guess_sl = $&guess
-let guess = v(xdut.xcore.sn)
-alterparam guess_sn = $&guess
-let guess = v(xdut.xcore.isum)
-alterparam guess_isum = $&guess
-let guess = v(xdut.xcore.gkp)
-alterparam guess_gkp = $&guess
-let guess = v(xdut.xcore.gkl)
-alterparam guess_gkl = $&guess
-let guess = v(xdut.xcore.gkn)
-alterparam guess_gkn = $&guess
-reset
-option reltol = 1e-5
-
 * HIGH AND LOW RANGE, EVERY LOOP AT EVERY POINT
 dc vstep 0 7 1
 let iout = -vsink#branch
@@ -110,7 +81,6 @@ echo "points = $&points"
 * UNTRIMMED FULL SCALE AT 27 C, WHERE THE UNTRIMMED BUDGET APPLIES
 * reset comes first because it undoes an option temp placed before it
 reset
-option reltol = 1e-5
 option temp=27
 alter vstep dc = 7
 op

@@ -1,5 +1,6 @@
 * lin_sweep: one DC sweep of every code per range, untrimmed reference
-.option klu
+* SOLVER: as in lin.sp
+.option klu noopiter itl2=20
 .include spice/ibias_top.spice
 
 * SUPPLY AND DUT

@@ -1,5 +1,10 @@
 * trim: IREF at all 32 trim codes, at the corner's own temperature
-.option klu
+* SOLVER: since the PTAT follower was drawn, Newton converges neither from 0 V nor from the
+* last point's solution, so every point steps gmin (about 560 Newton iterations). noopiter
+* skips the plain try of up to 100 iterations before it, and itl2 = 20 ends each point's
+* failing try from the last point sooner and bounds each gmin step. reltol = 1e-5 as before.
+.option klu noopiter itl2=20
+.option reltol=1e-5
 
 * SUPPLY, CORE AND ITS LOAD
 Vsup vsup 0 dc {vdd}
@@ -7,13 +12,8 @@ Rsup vsup VDD 1
 xcore VDD 0 IREF_CORE T4 T3 T2 T1 T0 ibias_core
 Viref IREF_CORE IREF 0
 xbias VDD 0 IREF VBN VBC ibias_dac_bias
-* the solver starts with the kicks off, where a dead core is no solution; the loop nets start
-* from the guess_ parameters, which hold 0 until the first operating point is solved
-.param guess_kp=0 guess_kl=0 guess_kn=0 guess_sp=0 guess_sl=0 guess_sn=0 guess_isum=0 guess_gkp=0 guess_gkl=0 guess_gkn=0
-.nodeset v(xcore.kp)={guess_kp} v(xcore.kl)={guess_kl} v(xcore.kn)={guess_kn}
-.nodeset v(xcore.sp)={guess_sp} v(xcore.sl)={guess_sl} v(xcore.sn)={guess_sn}
-.nodeset v(xcore.isum)={guess_isum}
-.nodeset v(xcore.gkp)={guess_gkp} v(xcore.gkl)={guess_gkl} v(xcore.gkn)={guess_gkn}
+* the solver starts with the kicks off, where a dead core is no solution
+.nodeset v(xcore.gkp)=0 v(xcore.gkl)=0 v(xcore.gkn)=0
 
 * LOOP REPLICAS: A 4/4 PFET UNIT ON EACH LOOP'S KICK NODE
 Xrep_ptat rep_ptat xcore.kp VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -38,32 +38,6 @@ Rt0 t0_s T0 1k
 
 .control
 set wr_singlescale
-
-* INITIAL GUESS
-* The loop nets of code 0 start every later code (see lin.sp)
-op
-let guess = v(xcore.kp)
-alterparam guess_kp = $&guess
-let guess = v(xcore.kl)
-alterparam guess_kl = $&guess
-let guess = v(xcore.kn)
-alterparam guess_kn = $&guess
-let guess = v(xcore.sp)
-alterparam guess_sp = $&guess
-let guess = v(xcore.sl)
-alterparam guess_sl = $&guess
-let guess = v(xcore.sn)
-alterparam guess_sn = $&guess
-let guess = v(xcore.isum)
-alterparam guess_isum = $&guess
-let guess = v(xcore.gkp)
-alterparam guess_gkp = $&guess
-let guess = v(xcore.gkl)
-alterparam guess_gkl = $&guess
-let guess = v(xcore.gkn)
-alterparam guess_gkn = $&guess
-reset
-option reltol = 1e-5
 
 * ALL 32 CODES, EVERY LOOP AT EVERY CODE
 dc vcode 0 31 1

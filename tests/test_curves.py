@@ -84,6 +84,17 @@ def test_the_kit_header_adds_klu_unless_a_noise_analysis_follows(tmp_path):
     assert ".option klu" not in tb.header(env, 27, 1.8, klu=False)
 
 
+def test_the_kit_header_skips_newtons_first_try_for_operating_points_only(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".include models.spice\n.temp 27\n.param vdd=1.8\n")
+    env = spice.SignoffEnv(header=header, netlist=header, folder=tmp_path, corner="tt", process="tt",
+                           temp=27.0, vdd=1.8, seed=None)
+    assert tb.header(env, 27, 1.8).splitlines().count(tb.DC_OPTIONS) == 1
+    assert tb.header(env, 27, 1.8, klu=False).splitlines().count(tb.DC_OPTIONS) == 1
+    transient = tb.header(env, 27, 1.8, dc=False)
+    assert "noopiter" not in transient and "itl2" not in transient
+
+
 def test_the_sweeps_hold_their_nominal_points():
     assert tb.SINK_VOLTS in curves.SINKS and tb.TRIM_VDD in curves.SUPPLIES
     assert list(curves.SINKS) == sorted(curves.SINKS)
