@@ -241,9 +241,9 @@ Review of the revised plan
    * - G4
      - CI time with faults, two extractions and the model bench.
      - minor
-     - CPU seconds of each bench are recorded from the CI run. Later operating points start
-       from the loop nets of an earlier one, the command benches solve with KLU, and the
-       trim search runs once per corner and sample. The CI run of commit f11a766 took
-       23.3 minutes and 8,885 CPU-s; with the follower drawn, the run of 45b8b30 took 30.2
-       minutes and 11,823 CPU-s, so ``ci-time`` is pending again.
+     - CPU seconds of each bench are recorded from the CI run. The command benches solve
+       with KLU, and the trim search runs once per corner and sample. With the follower drawn,
+       no operating point converges without gmin stepping, so every deck of operating points
+       skips Newton's plain first try (noopiter, itl2 = 20). The CI run of 45b8b30 took 30.2
+       minutes and 11,823 CPU-s; the run of d4765e2 took 22.9 minutes and 8,878 CPU-s.
      - per-bench CPU times in the design notes

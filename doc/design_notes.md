@@ -543,44 +543,47 @@ dummies at the row ends.
 
 ## Bench time
 
-Seconds of each bench in the CI run of `.ci/run` on a clean clone of commit 45b8b30 (8 cores,
+Seconds of each bench in the CI run of `.ci/run` on a clean clone of commit d4765e2 (8 cores,
 empty HOME), summed over its runs from the times of each run folder's first and last files
 (`python3 doc/bench_time.py build/signoff/ibias/spec`). signoff runs up to eight of them at a
 time, one thread each, so the sum stands for CPU time and overstates it a little where runs
-shared a core. The whole run took 30.2 minutes of wall time and 11,823 CPU-s (user and
-system, from `time`), which includes the Python set-up, the tests, the layout, DRC, LVS, both
-extractions and the four faults. The spec check of signoff/ibias.toml took 1,374 s of wall
-time and its three faults 365 s. The core's own configuration took 124 s of DRC, 34 s of LVS,
-29 s of extraction, 178 s for tc_core and 102 s for its layout fault, side by side with the
-first.
+shared a core. The whole run took 22.9 minutes of wall time and 8,878 CPU-s (user and system,
+from `time`), which includes the Python set-up, the tests, the layout, DRC, LVS, both
+extractions and the four faults. The spec check of signoff/ibias.toml took 1,011 s of wall
+time, and its three faults 294 s (647 s summed over their run folders: model 306, tc 226,
+startup 115). The core's own configuration took 115 s of DRC, 30 s of LVS, 27 s of
+extraction, 148 s for tc_core (343 s over its three runs) and 104 s for its layout fault,
+side by side with the first.
 
 | Bench | Runs | Seconds |
 |---|---|---|
-| lin | 60 | 5,124 |
-| tc | 23 | 1,764 |
-| function | 3 | 872 |
-| settle | 3 | 782 |
-| line | 3 | 747 |
-| fs | 23 | 420 |
-| model | 3 | 250 |
-| trim | 3 | 199 |
-| loops | 3 | 129 |
-| noise | 3 | 128 |
-| startup | 3 | 110 |
-| iq | 1 | 43 |
-| All | 131 | 10,567 |
+| lin | 60 | 3,306 |
+| tc | 23 | 1,351 |
+| settle | 3 | 781 |
+| function | 3 | 760 |
+| line | 3 | 513 |
+| fs | 23 | 406 |
+| model | 3 | 228 |
+| loops | 3 | 105 |
+| trim | 3 | 101 |
+| noise | 3 | 98 |
+| startup | 3 | 93 |
+| iq | 1 | 44 |
+| All | 131 | 7,786 |
 
-Both limits of the plan are missed again: 30.2 minutes against 30, and 11,823 CPU-s against
-10,000. Before the follower was drawn, the CI runs of f11a766 and 26a43db took 23.3 and 21.1
-minutes and 8,885 and 8,293 CPU-s, with 7,810 and 7,353 s in the benches. The CI run of
-20d1707, with the follower and the same benches, took 24.6 minutes and 9,864 CPU-s, with
-9,030 s in the benches, but two of its faults stopped early. The same benches thus took 17%
-longer in the later run, so the machine's own speed moves these figures as much as the
-circuit does. The extracted core with the follower costs lin and tc 25 to 40% more than
-before, and the faults now run their rows to the end. lin is still the largest, because below
-about -10 C every DC step of the extracted core needs gmin stepping (next section); that is
-where the time would come from next. The run before any of this work (commit d6977ef) took
-35.8 minutes and about 13,000 CPU-s in its benches.
+Both limits of the plan are met: 22.9 minutes against 30, and 8,878 CPU-s for the whole run
+against 10,000 for the benches with faults and extraction. The change from the run before is
+in the solver settings alone (Newton since the follower, below); every figure of the results
+table is the same to its last printed digit. The CI run of 45b8b30, on the same circuit, took
+30.2 minutes and 11,823 CPU-s, with 10,567 s in the benches (lin 5,124, tc 1,764, function
+872, settle 782, line 747) and 365 s of wall time in the three faults. Before the follower
+was drawn, the CI runs of f11a766 and 26a43db took 23.3 and 21.1 minutes and 8,885 and
+8,293 CPU-s, with 7,810 and 7,353 s in the benches; the run of 20d1707, with the follower,
+took 24.6 minutes and 9,864 CPU-s, but two of its faults stopped early. The same benches took
+17% longer in one run than in another on this machine, so its own speed moves these figures
+by about as much as the margin left here (11%). lin is still the largest: every one of its
+1,080 points steps gmin. The run before any of this work (commit d6977ef) took 35.8 minutes
+and about 13,000 CPU-s in its benches.
 
 ### Gmin stepping on every fresh point
 
@@ -590,11 +593,14 @@ voltage. We now solve fewer of them and solve each one faster:
 
 - **Guessed points.** The loop nets (KP, SP, KL, SL, KN, SN, ISUM and the kick gates) carry a
   `.nodeset` from parameters, which `alterparam` and `reset` move to the voltages of the last
-  solved point. At 27 C a later point then mostly converges in about 50 iterations (in the
+  solved point. At 27 C a later point then mostly converged in about 50 iterations (in the
   trim search, function's operating points and lin, all points but the first). Below about
-  -10 C Newton fails even from the point's own solution and ngspice steps gmin as before, and
-  so do most points of line, which moves the supply and the range. After a guess reltol is
-  1e-5, because with the default a guessed IREF stopped 6e-5 short of the stepped point.
+  -10 C Newton failed even from the point's own solution and ngspice stepped gmin as before,
+  and so did most points of line, which moves the supply and the range. After a guess reltol
+  is 1e-5, because with the default a guessed IREF stopped 6e-5 short of the stepped point.
+  Since the follower was drawn, no guessed point of the CI run of 45b8b30 converged without
+  gmin stepping (Newton since the follower, below), and lin and trim no longer solve a guess
+  op.
 - **Checks.** Every guessed point of a command bench prints its loops. If one misses its law,
   or ngspice reports an error, the bench solves that run again from fresh points. lin and trim
   write the loops of every DC step, and their post scripts hold each of them.
@@ -637,6 +643,54 @@ step there still needs gmin stepping. Every printed figure at tt agrees to its l
 except the figures of lin and trim that are small differences of currents. The currents
 themselves agree within 1e-8 in lin and 6e-6 in trim. The low range's DNL moves from 9.40e-6
 to 9.47e-6 LSB, and trim's largest step from 1.44937% to 1.44977%.
+
+### Newton since the follower
+
+Since the PTAT output follower was drawn, no operating point of the circuit converges without
+gmin stepping. In the CI run of 45b8b30 every DC analysis of lin, tc, line, model, trim and
+function stepped gmin, also the points that started from the last point's loop nets and, in a
+DC sweep, from the last point's solution; lin's 18 points a run took 85 s on average. Runs made
+to find the cause and a cure, one ngspice process each, on decks that signoff wrote (lin at
+ss_cold sample 1 on the extracted core, 71 s, unless said):
+
+- **Where.** A DC sweep of a source that drives nothing steps gmin at every point, also at 27
+  C: Newton does not converge from the point's own solution. At -40 C the extracted core alone,
+  the schematic core without start-up and trim, and each generator alone on the schematic do
+  the same; the PTAT generator without its follower converges at the first try. A cut of the
+  follower alone (MN3, MCN3, MP3, MCP3, MF, MCF, MFO, MCFO, MCC, R3 and its diode between fixed
+  SENSE and KICK voltages, ss) fails at -40 and 27 C, and still with an ideal 500 kohm for R3
+  and without the cascodes, but converges at 100 C and with SENSE at 0.7 V (1.7 uA). It follows
+  the follower's low-current operating point, not one device.
+- **Settings that did not help.** itl2 = 1000 (every point still stepped, slower), the default
+  reltol, gshunt of 1e-12 and 1e-14 (every point still stepped, and the loop currents moved by
+  up to 2e-4), gminfactor 30 alone, static gmin stepping (gminsteps 3 and 6: each failed over
+  to source stepping), and the transient operating point (gminsteps = 0 and srcsteps = 0),
+  which finished on points with the PTAT loop 44% off.
+- **A transient through the codes.** 1,000 s a code at steps of 100 s took 40.8 s for four
+  codes, against 22.5 s as DC points, and left the output up to 2e-5 off. Not used.
+- **Nodesets on every node.** From nodesets on every node of the last solution an operating
+  point converges in 4 iterations on the follower cut, and in 7 to 25 on the whole lin deck
+  (308 for its 16 points). But in every iteration where the nodesets hold, ngspice's CKTload
+  clears each nodeset's row by looking up every node of the circuit (in its source; the profile
+  of that run spent 46% of its time in one such loop), so an iteration took 57 to 81 ms instead
+  of about 4, and the 16 points took 26 s. A deck bench also cannot name the extracted nodes
+  before a first run. Not used.
+- **What is used.** noopiter sends every point straight to gmin stepping, without the plain try
+  of up to 100 iterations that fails anyway, and itl2 = 20 ends each DC point's failing try
+  from the last point sooner and bounds each gmin step. The lin deck took 38.9 s, and 33.5 s
+  without its guess op, which no later point used any more; every current agrees with the 71 s
+  run within 2e-9. Beside noopiter, gminfactor 30, 100 or 1,000 and itl2 of 15 or 30 gave 33 to
+  60 s on the same deck; gminfactor 30 with itl2 = 20 was the fastest there but slower than
+  itl2 = 20 alone on lin at tt and ff_hot and on function's operating points, the path of
+  dynamic gmin stepping changing from deck to deck, so the plain ngspice step factor is kept.
+
+Every deck of operating points now takes `.option noopiter itl2=20`: lin, trim and the DC decks
+of the command benches (`DC_OPTIONS` in `benches/ibias_tb.py`). The transients do not: their
+supply starts at 0 V or their first point converged. lin and trim no longer solve a guess op.
+On d4765e2, `signoff sim signoff/ibias.toml tc line fs model trim loops noise --corner ss_cold
+--samples 0` gave every figure equal to the CI run of 45b8b30 to its last printed digit, and
+lin over two mismatch samples at ss_cold gave the same figures (its sum checks moved by less
+than 2e-7 LSB) in 91 s of run folders against 152 s on 59eb6b5.
 
 ## Simulator
 
