@@ -248,8 +248,7 @@ def power_up_curve(env, trim):
     """IOUT, VDD and the loop replicas over the settle bench's supply ramp, high range code 63."""
     label = "power_up"
     lines = ["* power-up, high range code 63", tb.header(env, env.temp, env.vdd, dc=False),
-             tb.cells(env, env.temp),
-             tb.includes(), tb.top(code=63, high_range=True, trim=trim, ramp=settle.RAMP), tb.TRANSIENT_OPTIONS,
+             tb.cells(env, env.temp), tb.includes(), tb.top(code=63, high_range=True, trim=trim, ramp=settle.RAMP), tb.TRANSIENT_OPTIONS,
              ".control", " ".join(["save vsink#branch", *POWER_UP_PROBES]),
              f"tran 0.2u {settle.RAMP_WINDOW:.9g} 0 1u", "let iout = -vsink#branch", "set wr_singlescale",
              " ".join(["wrdata wave.txt iout", *POWER_UP_PROBES]), ".endc", ".end"]

@@ -26,8 +26,11 @@ IREF_TARGET = 4e-6
 ALIVE_TOLERANCE = 0.07
 UNTRIMMED_TOLERANCE = 0.25  # alive window of an untrimmed figure
 UNTRIMMED_BUDGET = (-0.16, 0.27)  # untrimmed full scale with 3 sigma, inside the trim's reach
-# what codes 31 and 0 correct from the untrimmed code 16, IREF going as 53 + code
-TRIM_REACH = ((53 + TRIM_CODE_MID) / (53 + 31) - 1, (53 + TRIM_CODE_MID) / 53 - 1)
+TRIM_FIXED_UNITS = 53  # trim outputs always on, as cells/generate_ibias_trim.py draws them
+TRIM_CODE_MAX = 31
+# what codes 31 and 0 correct from the untrimmed code 16, IREF going as units on
+TRIM_REACH = ((TRIM_FIXED_UNITS + TRIM_CODE_MID) / (TRIM_FIXED_UNITS + TRIM_CODE_MAX) - 1,
+              (TRIM_FIXED_UNITS + TRIM_CODE_MID) / TRIM_FIXED_UNITS - 1)
 LOOP_TOLERANCE = 0.30
 
 PIN_OHMS = 1e3  # static pins, as from a register bank's output
@@ -75,7 +78,7 @@ def fail(message):
 # Since the PTAT follower was drawn, Newton converges neither from 0 V nor from a guess, and every
 # operating point of the core steps gmin (about 560 Newton iterations; in the CI run of 45b8b30
 # every DC analysis of tc, line, model, trim and function did). noopiter skips the plain try of
-# up to 100 iterations before it, and itl2 = 20 bounds each gmin step. Both solvers take them.
+# up to 100 iterations before it, and itl2 = 20 bounds each gmin step, with KLU or without.
 DC_OPTIONS = ".option noopiter itl2=20"
 
 

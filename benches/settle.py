@@ -26,7 +26,8 @@ def range_stimulus(trim):
 def transient(env, label, stimulus, stop, restore=True):
     data = "wave.txt"
     deck = [f"* settle: {label}", tb.header(env, env.temp, env.vdd, dc=False),
-            tb.cells(env, env.temp, restore=restore), tb.includes(), stimulus, tb.TRANSIENT_OPTIONS, ".control", "save vsink#branch",
+            tb.cells(env, env.temp, restore=restore), tb.includes(), stimulus, tb.TRANSIENT_OPTIONS,
+            ".control", "save vsink#branch",
             f"tran 0.2u {stop:.9g} 0 1u", "let iout = -vsink#branch",
             f"wrdata {data} iout", "let points = length(iout)", 'echo "points = $&points"', ".endc", ".end"]
     folder = Path(env.folder) / label
