@@ -81,6 +81,9 @@ check: test layout
 # beside them; doc/crossings.md and doc/trim_mismatch.md quote them.
 CORNER ?= tt
 CROSSINGS := ss_cold,ff_hot_low_supply,ss_rc_low_cold,ss_rc_low_hot,ff_rc_high_cold,ff_rc_high_hot
+comma := ,
+space := $(subst ,, )
+SHEET_CROSSINGS := $(subst $(space),$(comma),$(foreach process,tt ss ff,$(foreach sheet,xhigh_low xhigh_high apart_low apart_high,$(process)_$(sheet))))
 RECORDS := signoff sim benches/records.toml
 JOBS ?=
 
@@ -115,7 +118,7 @@ crossing-yield: netlists
 crossings: netlists layout
 	$(RECORDS) startup trim loops fs --corner $(CROSSINGS) --samples 0 $(JOBS) --out build/crossings \
 	  | tee build/crossings.txt; status=$$?; \
-	$(RECORDS) tc fs --corner tt_xhigh_low,tt_xhigh_high --samples 0 $(JOBS) --out build/crossings_ratio \
+	$(RECORDS) tc fs --corner $(SHEET_CROSSINGS) --samples 0 $(JOBS) --out build/crossings_ratio \
 	  | tee build/crossings_ratio.txt || status=1; exit $$status
 
 # the datasheet's curves on the extracted core, plotted into doc/ with doc/curves.md

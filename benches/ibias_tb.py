@@ -60,8 +60,6 @@ GUESS_RELTOL = 1e-5
 # The PTAT loop runs on res_xhigh_po, whose restored TC the current follows; the other
 # two run on res_high_po.
 LOOP_DESIGN_27 = {"ptat": 0.1706e-6, "ctat_lin": 0.2997e-6, "ctat_nl": 0.0888e-6}
-XHIGH_TC1 = -1.47e-3 - 5e-7 * 2000
-XHIGH_TC2 = 2.7e-6
 HIGH_PO_TC1 = 0.514e-3
 HIGH_PO_TC2 = 1.22e-6
 
@@ -111,16 +109,33 @@ def header(env, temp, vdd, klu=True, dc=True):
 
 def xhigh_sheet_scale():
     """A crossing corner's parameter that moves the res_xhigh_po sheet apart from res_high_po's."""
-    text = os.environ.get("SIGNOFF_XHIGH_SHEET_SCALE", "").strip()
+    return _positive_parameter("SIGNOFF_XHIGH_SHEET_SCALE", 1.0)
+
+
+def xhigh_tc_sheet():
+    """The xhigh sheet (ohm/sq) whose card TC the restored bodies take, or None for the corner's own.
+
+    A crossing that scales the xhigh bodies stands for a sheet at its own kit limit, so it must
+    name that sheet (xhigh_sheet): tc1 = -1.47e-3 - 5e-7*rsheet moves with it.
+    """
+    sheet = _positive_parameter("SIGNOFF_XHIGH_SHEET", None)
+    if sheet is None and xhigh_sheet_scale() != 1.0:
+        raise BenchError("a corner that sets xhigh_sheet_scale must set xhigh_sheet, the xhigh sheet "
+                         "in ohm/sq whose card TC the restored bodies take")
+    return sheet
+
+
+def _positive_parameter(key, default):
+    text = os.environ.get(key, "").strip()
     if not text:
-        return 1.0
+        return default
     try:
-        scale = float(text)
+        value = float(text)
     except ValueError:
-        scale = math.nan
-    if not (math.isfinite(scale) and scale > 0):
-        raise BenchError(f"SIGNOFF_XHIGH_SHEET_SCALE={text!r} is not a positive number")
-    return scale
+        value = math.nan
+    if not (math.isfinite(value) and value > 0):
+        raise BenchError(f"{key}={text!r} is not a positive number")
+    return value
 
 
 def cells(env, temp, restore=True, noise=False):
@@ -129,7 +144,7 @@ def cells(env, temp, restore=True, noise=False):
     if scale != 1.0:
         text = xhigh.scale_sheet(text, scale)
     if restore:
-        text = xhigh.restore_tc(text, temp)
+        text = xhigh.restore_tc(text, temp, sheet=xhigh_tc_sheet())
     if noise:
         text = xhigh.add_body_noise(text)
     # the hand-written core joins the leaves until the core's own netlist (drawn) is listed
@@ -316,7 +331,9 @@ def loop_design(loop, temp, restored=True):
     kelvin = (temp + 273.15) / 300.15
     delta = temp - 27.0
     if loop == "ptat":
-        resistor = 1 + XHIGH_TC1 * delta + XHIGH_TC2 * delta ** 2 if restored else 1.0
+        sheet = xhigh_tc_sheet() or xhigh_sheet
+        tc1 = xhigh.TC1 + xhigh.TC1_PER_SHEET * sheet
+        resistor = 1 + tc1 * delta + xhigh.TC2 * delta ** 2 if restored else 1.0
         resistor *= xhigh_sheet_scale() * xhigh_sheet / SHEETS["nom"][0]
     else:
         resistor = 1 + HIGH_PO_TC1 * delta + HIGH_PO_TC2 * delta ** 2
@@ -377,10 +394,6 @@ def figure(figures, name, index=-1):
 
 # TRIM
 
-# Logs of runs that several benches share, under the worktree's build folder
-SHARED_RUNS = ROOT / "build" / "shared_runs"
-
-
 def check_every_loop(figures, temp, label, restored=True):
     count = len(figures.get(LOOP_FIGURES[0], []))
     if not count:
@@ -392,8 +405,8 @@ def check_every_loop(figures, temp, label, restored=True):
 def trim(env, label="trim"):
     """Search T4..T0 at 27 C and 1.8 V, RNG high, code 63, 0.9 V sink, in one ngspice run.
 
-    Every bench of the whole IP trims the same circuit at its corner, so the run is shared
-    between them, and each bench checks its figures.
+    Every bench runs its own search in its own run folder, so no figure rests on another
+    bench's simulation.
     """
     def solve(guess):
         name = label if guess else f"{label}_fresh"
@@ -403,8 +416,8 @@ def trim(env, label="trim"):
                 measure.trim_search_control(TRIM_SOURCES, iout_expression(), FULL_SCALE["high"], TRIM_VDD,
                                             after_first=after_first, each=loop_lines()),
                 ".endc", ".end"]
-        figures = spice.run_deck_shared(Path(env.folder) / name, "\n".join(deck), SHARED_RUNS, name=name,
-                                        expect=("trim_code", "trim_current"))
+        figures = spice.run_deck(Path(env.folder) / name, "\n".join(deck), name=name,
+                                 expect=("trim_code", "trim_current"))
         check_every_loop(figures, TRIM_TEMP, name)
         check_alive(figure(figures, "trim_current"), FULL_SCALE["high"], name)
         return int(round(figure(figures, "trim_code")))

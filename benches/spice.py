@@ -1,6 +1,3 @@
-import fcntl
-import functools
-import hashlib
 import math
 import os
 import re
@@ -47,61 +44,6 @@ def run_deck(folder, deck, expect=(), name="deck", may_fail=(), init=()):
     returncode, log = _ngspice(deck_path)
     log_path.write_text(log)
     return _figures(log, returncode, deck_path, log_path, expect, may_fail)
-
-
-def run_deck_shared(folder, deck, share, expect=(), name="deck", may_fail=(), init=()):
-    """run_deck, except that a deck which has run already is read from its log in share.
-
-    Runs are told apart by a hash of the deck without its comments, of .spiceinit, of the
-    ngspice version and of the size and date of every file that the deck includes. A second
-    caller of the same run waits on a lock until the first has finished. Only a log that passed
-    every check here is kept, and it is checked again for each caller.
-    """
-    deck_path, log_path = _write_deck(folder, deck, name, init)
-    share = Path(share)
-    share.mkdir(parents=True, exist_ok=True)
-    kept = share / f"{run_key(deck_path.read_text(), init, deck_path.parent)}.log"
-    with open(kept.with_suffix(".lock"), "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if kept.is_file():
-            log = kept.read_text(errors="replace")
-            log_path.write_text(log)
-            return _figures(log, 0, deck_path, log_path, expect, may_fail)
-        returncode, log = _ngspice(deck_path)
-        log_path.write_text(log)
-        figures = _figures(log, returncode, deck_path, log_path, expect, may_fail)
-        partial = kept.with_suffix(".part")
-        partial.write_text(log)
-        partial.replace(kept)
-        return figures
-
-
-INCLUDE = re.compile(r"^\s*\.(?:include|inc|lib)\s+[\"']?([^\s\"']+)", re.IGNORECASE | re.MULTILINE)
-
-
-def run_key(deck, init=(), folder="."):
-    """Hash of all that decides a run's log, but for files that the included files include."""
-    digest = hashlib.sha256()
-    code = [line for line in deck.splitlines() if line.strip() and not line.lstrip().startswith("*")]
-    for part in ("\n".join(code), "\n".join((*SPICEINIT, *init)), ngspice_version()):
-        digest.update(part.encode() + b"\0")
-    for path in INCLUDE.findall(deck):
-        try:
-            status = os.stat(Path(folder) / path)
-        except OSError as error:
-            raise SpiceError(f"the deck includes {path}, which cannot be read: {error}") from None
-        digest.update(f"{path} {status.st_size} {status.st_mtime_ns}".encode() + b"\0")
-    return digest.hexdigest()
-
-
-@functools.lru_cache(maxsize=1)
-def ngspice_version():
-    try:
-        result = subprocess.run(["ngspice", "-v"], stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                stdin=subprocess.DEVNULL, text=True, errors="replace")
-    except FileNotFoundError as error:
-        raise SpiceError("ngspice is not on PATH") from error
-    return result.stdout
 
 
 def _write_deck(folder, deck, name, init):

@@ -36,45 +36,6 @@ def test_figures_and_files(tmp_path):
     assert "mid_voltage" in (tmp_path / "run" / "deck.log").read_text()
 
 
-def test_a_shared_run_is_read_back_by_a_second_caller(tmp_path, monkeypatch):
-    first = spice.run_deck_shared(tmp_path / "a", divider(), tmp_path / "share", expect=["mid_voltage"])
-    assert first["mid_voltage"] == [pytest.approx(0.45, rel=1e-6)]
-    assert len(list((tmp_path / "share").glob("*.log"))) == 1
-
-    def no_ngspice(deck_path):
-        raise AssertionError("ngspice ran again")
-
-    monkeypatch.setattr(spice, "_ngspice", no_ngspice)
-    retitled = "* another bench's divider\n* with its own comment\n" + divider()
-    second = spice.run_deck_shared(tmp_path / "b", retitled, tmp_path / "share", expect=["mid_voltage"])
-    assert second == first
-    assert (tmp_path / "b" / "deck.log").read_text() == (tmp_path / "a" / "deck.log").read_text()
-
-
-def test_a_changed_deck_or_include_is_run_again(tmp_path):
-    included = tmp_path / "values.spice"
-    included.write_text(".param ratio=3k\n")
-    deck = divider().replace("r1 top mid 3k", f".include {included}\nr1 top mid {{ratio}}")
-    key = spice.run_key(deck)
-    assert spice.run_key(deck.replace("r2 mid 0 1k", "r2 mid 0 2k")) != key
-    assert spice.run_key(deck, init=("set numdgt=10",)) != key
-    included.write_text(".param ratio=1k\n")
-    assert spice.run_key(deck) != key
-    included.unlink()
-    with pytest.raises(SpiceError, match="cannot be read"):
-        spice.run_key(deck)
-
-
-def test_a_failed_shared_run_is_not_kept(tmp_path):
-    with pytest.raises(SpiceError):
-        spice.run_deck_shared(tmp_path / "a", divider(), tmp_path / "share", expect=["absent"])
-    assert not list((tmp_path / "share").glob("*.log"))
-    bad = divider("let broken = v(nowhere)")
-    with pytest.raises(SpiceError):
-        spice.run_deck_shared(tmp_path / "b", bad, tmp_path / "share")
-    assert not list((tmp_path / "share").glob("*.log"))
-
-
 def test_nonzero_exit(tmp_path):
     deck = "* bad\nv1 a 0 1\nxmissing a 0 nosub\n.op\n.end\n"
     with pytest.raises(SpiceError, match="exited with 1(.|\n)*unknown subckt"):

@@ -298,3 +298,41 @@ def test_noise_extracted_segments(cases):
     values = [float(value) for value in re.findall(r"^Rbody_\S+ \S+ \S+ r=(\S+)", noisy, re.M)]
     assert values == pytest.approx([body, body], rel=1e-9)
     assert "Fbody_X13 VSS net_0_775_28_11 Vbody_X13 1" in noisy
+
+
+# SHEET CROSSINGS
+
+@pytest.fixture
+def crossing(tmp_path, monkeypatch):
+    import ibias_tb as tb
+
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(XSCHEM)
+    env = type("Env", (), {"netlist": netlist})()
+
+    def cells(scale, sheet, temp):
+        monkeypatch.setenv("SIGNOFF_XHIGH_SHEET_SCALE", scale)
+        monkeypatch.setenv("SIGNOFF_XHIGH_SHEET", sheet)
+        text = tb.cells(env, temp)
+        return float(re.search(r"^XR1 .* L=(\S+)", text, re.M).group(1))
+
+    return tb, cells
+
+
+def test_a_scaled_sheet_takes_its_own_tc1(crossing):
+    tb, cells = crossing
+    trim = xhigh.LENGTH_TRIM
+    # card tc1 at 2300 ohm/sq is -1.47e-3 - 5e-7*2300 = -2.62e-3, not the nominal -2.47e-3
+    factor = 1 - 2.62e-3 * 80 + 2.7e-6 * 80 ** 2
+    assert cells("1.35", "2300", 105.0) == pytest.approx(trim + (35 - trim) * 1.35 * factor, rel=1e-9)
+    assert cells("1.35", "2300", 105.0) != pytest.approx(trim + (35 - trim) * 1.35 * FACTOR_HOT, rel=1e-4)
+    factor = 1 + 2.32e-3 * 65 + 2.7e-6 * 65 ** 2
+    assert cells("0.747", "1700", -40.0) == pytest.approx(trim + (35 - trim) * 0.747 * factor, rel=1e-9)
+
+
+def test_a_scaled_sheet_must_name_its_sheet(crossing):
+    tb, cells = crossing
+    with pytest.raises(tb.BenchError, match="xhigh_sheet"):
+        cells("1.15", "", 27.0)
+    with pytest.raises(tb.BenchError, match="not a positive number"):
+        cells("1.15", "2300 ohm", 27.0)
