@@ -2,6 +2,7 @@ import sys
 from pathlib import Path
 
 import ibias_tb as tb
+import measure
 import spice
 
 RAMP = 10e-6
@@ -61,19 +62,11 @@ def control(times):
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
-def worst_error(currents):
-    errors = []
-    for (high, code), current in zip(PROBES, currents):
-        target = code * tb.LSB["high" if high else "low"]
-        errors.append(abs(current / target - 1) * 100)
-    return max(errors), errors
-
-
 def dc_errors(env, trim, restore):
     """Code errors from operating points, for the unrestored note."""
     points = [(high, code, tb.SINK_VOLTS) for high, code in PROBES]
     currents = tb.top_points(env, env.temp, env.vdd, trim, points, restore=restore, label="function_op")
-    return worst_error(currents)[0]
+    return measure.code_errors_pct(PROBES, currents, tb.LSB).worst_pct
 
 
 def run(env):
@@ -89,7 +82,7 @@ def run(env):
     tb.check_loops(figures, env.temp, "function power-up")
     tb.check_alive(currents[0], tb.FULL_SCALE["high"], "function power-up")
 
-    worst, errors = worst_error(currents)
+    worst, errors = measure.code_errors_pct(PROBES, currents, tb.LSB)
     for (high, code), current, error in zip(PROBES, currents, errors):
         print(f"note: {'high' if high else 'low'} range code {code}: {current * 1e6:.5g} uA, "
               f"error {error:.3f}%")

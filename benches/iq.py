@@ -1,6 +1,7 @@
 from pathlib import Path
 
 import ibias_tb as tb
+import measure
 import spice
 
 RAMP = 10e-6
@@ -39,18 +40,21 @@ def run(env):
     for k, end in enumerate(ends):
         lines += [f"meas tran supply{k} avg vsup#branch from={end - WINDOW:.9g} to={end:.9g}",
                   f"meas tran out{k} avg vsink#branch from={end - WINDOW:.9g} to={end:.9g}",
-                  f"let iq = -supply{k}*1e6", f"let io = -out{k}", 'echo "iq_point_ua = $&iq"',
-                  'echo "iout = $&io"']
+                  f"echo \"supply_a = $&supply{k}\"", f"let io = -out{k}", 'echo "iout = $&io"']
     for loop in tb.LOOPS:
         lines += [f"meas tran loop_{loop} avg vrep_{loop}#branch from={ends[0] - WINDOW:.9g} to={ends[0]:.9g}",
                   f"let loop_{loop}_ua = loop_{loop}*1e6", f"echo \"loop_{loop}_ua = $&loop_{loop}_ua\""]
     lines += [".endc", ".end"]
     figures = spice.run_deck(Path(env.folder) / "iq", "\n".join(lines), name="iq",
-                             expect=("iq_point_ua", "iout"))
+                             expect=("supply_a", "iout"))
     tb.check_loops(figures, env.temp, "iq")
     tb.check_alive(figures["iout"][0], tb.FULL_SCALE["high"], "iq at code 63")
+    supplies = figures["supply_a"]
+    if len(supplies) != len(CODES):
+        raise tb.BenchError(f"iq printed {len(supplies)} supply currents, expected {len(CODES)}")
     print(f"trim_code = {trim}")
-    for code, value in zip(CODES, figures["iq_point_ua"]):
+    for code, branch in zip(CODES, supplies):
+        value = measure.supply_draw_ua(branch)
         print(f"note: high range code {code}: {value:.4g} uA from VDD")
         print(f"iq_ua = {value:.6g}")
 

@@ -1,12 +1,9 @@
 import ibias_tb as tb
+import measure
 
 TEMPS = (-40.0, 27.0, 105.0)
 SUPPLIES = (1.62, 1.8, 1.98)
 SINKS = (0.5, 0.9, 1.6)
-
-
-def spread_pct(grid, reference):
-    return (max(grid) - min(grid)) / reference * 100
 
 
 def run(env):
@@ -20,9 +17,9 @@ def run(env):
             for (high, _, volts), current in zip(points, currents):
                 grid["high" if high else "low"][(vdd, volts)] = current
         for name in ("low", "high"):
-            reference = grid[name][(1.8, tb.SINK_VOLTS)]
-            tb.check_alive(reference, tb.FULL_SCALE[name], f"line {name} range at {temp:g} C")
-            spread = spread_pct(list(grid[name].values()), reference)
+            reference = (1.8, tb.SINK_VOLTS)
+            tb.check_alive(grid[name][reference], tb.FULL_SCALE[name], f"line {name} range at {temp:g} C")
+            spread = measure.spread_pct(grid[name], reference)
             worst[name].append(spread)
             print(f"note: {temp:g} C, {name} range: {spread:.4f}% over the sink and supply grid")
 

@@ -139,6 +139,136 @@ def settling_time(t, y, t0, tol=0.01, target=None, target_tol=0.07, tail=0.1):
     return float(t[last] + fraction * (t[last + 1] - t[last]) - t0)
 
 
+# DAC CODES
+
+def code_current(high, code, lsb):
+    """Nominal output of a code, code times the LSB of its range (lsb maps "low" and "high" to A)."""
+    if not isinstance(high, (bool, np.bool_)):
+        raise MeasureError(f"the range must be True (high) or False (low), not {high!r}")
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < 64:
+        raise MeasureError(f"code must be an integer from 0 to 63, not {code!r}")
+    name = "high" if high else "low"
+    try:
+        step = float(lsb[name])
+    except (KeyError, TypeError, ValueError):
+        raise MeasureError(f"lsb {lsb!r} gives no number for the {name} range") from None
+    if not (math.isfinite(step) and step > 0):
+        raise MeasureError(f"the LSB of the {name} range is {step}, not a positive current")
+    return int(code) * step
+
+
+class CodeErrors(NamedTuple):
+    worst_pct: float
+    errors_pct: list
+
+
+def code_errors_pct(probes, currents, lsb):
+    """|error| of each probed (high, code) current against its nominal, in percent, and the worst."""
+    probes = list(probes)
+    currents = _vector(currents, "currents")
+    if not probes:
+        raise MeasureError("no codes were probed")
+    if len(probes) != len(currents):
+        raise MeasureError(f"{len(probes)} codes were probed but {len(currents)} currents were read")
+    errors = []
+    for probe, current in zip(probes, currents):
+        try:
+            high, code = probe
+        except (TypeError, ValueError):
+            raise MeasureError(f"probe {probe!r} is not a pair of range and code") from None
+        if code == 0:
+            raise MeasureError("code 0 has no relative error")
+        errors.append(float(abs(current / code_current(high, code, lsb) - 1) * 100))
+    return CodeErrors(max(errors), errors)
+
+
+# LINE REGULATION
+
+def spread_pct(grid, reference):
+    """(max - min) of a grid of output currents over the one at key reference, in percent."""
+    try:
+        keys = list(grid)
+        values = _vector([grid[key] for key in keys], "grid")
+    except (TypeError, KeyError, IndexError):
+        raise MeasureError(f"grid must map each condition to a current, not {grid!r}") from None
+    if len(values) < 2:
+        raise MeasureError(f"a spread needs at least 2 points, got {len(values)}")
+    if reference not in keys:
+        raise MeasureError(f"the grid has no point {reference!r}")
+    if not np.all(values > 0):
+        raise MeasureError("every current of the grid must be a positive sunk current")
+    return float((values.max() - values.min()) / grid[reference] * 100)
+
+
+# SUPPLY CURRENT
+
+def supply_draw_ua(branch):
+    """Current drawn from a supply in uA, from its source's ngspice branch current in A.
+
+    ngspice counts a source's current positive from its plus node through it, so a supply that
+    delivers current reads negative.
+    """
+    if isinstance(branch, bool) or not isinstance(branch, (int, float, np.floating)) \
+            or not math.isfinite(branch):
+        raise MeasureError(f"supply branch current {branch!r} is not a number")
+    if not branch < 0:
+        raise MeasureError(f"supply branch current is {branch:.4g} A, which is no draw "
+                           "(a supply that delivers current reads negative)")
+    return -float(branch) * 1e6
+
+
+# OUTPUT NOISE
+
+def noise_pa(frequency, density, expected_hz):
+    """An ngspice noise density in A/rtHz, read at frequency (Hz), in pA/rtHz.
+
+    frequency must be expected_hz to 1 ppm, so that a wrong index into the sweep fails.
+    """
+    for label, value in (("frequency", frequency), ("density", density), ("expected_hz", expected_hz)):
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)) \
+                or not math.isfinite(value):
+            raise MeasureError(f"noise {label} {value!r} is not a number")
+    if not expected_hz > 0:
+        raise MeasureError(f"expected_hz must be a positive frequency, not {expected_hz}")
+    if abs(frequency / expected_hz - 1) > 1e-6:
+        raise MeasureError(f"noise read at {frequency:g} Hz, not {expected_hz:g} Hz")
+    if not density > 0:
+        raise MeasureError(f"noise density is {density:.4g} A/rtHz, not a positive density")
+    return float(density) * 1e12
+
+
+# SETTLE ROWS
+
+SETTLE_TOL = 0.01  # band around the final value
+FINAL_WINDOW = 0.07  # final value against the target
+SWITCH_GUARD = 1e-6  # s, margin of a switch's window
+
+
+def settling_to_target(t, y, start, target):
+    """Settling after start into 1% of the final value, which must lie within 7% of target."""
+    return settling_time(t, y, start, tol=SETTLE_TOL, target=target, target_tol=FINAL_WINDOW)
+
+
+def switch_window(t, y, start, hold):
+    """The samples of one pin switch at start, up to the next switch at start + hold.
+
+    The window opens a little before start, so that the switch itself lies inside it, and closes
+    a little before the next switch, whose edge must not enter it.
+    """
+    t, y = _pair(t, y, "t", "y")
+    try:
+        start, hold = float(start), float(hold)
+    except (TypeError, ValueError):
+        raise MeasureError(f"start {start!r} and hold {hold!r} must be numbers") from None
+    if not (math.isfinite(start) and math.isfinite(hold) and hold > 2 * SWITCH_GUARD):
+        raise MeasureError(f"start {start} and hold {hold} do not make a window")
+    opens, closes = start - SWITCH_GUARD, start + hold - SWITCH_GUARD
+    if len(t) == 0 or opens < t[0] or closes > t[-1]:
+        raise MeasureError(f"the window {opens:.6g} to {closes:.6g} s does not lie inside the waveform")
+    keep = (t >= opens) & (t < closes)
+    return t[keep], y[keep]
+
+
 # LOOP MARGIN
 
 def loop_margin_db(freqs, ratio):

@@ -1,8 +1,10 @@
 from pathlib import Path
 
 import ibias_tb as tb
+import measure
 import spice
 
+FREQUENCY = 1e5
 FREQUENCY_INDEX = 10  # dec 10 from 10 kHz puts 100 kHz at index 10
 
 
@@ -26,19 +28,17 @@ def spectrum(env, trim, restore):
                 "noise v(sense) vnoise_in dec 10 10k 1meg",
                 "setplot noise1",
                 f"let in_freq = frequency[{FREQUENCY_INDEX}]",
-                f"let in_pa = onoise_spectrum[{FREQUENCY_INDEX}]*1e12",
-                'echo "noise_freq = $&in_freq"', 'echo "noise_pa = $&in_pa"',
+                f"let in_density = onoise_spectrum[{FREQUENCY_INDEX}]",
+                'echo "noise_freq = $&in_freq"', 'echo "noise_density = $&in_density"',
                 ".endc", ".end"]
         figures = spice.run_deck(Path(env.folder) / name, "\n".join(deck), name=name,
-                                 expect=("iout", "noise_freq", "noise_pa"))
+                                 expect=("iout", "noise_freq", "noise_density"))
         tb.check_loops(figures, env.temp, name, restore)
         # without the body TC the output at -40 or 105 C is several percent off by design
         tolerance = tb.ALIVE_TOLERANCE if restore else tb.UNTRIMMED_TOLERANCE
         tb.check_alive(tb.figure(figures, "iout"), tb.FULL_SCALE["high"], name, tolerance)
-        frequency = tb.figure(figures, "noise_freq")
-        if abs(frequency / 1e5 - 1) > 1e-6:
-            raise tb.BenchError(f"{name}: noise read at {frequency:g} Hz, not 100 kHz")
-        return tb.figure(figures, "noise_pa")
+        return measure.noise_pa(tb.figure(figures, "noise_freq"), tb.figure(figures, "noise_density"),
+                                FREQUENCY)
 
     return tb.guessed(solve, label)
 

@@ -48,11 +48,11 @@ def ramp_time(env, trim, high, code, restore=True):
     t, y = transient(env, label, tb.top(code=code, high_range=high, trim=trim, ramp=RAMP),
                      RAMP_WINDOW, restore)
     if restore:
-        target = code * tb.LSB["high" if high else "low"]
+        target = measure.code_current(high, code, tb.LSB)
     else:
         target, = tb.top_points(env, env.temp, env.vdd, trim, [(high, code, tb.SINK_VOLTS)],
                                 restore=False, label=f"{label}_point")
-    return measure.settling_time(t, y, 0.0, tol=0.01, target=target)
+    return measure.settling_to_target(t, y, 0.0, target)
 
 
 def run(env):
@@ -65,10 +65,11 @@ def run(env):
     print(f"t_ramp_unrestored_us = {ramp_time(env, trim, True, 63, restore=False) * 1e6:.6g}")
 
     t, y = transient(env, "range", range_stimulus(trim), RANGE_START + 2 * RANGE_HOLD)
-    for name, start, target in (("high to low", RANGE_START, tb.FULL_SCALE["low"]),
-                                ("low to high", RANGE_START + RANGE_HOLD, tb.FULL_SCALE["high"])):
-        keep = (t >= start - 1e-6) & (t < start + RANGE_HOLD - 1e-6)
-        seconds = measure.settling_time(t[keep], y[keep], start + tb.EDGE, tol=0.01, target=target)
+    for name, start, high in (("high to low", RANGE_START, False),
+                              ("low to high", RANGE_START + RANGE_HOLD, True)):
+        window = measure.switch_window(t, y, start, RANGE_HOLD)
+        target = measure.code_current(high, 63, tb.LSB)
+        seconds = measure.settling_to_target(*window, start + tb.EDGE, target)
         print(f"note: range switch {name} at code 63: {seconds * 1e6:.1f} us")
         print(f"t_range_us = {seconds * 1e6:.6g}")
 

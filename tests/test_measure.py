@@ -202,6 +202,207 @@ def test_settling_bad_input(t, y, t0):
         measure.settling_time(t, y, t0)
 
 
+# CODE CURRENTS AND ERRORS
+
+LSB = {"low": 2e-6, "high": 16e-6}
+
+
+def test_code_current_takes_the_lsb_of_its_range():
+    assert measure.code_current(True, 63, LSB) == pytest.approx(1.008e-3, rel=1e-12)
+    assert measure.code_current(False, 63, LSB) == pytest.approx(126e-6, rel=1e-12)
+    assert measure.code_current(True, 32, LSB) == pytest.approx(512e-6, rel=1e-12)
+    assert measure.code_current(False, 1, LSB) == pytest.approx(2e-6, rel=1e-12)
+
+
+@pytest.mark.parametrize("high, code, lsb", [
+    ("high", 63, LSB), (1, 63, LSB), (True, 64, LSB), (True, -1, LSB), (True, 63.0, LSB),
+    (True, True, LSB), (True, 63, {"low": 2e-6}), (True, 63, {"low": 2e-6, "high": -16e-6}),
+    (False, 63, {"low": "two", "high": 16e-6}), (False, 63, {"low": math.nan, "high": 16e-6}),
+    (True, 63, None),
+])
+def test_code_current_bad_input(high, code, lsb):
+    with pytest.raises(MeasureError):
+        measure.code_current(high, code, lsb)
+
+
+def test_code_errors_known_answer():
+    result = measure.code_errors_pct([(True, 63), (False, 1)], [1.008e-3 * 1.01, 2e-6 * 0.98], LSB)
+    assert result.errors_pct == pytest.approx([1.0, 2.0], rel=1e-9)
+    assert result.worst_pct == pytest.approx(2.0, rel=1e-9)
+
+
+def test_code_errors_worst_in_both_orders():
+    probes = [(True, 4), (False, 16)]
+    currents = [64e-6 * 1.003, 32e-6 * 0.95]
+    assert measure.code_errors_pct(probes, currents, LSB).worst_pct == pytest.approx(5.0, rel=1e-9)
+    assert measure.code_errors_pct(probes[::-1], currents[::-1], LSB).worst_pct == pytest.approx(5.0, rel=1e-9)
+
+
+def test_code_errors_range_scale_and_sign():
+    assert measure.code_errors_pct([(True, 1)], [16e-6], LSB).worst_pct == pytest.approx(0, abs=1e-9)
+    assert measure.code_errors_pct([(False, 1)], [16e-6], LSB).worst_pct == pytest.approx(700)
+    assert measure.code_errors_pct([(True, 32)], [1.024e-3], LSB).worst_pct == pytest.approx(100)
+    assert measure.code_errors_pct([(True, 63)], [-1.008e-3], LSB).worst_pct == pytest.approx(200)
+
+
+@pytest.mark.parametrize("probes, currents", [
+    ([], []),
+    ([(True, 63), (False, 63)], [1.008e-3]),
+    ([(True, 63)], [1.008e-3, 126e-6]),
+    ([(True, 0)], [1e-9]),
+    ([(True, 63)], [math.nan]),
+    ([(True, 63)], ["full scale"]),
+    ([63], [1.008e-3]),
+    ([("high", 63)], [1.008e-3]),
+])
+def test_code_errors_bad_input(probes, currents):
+    with pytest.raises(MeasureError):
+        measure.code_errors_pct(probes, currents, LSB)
+
+
+# LINE SPREAD
+
+def test_spread_known_answer_over_its_reference():
+    grid = {(1.62, 0.5): 1.000e-3, (1.8, 0.9): 1.002e-3, (1.98, 1.6): 1.005e-3}
+    assert measure.spread_pct(grid, (1.8, 0.9)) == pytest.approx(0.005 / 1.002 * 100, rel=1e-9)
+    assert measure.spread_pct(grid, (1.62, 0.5)) == pytest.approx(0.5, rel=1e-9)
+
+
+def test_spread_extremes_in_both_orders():
+    rising = {(1.62, 0.5): 125.0e-6, (1.8, 0.9): 126.0e-6, (1.98, 1.6): 126.5e-6}
+    falling = {(1.62, 0.5): 126.5e-6, (1.8, 0.9): 126.0e-6, (1.98, 1.6): 125.0e-6}
+    expected = 1.5 / 126 * 100
+    assert measure.spread_pct(rising, (1.8, 0.9)) == pytest.approx(expected, rel=1e-9)
+    assert measure.spread_pct(falling, (1.8, 0.9)) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("grid, reference", [
+    ({}, (1.8, 0.9)),
+    ({(1.8, 0.9): 1e-3}, (1.8, 0.9)),
+    ({(1.62, 0.5): 1e-3, (1.98, 1.6): 1.01e-3}, (1.8, 0.9)),
+    ({(1.8, 0.9): -1e-3, (1.98, 1.6): -1.01e-3}, (1.8, 0.9)),
+    ({(1.8, 0.9): 1e-3, (1.98, 1.6): 0.0}, (1.8, 0.9)),
+    ({(1.8, 0.9): 1e-3, (1.98, 1.6): math.nan}, (1.8, 0.9)),
+    ({(1.8, 0.9): 1e-3, (1.98, 1.6): "open"}, (1.8, 0.9)),
+    ([1e-3, 1.01e-3], (1.8, 0.9)),
+    (None, (1.8, 0.9)),
+])
+def test_spread_bad_input(grid, reference):
+    with pytest.raises(MeasureError):
+        measure.spread_pct(grid, reference)
+
+
+# SUPPLY DRAW
+
+def test_supply_draw_is_the_negated_branch_in_ua():
+    assert measure.supply_draw_ua(-18.3e-6) == pytest.approx(18.3, rel=1e-12)
+    assert measure.supply_draw_ua(-1.2e-3) == pytest.approx(1200, rel=1e-12)
+
+
+@pytest.mark.parametrize("branch", [18.3e-6, 0.0, math.nan, -math.inf, None, "-18.3e-6", True, [-18.3e-6]])
+def test_supply_draw_flipped_sign_or_bad_input(branch):
+    with pytest.raises(MeasureError):
+        measure.supply_draw_ua(branch)
+
+
+# NOISE DENSITY
+
+def test_noise_density_in_pa():
+    assert measure.noise_pa(1e5, 25.91e-12, 1e5) == pytest.approx(25.91, rel=1e-12)
+    assert measure.noise_pa(1e5 * (1 + 5e-7), 2.2e-9, 1e5) == pytest.approx(2200, rel=1e-12)
+
+
+@pytest.mark.parametrize("frequency", [1e5 * (1 + 2e-6), 1e11, 0.1, 100.0, 1e6, 1.2589e5, 0.0, -1e5])
+def test_noise_read_at_another_frequency(frequency):
+    with pytest.raises(MeasureError, match="Hz"):
+        measure.noise_pa(frequency, 25.91e-12, 1e5)
+
+
+@pytest.mark.parametrize("frequency, density, expected_hz", [
+    (1e5, 0.0, 1e5), (1e5, -25.91e-12, 1e5), (1e5, math.nan, 1e5), (1e5, None, 1e5),
+    (1e5, "25.91p", 1e5), (math.nan, 25.91e-12, 1e5), (None, 25.91e-12, 1e5), (1e5, 25.91e-12, 0.0),
+])
+def test_noise_bad_input(frequency, density, expected_hz):
+    with pytest.raises(MeasureError):
+        measure.noise_pa(frequency, density, expected_hz)
+
+
+# SETTLE ROWS
+
+def test_ramp_settles_into_one_percent_of_the_code_current():
+    target = measure.code_current(False, 63, LSB)
+    t, y = exponential(50e-6, 0.0, target, 0.0, 1.5e-3)
+    assert measure.settling_to_target(t, y, 0.0, target) == pytest.approx(50e-6 * math.log(100), rel=2e-3)
+    with pytest.raises(MeasureError, match="target"):
+        measure.settling_to_target(t, y, 0.0, measure.code_current(True, 63, LSB))
+
+
+@pytest.mark.parametrize("scale, settles", [(1.069, True), (1.071, False), (0.931, True), (0.929, False)])
+def test_final_value_window_is_seven_percent(scale, settles):
+    target = measure.code_current(True, 63, LSB)
+    t, y = exponential(50e-6, 0.0, target * scale, 0.0, 1.5e-3)
+    if settles:
+        assert measure.settling_to_target(t, y, 0.0, target) == pytest.approx(50e-6 * math.log(100), rel=2e-3)
+    else:
+        with pytest.raises(MeasureError, match="target"):
+            measure.settling_to_target(t, y, 0.0, target)
+
+
+def range_switches(count=8001):
+    """Code 63 from high to low range at 1 ms and back at 2.5 ms, tau 60 us down and 80 us up."""
+    t = np.linspace(0, 4e-3, count)
+    low, high = 126e-6, 1.008e-3
+    y = np.full(count, high)
+    down = (t >= 1e-3) & (t < 2.5e-3)
+    y[down] = low + (high - low) * np.exp(-(t[down] - 1e-3) / 60e-6)
+    up = t >= 2.5e-3
+    y[up] = high + (low - high) * np.exp(-(t[up] - 2.5e-3) / 80e-6)
+    return t, y
+
+
+def test_switch_window_bounds():
+    t, y = range_switches()
+    window_t, window_y = measure.switch_window(t, y, 1e-3, 1.5e-3)
+    assert 0.999e-3 <= window_t[0] < 1e-3
+    assert 2.498e-3 < window_t[-1] < 2.499e-3
+    assert window_y.min() == pytest.approx(126e-6, rel=1e-6)
+    assert len(window_t) == len(window_y)
+
+
+def test_range_switch_settling_both_ways():
+    t, y = range_switches()
+    edge = 10e-9
+    down = measure.settling_to_target(*measure.switch_window(t, y, 1e-3, 1.5e-3), 1e-3 + edge,
+                                      measure.code_current(False, 63, LSB))
+    up = measure.settling_to_target(*measure.switch_window(t, y, 2.5e-3, 1.5e-3), 2.5e-3 + edge,
+                                    measure.code_current(True, 63, LSB))
+    assert down == pytest.approx(60e-6 * math.log(882 / 1.26) - edge, rel=2e-3)
+    assert up == pytest.approx(80e-6 * math.log(882 / 10.08) - edge, rel=2e-3)
+
+
+def test_a_window_into_the_next_switch_fails():
+    t, y = range_switches()
+    with pytest.raises(MeasureError):
+        measure.settling_to_target(*measure.switch_window(t, y, 1e-3, 1.6e-3), 1e-3,
+                                   measure.code_current(False, 63, LSB))
+
+
+@pytest.mark.parametrize("start, hold", [
+    (2.5e-3, 1.6e-3), (0.0, 1.5e-3), (1e-3, -1.5e-3), (1e-3, 0.0), (math.nan, 1.5e-3), ("start", 1.5e-3),
+])
+def test_switch_window_bad_input(start, hold):
+    t, y = range_switches()
+    with pytest.raises(MeasureError):
+        measure.switch_window(t, y, start, hold)
+
+
+def test_switch_window_garbled_waveform():
+    with pytest.raises(MeasureError):
+        measure.switch_window([0.0, 1e-3, 2e-3], [1e-3, 1e-3], 0.5e-3, 1e-3)
+    with pytest.raises(MeasureError):
+        measure.switch_window([], [], 0.5e-3, 1e-3)
+
+
 # LOOP MARGIN
 
 def test_margin_real():
