@@ -58,7 +58,8 @@ First review
      - serious
      - Every bench checks that its circuit is alive before it reports. iq is the current
        drawn from VDD. Measurement code is tested with flipped signs and scale errors.
-     - tests/, every bench's alive check
+     - tests of ``supply_draw_ua``, ``noise_pa``, ``code_errors_pct``, ``spread_pct`` and the
+       settle windows, every bench's alive check
    * - R7
      - ff_hot, low range, code 1. Off cascodes at VGS = 0 leak 50 to 100 nA into IOUT.
      - serious

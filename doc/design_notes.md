@@ -418,14 +418,39 @@ res_high_po. At the three signoff corners the CI run of commit 20d1707 reads 81.
   two-fault test project: the fault whose bench exited 1 was reported as not caught). The
   fault became the PTAT output drawn as one unit instead of three. With the follower's
   output the same trap returned (see Error and noise model), and the faults are now R3 drawn
-  in res_xhigh_po of the same resistance, which tc reads at 752 to 968 ppm/C over the three
-  corners, and the loop unit's copy into ISUM left out, which the model row catches. Every
-  loop still runs and the trim still reaches full scale at 27 C in both.
+  in res_xhigh_po, which the tc row catches, and the loop unit's copy into ISUM left out,
+  which the model row catches. Every loop still runs and the trim still reaches full scale at
+  27 C in both.
+- **R3 fault at equal resistance.** The first R3 fault drew 14.3 um of res_xhigh_po, which
+  ngspice gives 105.3 kohm at tt and 27 C, 18.9% more than the 88.5 kohm of the schematic's
+  88 um of res_high_po, and tc read 752 to 968 ppm/C over the three corners. A deck of the two
+  kit resistors alone (tt, 27 C, 0.05 to 0.5 V across them) puts equal resistance at 12.03 um,
+  so the fault now draws 12.03 um in the schematic and one 12.03 um segment in the layout
+  script. The layout's two 44 um segments of res_high_po come to 89.5 kohm with their heads.
+  With the patch on commit 02c7794, tc at tt on the extracted core reads 1142.8 ppm/C (trim
+  code 15) and the bench exits 0, and the extraction still matches the schematic in LVS. The
+  other corners were not run.
 - **Settling read a ringing tail.** At ss_cold the trapezoidal rule rang by 0.7% from step to
   step on the low-range output, and settle reported the waveform as still moving. The
   transient benches now integrate with Gear.
 - **Range window.** The range-switch window ended on the next edge, so its last sample
   belonged to the next step. It now closes 1 us before the edge.
+- **Measurement code of the locked rows.** The worst code error of function, the spread of
+  line, the conversions of iq and noise and the targets and windows of settle were written
+  inside each bench and had no tests. They are now functions of benches/measure.py with
+  known-answer tests beside the others. iq and noise print the raw ngspice values (the supply
+  branch current in A, the noise density in A/rtHz) and convert them in Python, so that the
+  sign of a supply draw (negative for i(Vsup)) and the 1e12 scale are tested. At tt on the
+  schematic the five benches printed the same figures on commit c728f6f and on commit 02c7794:
+
+  | Bench | Figures at tt, schematic |
+  |---|---|
+  | function | code_err_pct 0.186328, code_err_unrestored_pct 0.363 |
+  | line | dfs_low_pct 0.256398, 0.230606, 0.246394; dfs_high_pct 0.256601, 0.231798, 0.248111 |
+  | iq | iq_ua 18.4636, 18.4635, 18.4634 |
+  | noise | in_100k_pa 26.0422, in_100k_unrestored_pa 22.6144 |
+  | settle | t_ramp_us 427.369 and 506.175, t_range_us 327.955 and 313.664 |
+
 - **lin cost.** One linearity run took 140 CPU-s, nearly all of it in about 50 Newton
   iterations per code step as the bit drivers flip. Stepping the code in Gray order and
   solving with KLU cut a 16-code sweep from 15.8 to 8.9 CPU-s.
