@@ -56,10 +56,6 @@ typical: netlists layout
 	  grep '^row ' build/typical/$$bench.txt; \
 	done
 
-# each generator's own supply sensitivity at -40 and 105 C, tt
-generators: netlists
-	$(PYTHON) benches/generators.py --process tt --temps=-40,105
-
 test: netlists
 	$(PYTHON) -m pytest -q tests
 
@@ -78,7 +74,7 @@ check: test layout
 
 # RECORDED RUNS OUTSIDE CI
 # Each leaves signoff's spec/table.md and spec/values.csv under build/, and the console output
-# beside them; doc/crossings.md and doc/trim_mismatch.md quote them.
+# beside them; doc/crossings.md, doc/trim_mismatch.md and the design notes quote them.
 CORNER ?= tt
 CROSSINGS := ss_cold,ff_hot_low_supply,ss_rc_low_cold,ss_rc_low_hot,ff_rc_high_cold,ff_rc_high_hot
 comma := ,
@@ -120,6 +116,11 @@ crossings: netlists layout
 	  | tee build/crossings.txt; status=$$?; \
 	$(RECORDS) tc fs --corner $(SHEET_CROSSINGS) --samples 0 $(JOBS) --out build/crossings_ratio \
 	  | tee build/crossings_ratio.txt || status=1; exit $$status
+
+# each generator's own supply sensitivity at -40 and 105 C on the extracted core
+generators: netlists layout
+	$(RECORDS) generators --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/generators \
+	  | tee build/generators.txt
 
 # the datasheet's curves on the extracted core, plotted into doc/ with doc/curves.md
 curves: netlists layout

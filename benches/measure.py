@@ -45,6 +45,31 @@ def box_tc_ppm(temps, currents):
     return float((magnitude.max() - magnitude.min()) / (magnitude.mean() * span) * 1e6)
 
 
+# SUPPLY SENSITIVITY
+
+def supply_sensitivity_pct_per_v(supplies, currents, nominal):
+    """(max - min) of a sourced current over a supply sweep, over its value at the nominal
+    supply and the sweep's span, in %/V. A current that turns back inside the sweep counts
+    its whole excursion, not the end points alone.
+    """
+    supplies, currents = _pair(supplies, currents, "supplies", "currents")
+    if len(supplies) < 2:
+        raise MeasureError(f"a supply sweep needs at least 2 points, got {len(supplies)}")
+    if len(np.unique(supplies)) != len(supplies):
+        raise MeasureError("the sweep repeats a supply")
+    try:
+        nominal = float(nominal)
+    except (TypeError, ValueError):
+        raise MeasureError(f"nominal supply {nominal!r} is not a number") from None
+    at_nominal = np.nonzero(np.isclose(supplies, nominal, rtol=0, atol=1e-9))[0]
+    if len(at_nominal) != 1:
+        raise MeasureError(f"the sweep has no point at the nominal supply {nominal:g} V")
+    if not np.all(currents > 0):
+        raise MeasureError("a current is zero or negative; the source is dead or reversed")
+    span = supplies.max() - supplies.min()
+    return float((currents.max() - currents.min()) / (currents[at_nominal[0]] * span) * 100)
+
+
 # DAC LINEARITY
 
 class Linearity(NamedTuple):

@@ -46,3 +46,29 @@ def test_trim_reach_from_the_trim_law():
     assert low == pytest.approx(69 / 84 - 1)
     assert high == pytest.approx(69 / 53 - 1)
     assert low < tb.UNTRIMMED_BUDGET[0] and high > tb.UNTRIMMED_BUDGET[1]
+
+
+def run_generators(environment):
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "generators.py")], cwd=ROOT,
+                          capture_output=True, text=True, env=environment)
+
+
+def test_generators_on_a_dead_core_fails(tmp_path):
+    environment = signoff_environment(tmp_path)
+    environment["SIGNOFF_NETLIST"] = str(ROOT / "tests" / "cases" / "dead_generators.spice")
+    result = run_generators(environment)
+    assert result.returncode != 0
+    assert "not alive" in result.stderr
+    assert "supply_pct_per_v" not in result.stdout
+
+
+def test_generators_fails_on_an_output_gate_the_netlist_lacks(tmp_path):
+    environment = signoff_environment(tmp_path)
+    cells = (ROOT / "tests" / "cases" / "dead_generators.spice").read_text()
+    stripped = tmp_path / "no_follower_gate.spice"
+    stripped.write_text(cells.replace("rf F VDD 1meg\n", ""))
+    environment["SIGNOFF_NETLIST"] = str(stripped)
+    result = run_generators(environment)
+    assert result.returncode != 0
+    assert "xcore.xptat.f" in result.stderr
+    assert "supply_pct_per_v" not in result.stdout

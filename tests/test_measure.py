@@ -45,6 +45,53 @@ def test_box_tc_bad_input(temps, currents):
         measure.box_tc_ppm(temps, currents)
 
 
+# SUPPLY SENSITIVITY
+
+SUPPLIES = [1.62, 1.71, 1.8, 1.89, 1.98]
+
+
+def test_supply_sensitivity_known():
+    currents = [0.99e-6, 0.995e-6, 1.00e-6, 1.005e-6, 1.01e-6]
+    value = measure.supply_sensitivity_pct_per_v(SUPPLIES, currents, 1.8)
+    assert value == pytest.approx(0.02 / 0.36 * 100, rel=1e-9)
+
+
+def test_supply_sensitivity_both_orders():
+    rising = [0.99e-6, 0.995e-6, 1.00e-6, 1.005e-6, 1.01e-6]
+    expected = measure.supply_sensitivity_pct_per_v(SUPPLIES, rising, 1.8)
+    assert measure.supply_sensitivity_pct_per_v(SUPPLIES, rising[::-1], 1.8) == pytest.approx(expected, rel=1e-12)
+    assert measure.supply_sensitivity_pct_per_v(SUPPLIES[::-1], rising[::-1], 1.8) == \
+        pytest.approx(expected, rel=1e-12)
+
+
+def test_supply_sensitivity_takes_the_whole_excursion():
+    bowed = [1.00e-6, 1.01e-6, 1.02e-6, 1.01e-6, 1.00e-6]
+    value = measure.supply_sensitivity_pct_per_v(SUPPLIES, bowed, 1.8)
+    assert value == pytest.approx(0.02 / 1.02 / 0.36 * 100, rel=1e-9)
+
+
+def test_supply_sensitivity_over_the_nominal_point():
+    currents = [1.0e-6, 2.0e-6, 3.0e-6]
+    assert measure.supply_sensitivity_pct_per_v([1.0, 2.0, 3.0], currents, 1.0) == pytest.approx(100.0)
+    assert measure.supply_sensitivity_pct_per_v([1.0, 2.0, 3.0], currents, 3.0) == pytest.approx(100 / 3)
+
+
+@pytest.mark.parametrize("supplies, currents, nominal", [
+    ([1.62, 1.8, 1.98], [1e-6, 1e-6], 1.8),
+    ([1.8], [1e-6], 1.8),
+    ([1.62, 1.8, 1.98], [1e-6, math.nan, 1e-6], 1.8),
+    ([1.62, 1.8, 1.98], [1e-6, 0.0, 1e-6], 1.8),
+    ([1.62, 1.8, 1.98], [-1e-6, -1.01e-6, -1.02e-6], 1.8),
+    ([1.62, 1.8, 1.8], [1e-6, 1e-6, 1e-6], 1.8),
+    ([1.62, 1.8, 1.98], [1e-6, 1e-6, 1e-6], 1.75),
+    ([1.62, 1.8, 1.98], [1e-6, 1e-6, 1e-6], "high"),
+    ([1.62, 1.8, 1.98], ["a", "b", "c"], 1.8),
+])
+def test_supply_sensitivity_bad_input(supplies, currents, nominal):
+    with pytest.raises(MeasureError):
+        measure.supply_sensitivity_pct_per_v(supplies, currents, nominal)
+
+
 # DNL AND INL
 
 def test_dnl_inl_ideal_with_offset():
