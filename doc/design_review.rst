@@ -160,8 +160,10 @@ comparison of the linearity sweep with the sum of the bit currents.
      - Every matched mirror device has a low-Vt device with the same gate stacked on its
        drain, which holds its VDS between about 0.1 and 0.6 V at any supply. Each
        generator's own output now moves at most 0.8 %/V at -40 and 105 C.
-     - line at every corner; ``make generators`` (supply sweep of each generator, in the
-       design notes)
+     - line at every corner; ``make generators`` outside CI, whose rows supply_ptat,
+       supply_ctat_lin and supply_ctat_nl hold each generator's supply sweep to 1.5 %/V at
+       -40 and 105 C at tt, ss_cold and ff_hot on the extracted core (design notes, Supply
+       sensitivity of each generator)
    * - F3
      - ss_cold, settle. The unrestored note run was held to the window of the trimmed
        target and stopped the bench.

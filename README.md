@@ -113,7 +113,7 @@ Runs too long for CI are make targets whose results are recorded in `doc/`:
 | `make crossing-yield` | the trim search over 20 mismatch samples at ss_rc_low_hot, ff_rc_high_hot and ff_hot_low_supply | `doc/crossing_yield.md` |
 | `make lin-sweep CORNER=tt` | the full code sweep of both ranges | build/lin_sweep.txt |
 | `make mc` | the lin deck over 20 mismatch samples at tt, ss_cold and ff_hot on the schematic, then the linearity model over 10,000 samples per corner and range | `doc/monte_carlo.md` |
-| `make generators` | each generator's output against supply and temperature | `doc/design_notes.md` |
+| `make generators` | the generators bench at tt, ss_cold and ff_hot on the extracted core, each generator's output from 1.62 to 1.98 V at -40 and 105 C | `doc/design_notes.md` |
 | `make curves` | the curves bench at tt, ss_cold and ff_hot on the extracted core, plotted by `doc/plot_curves.py` | `doc/curves.md` and its six plots |
 
 After a whole CI run, `python3 doc/characteristics.py "CI run of commit X"` writes the

@@ -60,7 +60,7 @@ restored from its model card unless an entry says otherwise.
   0.1 and 0.6 V whatever the supply. The lower Vt of the cascode sets the unit's VDS, so no
   bias line is needed. At ss, -40 C and 1.62 V every matched unit keeps at least 0.1 V of VDS
   and the lowest cascode VDS is 0.28 V (MCN2 of the linear CTAT). Each generator's own output
-  now moves less than 0.8 %/V at tt, ss and ff (table below), and the line bench reads at
+  now moves at most 0.9 %/V at tt, ss_cold and ff_hot (table below), and the line bench reads at
   most 0.30% at tt, 0.30% at ss_cold and 0.31% at ff_hot.
 - **Linear CTAT lost in mismatch.** Its output was seven Widlar units sourced through the
   loop pfets minus a copy of the diode MP17 through 1 um pfets and an nfet mirror, about
@@ -130,32 +130,46 @@ restored from its model card unless an entry says otherwise.
 
 ### Supply sensitivity of each generator
 
-Each generator's current into ISUM, swept from 1.62 to 1.98 V with the core at trim code
-10000 (`make generators`, which runs `benches/generators.py` on the schematic netlists), in
-%/V of its own output at 1.8 V. The limit is 1.5 %/V. The ss and ff rows take the
-passives of ss_cold and ff_hot (`--process ss` or `ff`), and the before column is the same
-script on the netlists of the cells before the cascodes.
+The generators bench reads each generator's output through replicas of its output units: the
+PTAT loop unit on KP and the follower copy on F, and one unit of the linear and nonlinear
+CTAT copies on Q and Y. The replica drains sit on a node held at the voltage of ISUM, so each
+replica carries what one output unit gives the trim mirror. The core runs at trim code 10000
+into the DAC bias, with the res_xhigh_po body TC restored. At -40 and 105 C the supply is
+stepped from 1.62 to 1.98 V in 90 mV steps, and the figure is (max - min) of the output over
+its value at 1.8 V, per volt. Every loop is held to its law at each step. Rows supply_ptat,
+supply_ctat_lin and supply_ctat_nl of the recorded runs hold each figure to 1.5 %/V.
 
-| Generator | Corner | Before (%/V) | After (%/V) |
-|---|---|---|---|
-| ptat | tt, -40 C | +8.66 | +0.18 |
-| ptat | tt, 105 C | +5.47 | +0.18 |
-| ptat | ss, -40 C | +8.75 | +0.19 |
-| ptat | ff, 105 C | +5.42 | +0.16 |
-| ctat_lin | tt, -40 C | -24.65 | +0.08 |
-| ctat_lin | tt, 105 C | -37.78 | +0.12 |
-| ctat_lin | ss, -40 C | -24.51 | +0.09 |
-| ctat_lin | ff, 105 C | -37.48 | +0.11 |
-| ctat_nl | tt, -40 C | +50.49 | +0.70 |
-| ctat_nl | tt, 105 C | +29.73 | +0.79 |
-| ctat_nl | ss, -40 C | +52.22 | +0.77 |
-| ctat_nl | ff, 105 C | +28.68 | +0.71 |
+The table comes from `make generators` (`signoff sim benches/records.toml generators --corner
+tt,ss_cold,ff_hot --samples 0 -j 2`) on commit 1204711 of branch generators, with the core
+simulated from Magic's extraction of its layout and the DAC bias from its schematic. At
+ss_cold and ff_hot the devices and resistors are those of the corner, and the temperature
+and supply are the bench's own. Every row is met. Every output is lowest at 1.62 V and
+highest at 1.98 V, so the figure is also the end-to-end slope.
+
+| Generator | Corner | Output at 1.8 V, -40 C (uA) | -40 C (%/V) | Output at 1.8 V, 105 C (uA) | 105 C (%/V) |
+|---|---|---|---|---|---|
+| ptat | tt | 0.6152 | 0.140 | 0.9034 | 0.170 |
+| ptat | ss_cold | 0.5533 | 0.152 | 0.8151 | 0.194 |
+| ptat | ff_hot | 0.7049 | 0.130 | 1.0315 | 0.151 |
+| ctat_lin | tt | 0.8202 | 0.081 | 0.5931 | 0.122 |
+| ctat_lin | ss_cold | 0.7497 | 0.087 | 0.5416 | 0.131 |
+| ctat_lin | ff_hot | 0.9246 | 0.076 | 0.6699 | 0.109 |
+| ctat_nl | tt | 0.7220 | 0.706 | 0.6679 | 0.792 |
+| ctat_nl | ss_cold | 0.6939 | 0.773 | 0.6202 | 0.894 |
+| ctat_nl | ff_hot | 0.7805 | 0.646 | 0.7441 | 0.706 |
+
+The outputs are the generators' whole currents into ISUM. The largest figure is the
+nonlinear CTAT's 0.894 %/V at ss_cold and 105 C. Before the cascodes, an earlier script that
+read each generator through its own ammeter on the schematic gave +8.7 (PTAT), -24.7
+(linear CTAT) and +50.5 %/V (nonlinear CTAT) at tt and -40 C, end to end. The three corners
+took 64 s of wall time with two runs at a time.
 
 ### Mismatch of each generator
 
 Sigma/mean of each generator's own current into ISUM over 40 fixed-seed mismatch samples at
-tt, 27 C and 1.8 V, with every device of the core in mismatch (`benches/generators.py
---samples 40`). The share is the generator's part of the untrimmed IREF spread, its
+tt, 27 C and 1.8 V, with every device of the core in mismatch. These figures come from a
+mismatch mode of the earlier generator script on the schematic, before the PTAT follower was
+drawn. The generators bench has no such mode, and they have not been run again. The share is the generator's part of the untrimmed IREF spread, its
 sigma/mean times its fraction of ISUM.
 
 | Generator | Before (%) | After (%) | Share of IREF after (%) | Share allowed (%) |
