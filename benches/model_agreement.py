@@ -1,3 +1,4 @@
+import json
 import sys
 from pathlib import Path
 
@@ -11,19 +12,28 @@ sys.path.insert(0, str(tb.ROOT))
 import model  # noqa: E402
 from model import ibias as equations  # noqa: E402
 
-# Block fits span the range; the transistors are judged at eight temperatures of their own.
-FIT_TEMPS = (-40.0, 0.0, 27.0, 60.0, 105.0)
-REFERENCE_TEMPS = (-40.0, -20.0, 0.0, 27.0, 40.0, 60.0, 80.0, 105.0)
+# The blocks are fitted at five temperatures and the whole circuit is judged at six others,
+# two of them beyond the fit at each end of the range.
+FIT_TEMPS = (-30.0, 0.0, 60.0, 95.0, 27.0)
+REFERENCE_TEMPS = (-40.0, -15.0, 15.0, 45.0, 80.0, 105.0)
 MID_CODE = 32
+FULL_CODE = 63
 SUPPLY_SPAN = (1.62, 1.98)
 SINK_SPAN = (0.5, 1.6)
 GM_STEP = 1e-3
 NOISE_FREQUENCY = 1e5
 
-# Each generator's output unit is a pfet of 8/8 under a low-Vt cascode of 8/4, both gates on
-# one net. A replica copies one unit, so the model counts units from the design. The PTAT
-# output is one loop unit on KP and one copy of the follower on F, and the model takes the
-# two replicas together as its whole PTAT current.
+# Each generator's output units carry their own share of ISUM. In the block run every
+# generator's output units leave ISUM for a node of their own, held at the trim input's voltage.
+# Gate net of each generator's output units in Magic's flat core
+OUTPUT_GATES = {"kp": "ptat", "xptat_f": "ptat", "xctat_lin_q": "ctat_lin", "xctat_nl_y": "ctat_nl"}
+# Instance of each generator in the schematic core
+GENERATOR_INSTANCES = {"xptat": "ptat", "xctat_lin": "ctat_lin", "xctat_nl": "ctat_nl"}
+GENERATORS = ("ptat", "ctat_lin", "ctat_nl")
+
+# A replica of one output unit (a pfet of 8/8 under a low-Vt cascode of 8/4) on each gate net
+# counts the units that the design gives each generator: the PTAT output is one loop unit on
+# KP and one follower copy on F, the CTAT outputs four units each.
 # Net of each replica's gate: (drawn core, flat; schematic, hierarchical)
 UNIT_GATES = {
     "ptat_loop": ("xcore.kp", "xcore.kp"),
@@ -31,22 +41,22 @@ UNIT_GATES = {
     "ctat_lin": ("xcore.xctat_lin_q", "xcore.xctat_lin.q"),
     "ctat_nl": ("xcore.xctat_nl_y", "xcore.xctat_nl.y"),
 }
-GENERATOR_REPLICAS = {"ptat": ("ptat_loop", "ptat_follower"), "ctat_lin": ("ctat_lin",), "ctat_nl": ("ctat_nl",)}
-DIODE_UNITS = {"ptat": 1, "ctat_lin": equations.CTAT_LIN_DIODE_UNITS, "ctat_nl": equations.CTAT_NL_DIODE_UNITS}
-OUTPUT_GATES = {flat.split(".", 1)[1] for flat, _ in UNIT_GATES.values()}  # as the flat core names them
-AMMETER = "v.xcore.visum"
+OUTPUT_UNITS = {"ptat": {"ptat_loop": 1, "ptat_follower": 1}, "ctat_lin": {"ctat_lin": 4},
+                "ctat_nl": {"ctat_nl": 4}}
 
 
 # NETLIST
 
-def split_isum(text):
-    """Put a 0 V ammeter between the generator outputs and the trim mirror's input.
+def split_outputs(text, drive):
+    """Give each generator's output units a node of their own and drive the trim input ideally.
 
-    In Magic's flat core the generators' pfet cascodes land on isum and the trim's nfets take
-    it; in the schematic the trim leaf's ISUM pin is moved.
+    In Magic's flat core the generators' pfet cascodes land on isum, and in the schematic the
+    generator leaves' ISUM pins do. Inside ibias_core each output node is held at the trim
+    input's voltage through a 0 V ammeter (Visum_<generator>), and drive amperes flow into isum.
+    Returns the text and the number of flat output units moved.
     """
     lines = text.splitlines()
-    inside, moved, flat, end = False, [], None, None
+    inside, end, moved, found = False, None, 0, set()
     for index, line in enumerate(lines):
         words = line.split()
         if not words:
@@ -63,24 +73,28 @@ def split_isum(text):
         if head.startswith("x") and len(words) > 5 and "pfet" in words[5].lower():
             terminals = [word.lower() for word in words[1:4]]
             if "isum" in (terminals[0], terminals[2]):
-                if terminals[1] not in OUTPUT_GATES:
+                generator = OUTPUT_GATES.get(terminals[1])
+                if generator is None:
                     raise tb.BenchError(f"a pfet on isum has its gate on {terminals[1]}, not on a generator")
-                words = [("isum_gen" if index_word in (1, 3) and word.lower() == "isum" else word)
-                         for index_word, word in enumerate(words)]
+                words = [f"isum_{generator}" if position in (1, 3) and word.lower() == "isum" else word
+                         for position, word in enumerate(words)]
                 lines[index] = " ".join(words)
-                moved.append(index)
-                flat = True
-        elif head == "xtrim" and len(words) > 4 and words[3].lower() == "isum":
-            words[3] = "isum_trim"
+                moved += 1
+                found.add(generator)
+        elif head in GENERATOR_INSTANCES and len(words) > 3 and words[3].lower() == "isum":
+            generator = GENERATOR_INSTANCES[head]
+            words[3] = f"isum_{generator}"
             lines[index] = " ".join(words)
-            flat = False
+            found.add(generator)
     if end is None:
         raise tb.BenchError("the netlist holds no ibias_core subcircuit")
-    if flat is None:
-        raise tb.BenchError("no generator output or trim input lies on isum in ibias_core")
-    ammeter = "Visum isum_gen isum 0" if flat else "Visum isum isum_trim 0"
-    lines.insert(end, ammeter)
-    return "\n".join(lines) + "\n", len(moved)
+    missing = [generator for generator in GENERATORS if generator not in found]
+    if missing:
+        raise tb.BenchError(f"no output of {', '.join(missing)} lies on isum in ibias_core")
+    lines[end:end] = ["Eisum_hold isum_hold VSS isum VSS 1",
+                      *[f"Visum_{generator} isum_{generator} isum_hold 0" for generator in GENERATORS],
+                      f"Iisum_drive VDD isum dc {drive:.9g}"]
+    return "\n".join(lines) + "\n", moved
 
 
 def unit_gates(netlist_text):
@@ -118,6 +132,12 @@ def dac_unit(name, gate, cascode, sink):
             f"V{name}_sink {name}_s 0 dc {sink:g}\nR{name}_sink {name}_s {name}_d {tb.SINK_OHMS:g}\n")
 
 
+def code_pins(code, high_range):
+    text = "".join(tb.static_pin(source, f"D{5 - k}", (code >> (5 - k)) & 1)
+                   for k, source in enumerate(tb.CODE_SOURCES))
+    return text + tb.static_pin("vrng", "RNG", high_range)
+
+
 # BLOCK SIMULATIONS
 # Each run steps temperature by alterparam and reset, which keep the netlist and undo every
 # alter, so the runs alter sources only after their last reset.
@@ -138,48 +158,77 @@ def per_step(figures, names, count, label):
     return [{name: [figures[name][k]] for name in names} for k in range(count)]
 
 
-def core_blocks(env, trim, gates):
-    """The core into the DAC bias, with a replica of each generator unit and a DAC unit.
+def echo(names):
+    return [f'echo "{name} = $&{name}"' for name in names]
 
-    Every fit temperature runs first; 27 C comes last, where the sink and supply then move.
+
+def core_blocks(env, trim):
+    """The generators into held nodes and the trim mirror on an ideal ISUM, over FIT_TEMPS.
+
+    The ideal ISUM is the design's share for 4 uA at the bench's trim code, and IREF flows
+    into the DAC bias. 27 C comes last, where the supply then moves.
     """
-    temps = [temp for temp in FIT_TEMPS if temp != tb.TRIM_TEMP] + [tb.TRIM_TEMP]
-    cells, moved = split_isum(tb.cells(env, TEMP_PARAM))
-    names = ["isum", "iref", "unit", *[f"rep_{replica}" for replica in gates]]
-    body = [f"let isum = i({AMMETER})", "let iref = i(viref)", "let unit = -i(vunit_sink)",
-            *[f"let rep_{replica} = i(vrep_{replica}_out)" for replica in gates],
-            *[f'echo "{name} = $&{name}"' for name in names], tb.loop_lines()]
-    lines = ["* model: core blocks", tb.header(env, tb.TRIM_TEMP, env.vdd),
-             f".param {TEMP_PARAM} = {tb.TRIM_TEMP:g}", cells, tb.includes(top=False),
-             tb.core(trim=trim, load="bias"), generator_replicas(gates),
-             dac_unit("unit", "VBN", "VBC", tb.SINK_VOLTS), ".control",
-             *temperature_steps(temps, body),
-             "let vbn = v(vbn)", "let vbc = v(vbc)", 'echo "vbn = $&vbn"', 'echo "vbc = $&vbc"']
-    for volts in SINK_SPAN:
-        lines += [f"alter vunit_sink dc = {volts:g}", "op", "let unit_sink = -i(vunit_sink)",
-                  'echo "unit_sink = $&unit_sink"']
-    lines.append(f"alter vunit_sink dc = {tb.SINK_VOLTS:g}")
+    drive = tb.IREF_TARGET / equations.trim_ratio(trim)
+    cells, moved = split_outputs(tb.cells(env, TEMP_PARAM), drive)
+    gates = unit_gates(Path(env.netlist).read_text())
+    outputs = [f"out_{generator}" for generator in GENERATORS]
+    replicas = [f"rep_{replica}" for replica in gates]
+    body = [*[f"let out_{generator} = i(v.xcore.visum_{generator})" for generator in GENERATORS],
+            "let trim_out = i(viref)", *[f"let rep_{replica} = i(vrep_{replica}_out)" for replica in gates],
+            *echo(outputs + ["trim_out"] + replicas), tb.loop_lines()]
+    lines = ["* model: generators into held outputs, trim mirror on an ideal ISUM",
+             tb.header(env, tb.TRIM_TEMP, env.vdd), f".param {TEMP_PARAM} = {tb.TRIM_TEMP:g}", cells,
+             tb.includes(top=False), tb.core(trim=trim, load="bias"), generator_replicas(gates), ".control",
+             *temperature_steps(FIT_TEMPS, body)]
     for volts in SUPPLY_SPAN:
-        lines += [f"alter vsup dc = {volts:g}", "op", "let iref_supply = i(viref)",
-                  'echo "iref_supply = $&iref_supply"']
+        lines += [f"alter vsup dc = {volts:g}", "op",
+                  f"let supply_sum = {' + '.join(f'i(v.xcore.visum_{generator})' for generator in GENERATORS)}",
+                  "let supply_trim = i(viref)", *echo(["supply_sum", "supply_trim"])]
     lines += [".endc", ".end"]
     figures = spice.run_deck(Path(env.folder) / "core_blocks", "\n".join(lines), name="core_blocks",
-                             expect=("isum", "vbn", "vbc", "unit_sink", "iref_supply"))
+                             expect=("trim_out", "supply_sum", "supply_trim"))
     loops = [f"loop_{loop}_ua" for loop in tb.LOOPS]
-    steps = per_step(figures, names + loops, len(temps), "core blocks")
-    for temp, step in zip(temps, steps):
+    steps = per_step(figures, outputs + ["trim_out"] + replicas + loops, len(FIT_TEMPS), "core blocks")
+    for temp, step in zip(FIT_TEMPS, steps):
         tb.check_loops(step, temp, f"core blocks at {temp:g} C")
-    if len(figures["unit_sink"]) != 2 or len(figures["iref_supply"]) != 2:
-        raise tb.BenchError("core blocks: the sink and supply steps did not all print")
-    return temps, steps, figures, moved
+        total = sum(tb.figure(step, name) for name in outputs)
+        tb.check_alive(total * equations.trim_ratio(trim), tb.IREF_TARGET, f"generators at {temp:g} C",
+                       tb.UNTRIMMED_TOLERANCE)
+    for name in ("supply_sum", "supply_trim"):
+        if len(figures[name]) != len(SUPPLY_SPAN):
+            raise tb.BenchError(f"core blocks: {name} printed {len(figures[name])} times, not {len(SUPPLY_SPAN)}")
+    return drive, steps, figures, moved
+
+
+def bias_blocks(env):
+    """The DAC bias and one DAC unit on an ideal IREF of 4 uA, over FIT_TEMPS, then the sink
+    moves at 27 C, and VBN and VBC are taken at the corner's own temperature."""
+    body = ["let unit = -i(vunit_sink)", *echo(["unit"])]
+    lines = ["* model: DAC bias and one unit on an ideal IREF", tb.header(env, tb.TRIM_TEMP, env.vdd),
+             f".param {TEMP_PARAM} = {tb.TRIM_TEMP:g}", tb.cells(env, TEMP_PARAM), tb.supply(),
+             f"Iiref_drive VDD IREF dc {tb.IREF_TARGET:.9g}", "xbias VDD 0 IREF VBN VBC ibias_dac_bias",
+             dac_unit("unit", "VBN", "VBC", tb.SINK_VOLTS), ".control", *temperature_steps(FIT_TEMPS, body)]
+    for volts in SINK_SPAN:
+        lines += [f"alter vunit_sink dc = {volts:g}", "op", "let unit_sink = -i(vunit_sink)", *echo(["unit_sink"])]
+    lines += temperature_steps([env.temp], ["let vbn = v(vbn)", "let vbc = v(vbc)", *echo(["vbn", "vbc"])])
+    lines += [".endc", ".end"]
+    figures = spice.run_deck(Path(env.folder) / "bias_blocks", "\n".join(lines), name="bias_blocks",
+                             expect=("unit", "unit_sink", "vbn", "vbc"))
+    units = per_step(figures, ["unit"], len(FIT_TEMPS), "bias blocks")
+    if len(figures["unit_sink"]) != len(SINK_SPAN):
+        raise tb.BenchError("bias blocks: the sink steps did not all print")
+    for temp, step in zip(FIT_TEMPS, units):
+        tb.check_alive(tb.figure(step, "unit"), tb.IREF_TARGET / equations.BIAS_DIODE_UNITS,
+                       f"DAC unit at {temp:g} C", tb.UNTRIMMED_TOLERANCE)
+    return [tb.figure(step, "unit") for step in units], figures
 
 
 def unit_block(env, vbn, vbc):
-    """One DAC unit alone at 27 C: its transconductance and its own noise at 100 kHz.
+    """One DAC unit alone at the corner's temperature: its transconductance and its own noise.
 
     A single-point noise analysis leaves its spectrum as the current plot, one value long.
     """
-    lines = ["* model: DAC unit alone", tb.header(env, tb.TRIM_TEMP, env.vdd, klu=False),
+    lines = ["* model: DAC unit alone", tb.header(env, env.temp, env.vdd, klu=False),
              f"Vgate gate 0 dc {vbn:.9g}", f"Vcascode cascode 0 dc {vbc:.9g}",
              dac_unit("unit", "gate", "cascode", tb.SINK_VOLTS),
              "Hsense sense 0 vunit_sink 1", "Vnoise_in noise_in 0 dc 0 ac 1", "Rnoise_in noise_in 0 1meg",
@@ -195,79 +244,111 @@ def unit_block(env, vbn, vbc):
     return (tb.figure(figures, "unit_up") - unit) / GM_STEP, tb.figure(figures, "unit_noise")
 
 
+def vbn_block(env, trim):
+    """Noise of VBN at 100 kHz at the corner's temperature: the trimmed core into the DAC bias,
+    with the array at full scale as its load and its output held at the sink voltage."""
+    def solve(guess):
+        name = "vbn_noise" if guess else "vbn_noise_fresh"
+        deck = ["* model: the core's noise on VBN, the array as its load",
+                tb.header(env, env.temp, env.vdd, klu=False), tb.cells(env, env.temp, noise=True),
+                tb.includes(top=False), tb.core(trim=trim, load="bias", guess=guess),
+                "xdac VDD 0 IOUT VBN VBC D5 D4 D3 D2 D1 D0 RNG ibias_dac", code_pins(FULL_CODE, True),
+                f"Vhold IOUT 0 dc {tb.SINK_VOLTS:g}", "Vnoise_in noise_in 0 dc 0 ac 1", "Rnoise_in noise_in 0 1meg",
+                ".control", "op", "let held = -i(vhold)", 'echo "held = $&held"', tb.loop_lines(),
+                tb.guess_control("xcore.") if guess else "",
+                f"noise v(vbn) vnoise_in lin 1 {NOISE_FREQUENCY:g} {NOISE_FREQUENCY:g}",
+                "let vbn_noise = onoise_spectrum", 'echo "vbn_noise = $&vbn_noise"',
+                ".endc", ".end"]
+        figures = spice.run_deck(Path(env.folder) / name, "\n".join(deck), name=name,
+                                 expect=("held", "vbn_noise"))
+        tb.check_loops(figures, env.temp, name)
+        tb.check_alive(tb.figure(figures, "held"), tb.FULL_SCALE["high"], name)
+        return tb.figure(figures, "vbn_noise")
+
+    return tb.guessed(solve, "vbn_noise")
+
+
+def unit_shares(outputs, replicas):
+    """Each generator's replicas, times the output units that the design gives it, over its output."""
+    shares = {}
+    for generator, units in OUTPUT_UNITS.items():
+        try:
+            counted = sum(count * float(replicas[replica]) for replica, count in units.items())
+            output = float(outputs[generator])
+        except KeyError as error:
+            raise tb.BenchError(f"no current for {error.args[0]}") from None
+        except (TypeError, ValueError):
+            raise tb.BenchError(f"the {generator} currents are garbled") from None
+        if not (np.isfinite(counted) and np.isfinite(output) and output > 0 and counted > 0):
+            raise tb.BenchError(f"{generator}: output {output:g} A against replicas of {counted:g} A")
+        shares[generator] = counted / output
+    return shares
+
+
 def blocks(env, trim):
-    gates = unit_gates(Path(env.netlist).read_text())
-    temps, steps, figures, moved = core_blocks(env, trim, gates)
-    print(f"note: {moved} generator output units found on ISUM")
-    table = {name: [] for name in ("ptat", "ctat_lin", "ctat_nl", "trim_gain", "unit_gain")}
-    for temp, step in zip(temps, steps):
-        isum, iref, unit = (tb.figure(step, name) for name in ("isum", "iref", "unit"))
-        tb.check_alive(iref, tb.IREF_TARGET, f"model core block at {temp:g} C", tb.UNTRIMMED_TOLERANCE)
-        for generator, replicas in GENERATOR_REPLICAS.items():
-            current = sum(tb.figure(step, f"rep_{replica}") for replica in replicas)
-            table[generator].append(current * DIODE_UNITS[generator])
-        table["trim_gain"].append(iref / (isum * equations.trim_ratio(trim)))
-        table["unit_gain"].append(unit / (iref / equations.BIAS_DIODE_UNITS))
+    drive, steps, figures, moved = core_blocks(env, trim)
+    print(f"note: {moved} generator output units moved off ISUM")
+    units, bias = bias_blocks(env)
+    table = {"temps": list(FIT_TEMPS),
+             **{generator: [tb.figure(step, f"out_{generator}") for step in steps] for generator in GENERATORS},
+             "trim_code": trim, "trim_input": drive, "trim_output": [tb.figure(step, "trim_out") for step in steps],
+             "unit_input": tb.IREF_TARGET, "unit": units}
 
-    counted = sum(equations.WEIGHTS[generator] * table[generator][-1] for generator in GENERATOR_REPLICAS)
-    share = counted / tb.figure(steps[-1], "isum")
-    print(f"note: replicas as the model counts them over ISUM at 27 C: {share:.6f}")
+    last = steps[FIT_TEMPS.index(tb.TRIM_TEMP)]
+    shares = unit_shares({generator: tb.figure(last, f"out_{generator}") for generator in GENERATORS},
+                         {replica: tb.figure(last, f"rep_{replica}") for replica in UNIT_GATES})
 
-    unit, iref = tb.figure(steps[-1], "unit"), tb.figure(steps[-1], "iref")
-    low, high = figures["unit_sink"]
-    conductance = (high - low) / (SINK_SPAN[1] - SINK_SPAN[0]) / unit
-    supply_low, supply_high = figures["iref_supply"]
-    sensitivity = (supply_high - supply_low) / (SUPPLY_SPAN[1] - SUPPLY_SPAN[0]) / iref
-    gm, noise = unit_block(env, tb.figure(figures, "vbn"), tb.figure(figures, "vbc"))
-    arrays = {name: np.array(values) for name, values in table.items()}
-    return {"temps": np.array(temps), **arrays, "unit_output_conductance": conductance,
-            "supply_sensitivity": sensitivity, "vdd": env.vdd, "unit_gm": gm, "unit_noise_a": noise}
+    unit = units[FIT_TEMPS.index(tb.TRIM_TEMP)]
+    low, high = bias["unit_sink"]
+    table["unit_output_conductance"] = (high - low) / (SINK_SPAN[1] - SINK_SPAN[0]) / unit
+    supply_low, supply_high = figures["supply_sum"]
+    trim_low, trim_high = figures["supply_trim"]
+    table["supply_sensitivity"] = (np.log(supply_high / supply_low) + np.log(trim_high / trim_low)) / \
+        (SUPPLY_SPAN[1] - SUPPLY_SPAN[0])
+    table["vdd"] = env.vdd
+    table["unit_gm"], table["unit_noise_a"] = unit_block(env, tb.figure(bias, "vbn"), tb.figure(bias, "vbc"))
+    table["vbn_noise_v"] = vbn_block(env, trim)
+    return table, shares
 
 
 # TRANSISTORS
 
 def whole_circuit(env, trim):
-    """IOUT at mid-code over temperature, then at 27 C full scale, output noise and VBN's noise.
+    """IOUT at mid-code at REFERENCE_TEMPS, then full scale and its noise at the corner's temperature.
 
-    The body noise generators carry no DC, so one netlist serves every step. The noise runs
-    apart from the temperatures, because ngspice runs no noise analysis with KLU. Its analyses
-    start from the loops of the full-scale point.
+    The noise runs apart from the temperatures, because ngspice runs no noise analysis with KLU.
+    Its analysis starts from the loops of the full-scale point.
     """
-    temps = [temp for temp in REFERENCE_TEMPS if temp != tb.TRIM_TEMP] + [tb.TRIM_TEMP]
     body = [f"let iout_mid = {tb.iout_expression()}", 'echo "iout_mid = $&iout_mid"', tb.loop_lines()]
-
-    def netlist(code, klu, guess):
-        return [tb.header(env, tb.TRIM_TEMP, env.vdd, klu=klu), f".param {TEMP_PARAM} = {tb.TRIM_TEMP:g}",
-                tb.cells(env, TEMP_PARAM, noise=True), tb.includes(), tb.top(code=code, trim=trim, guess=guess)]
-
-    deck = ["* model: whole circuit over temperature", *netlist(MID_CODE, True, False),
-            ".control", *temperature_steps(temps, body), ".endc", ".end"]
+    deck = ["* model: whole circuit over temperature", tb.header(env, tb.TRIM_TEMP, env.vdd),
+            f".param {TEMP_PARAM} = {tb.TRIM_TEMP:g}", tb.cells(env, TEMP_PARAM), tb.includes(),
+            tb.top(code=MID_CODE, trim=trim), ".control", *temperature_steps(REFERENCE_TEMPS, body), ".endc", ".end"]
     figures = spice.run_deck(Path(env.folder) / "whole", "\n".join(deck), name="whole", expect=("iout_mid",))
     loops = [f"loop_{loop}_ua" for loop in tb.LOOPS]
-    steps = per_step(figures, ["iout_mid", *loops], len(temps), "whole circuit")
-    for temp, step in zip(temps, steps):
+    steps = per_step(figures, ["iout_mid", *loops], len(REFERENCE_TEMPS), "whole circuit")
+    for temp, step in zip(REFERENCE_TEMPS, steps):
         tb.check_loops(step, temp, f"whole circuit at {temp:g} C")
+        tb.check_alive(tb.figure(step, "iout_mid"), MID_CODE * tb.LSB["high"], f"whole circuit at {temp:g} C")
 
     def full_scale(guess):
         name = "whole_noise" if guess else "whole_noise_fresh"
-        deck = ["* model: whole circuit at full scale and its noise", *netlist(63, False, guess),
+        deck = ["* model: whole circuit at full scale and its noise", tb.header(env, env.temp, env.vdd, klu=False),
+                tb.cells(env, env.temp, noise=True), tb.includes(), tb.top(code=FULL_CODE, trim=trim, guess=guess),
                 "Hsense sense 0 vsink 1", "Vnoise_in noise_in 0 dc 0 ac 1", "Rnoise_in noise_in 0 1meg",
                 ".control", "op", f"let iout_full = {tb.iout_expression()}", 'echo "iout_full = $&iout_full"',
                 tb.loop_lines(), tb.guess_control("xdut.xcore.") if guess else "",
                 f"noise v(sense) vnoise_in lin 1 {NOISE_FREQUENCY:g} {NOISE_FREQUENCY:g}",
                 "let out_noise = onoise_spectrum", 'echo "out_noise = $&out_noise"',
-                f"noise v(xdut.vbn) vnoise_in lin 1 {NOISE_FREQUENCY:g} {NOISE_FREQUENCY:g}",
-                "let vbn_noise = onoise_spectrum", 'echo "vbn_noise = $&vbn_noise"',
                 ".endc", ".end"]
         figures = spice.run_deck(Path(env.folder) / name, "\n".join(deck), name=name,
-                                 expect=("iout_full", "out_noise", "vbn_noise"))
-        tb.check_loops(figures, tb.TRIM_TEMP, "whole circuit at full scale")
+                                 expect=("iout_full", "out_noise"))
+        tb.check_loops(figures, env.temp, name)
+        tb.check_alive(tb.figure(figures, "iout_full"), tb.FULL_SCALE["high"], name)
         return figures
 
     figures = tb.guessed(full_scale, "whole circuit at full scale")
-    by_temp = {temp: tb.figure(step, "iout_mid") for temp, step in zip(temps, steps)}
-    return ([by_temp[temp] for temp in REFERENCE_TEMPS],
-            {name: tb.figure(figures, name) for name in ("iout_full", "out_noise", "vbn_noise")})
+    return ([tb.figure(step, "iout_mid") for step in steps],
+            {name: tb.figure(figures, name) for name in ("iout_full", "out_noise")})
 
 
 # AGREEMENT
@@ -281,32 +362,40 @@ def worst_error_pct(modelled, simulated):
     return float(np.max(np.abs(modelled / simulated - 1)) * 100)
 
 
+def mid_code_curve(parameters, trim, temps=REFERENCE_TEMPS):
+    return [equations.iout(temp, MID_CODE, True, trim, parameters) for temp in temps]
+
+
 def run(env):
     trim = tb.trim(env)
-    table = blocks(env, trim)
-    simulated, whole = whole_circuit(env, trim)
-    table["vbn_noise_v"] = whole["vbn_noise"]
+    table, shares = blocks(env, trim)
+    Path(env.folder, "model_blocks.json").write_text(json.dumps(table, indent=1) + "\n")
     parameters_path = Path(env.folder) / "model_parameters.json"
     model.save(model.fit(table), parameters_path)
     parameters = model.load(parameters_path)
+    modelled = mid_code_curve(parameters, trim)
+    full_model = equations.iout(env.temp, FULL_CODE, True, trim, parameters)
+    noise_model = equations.output_noise(FULL_CODE, True, parameters)
+    own_trim = equations.trim_search(tb.FULL_SCALE["high"], tb.TRIM_TEMP, parameters)
 
-    tb.check_alive(simulated[REFERENCE_TEMPS.index(tb.TRIM_TEMP)], MID_CODE * tb.LSB["high"],
-                   "model reference at 27 C")
-    modelled = [model.iout(temp, MID_CODE, True, trim, parameters) for temp in REFERENCE_TEMPS]
+    simulated, whole = whole_circuit(env, trim)
     for temp, mine, theirs in zip(REFERENCE_TEMPS, modelled, simulated):
         print(f"note: {temp:g} C: model {mine * 1e6:.4f} uA, transistors {theirs * 1e6:.4f} uA, "
               f"{(mine / theirs - 1) * 100:+.3f}%")
-    full_model = model.iout(tb.TRIM_TEMP, 63, True, trim, parameters)
-    noise_model = model.output_noise(63, True, parameters)
-    own_trim = model.trim_search(tb.FULL_SCALE["high"], tb.TRIM_TEMP, parameters)
-    print(f"trim_code = {trim}")
+    for generator, share in shares.items():
+        print(f"note: {generator} output over its design units at 27 C: {share:.6f}")
     print(f"note: model trim search at 27 C gives code {own_trim}, the transistors {trim}")
+    print(f"trim_code = {trim}")
+    print(f"trim_gain = {parameters.trim_gain_27:.6g}")
+    print(f"unit_gain = {parameters.unit_gain_27:.6g}")
+    print(f"output_units_err_pct = {max(abs(share - 1) for share in shares.values()) * 100:.6g}")
     print(f"model_tc_ppm = {measure.box_tc_ppm(REFERENCE_TEMPS, modelled):.6g}")
     print(f"transistor_tc_ppm = {measure.box_tc_ppm(REFERENCE_TEMPS, simulated):.6g}")
     print(f"model_fs_high_ua = {full_model * 1e6:.6g}")
     print(f"transistor_fs_high_ua = {whole['iout_full'] * 1e6:.6g}")
     print(f"model_noise_pa = {noise_model * 1e12:.6g}")
     print(f"transistor_noise_pa = {whole['out_noise'] * 1e12:.6g}")
+    print(f"noise_err_pct = {worst_error_pct([noise_model], [whole['out_noise']]):.6g}")
     print(f"err_pct = {worst_error_pct(modelled, simulated):.6g}")
 
 

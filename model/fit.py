@@ -1,8 +1,10 @@
 import json
+import math
 from pathlib import Path
 
 import numpy as np
 
+from . import ibias
 from .ibias import T_TRIM, ModelError, Parameters, high_po_ratio, kelvin_ratio
 
 
@@ -41,25 +43,46 @@ def ctat_nl_shape(temps):
     return kelvin_ratio(np.asarray(temps, dtype=float))
 
 
+def _drive(blocks, name):
+    value = blocks[name]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not (math.isfinite(value) and value > 0):
+        raise ModelError(f"{name} = {value!r} is not a positive current")
+    return float(value)
+
+
+def gains(blocks):
+    """Each mirror's output over its design share of its ideal input, at every block temperature.
+
+    The design constants enter here and again in the model, so a wrong constant cancels at the
+    fitted code; the gain window in the model is what catches it.
+    """
+    trim = np.asarray(blocks["trim_output"], dtype=float) / (
+        _drive(blocks, "trim_input") * ibias.trim_ratio(blocks["trim_code"]))
+    unit = np.asarray(blocks["unit"], dtype=float) / (_drive(blocks, "unit_input") / ibias.BIAS_DIODE_UNITS)
+    return trim, unit
+
+
 def fit(blocks):
     """Parameters from the block tables of one corner.
 
-    blocks holds per-temperature lists (temps, ptat, ctat_lin, ctat_nl, trim_gain, unit_gain)
-    and the scalars unit_output_conductance, supply_sensitivity, vdd, unit_noise_a, unit_gm
-    and vbn_noise_v.
+    blocks holds per-temperature lists (temps, ptat, ctat_lin, ctat_nl, trim_output, unit), the
+    ideal drives trim_input (ISUM) and unit_input (IREF), the trim_code of the trim block, and
+    the scalars unit_output_conductance, supply_sensitivity, vdd, unit_noise_a, unit_gm and
+    vbn_noise_v.
     """
     try:
         temps = blocks["temps"]
         ptat = polynomial_about_trim(temps, blocks["ptat"] / ptat_shape(temps), 2, "ptat")
         lin = polynomial_about_trim(temps, blocks["ctat_lin"] / ctat_lin_shape(temps), 2, "ctat_lin")
         nl = polynomial_about_trim(temps, blocks["ctat_nl"] / ctat_nl_shape(temps), 2, "ctat_nl")
-        trim = polynomial_about_trim(temps, blocks["trim_gain"], 1, "trim_gain")
-        unit = polynomial_about_trim(temps, blocks["unit_gain"], 1, "unit_gain")
+        trim_gains, unit_gains = gains(blocks)
+        trim = polynomial_about_trim(temps, trim_gains, 1, "trim_gain")
+        unit = polynomial_about_trim(temps, unit_gains, 1, "unit_gain")
         scalars = {name: blocks[name] for name in ("unit_output_conductance", "supply_sensitivity", "vdd",
                                                     "unit_noise_a", "unit_gm", "vbn_noise_v")}
     except KeyError as error:
         raise ModelError(f"block table {error.args[0]} is missing") from None
-    except TypeError as error:
+    except (TypeError, ValueError) as error:
         raise ModelError(f"block tables are garbled: {error}") from None
     return Parameters.from_dict({
         "ptat_27": ptat[0], "ptat_c1": ptat[1], "ptat_c2": ptat[2],

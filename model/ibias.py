@@ -1,6 +1,8 @@
 import math
 from dataclasses import dataclass, fields
 
+import numpy as np
+
 T_TRIM = 27.0
 KELVIN = 273.15
 SINK_VOLTS = 0.9
@@ -10,23 +12,18 @@ HIGH_PO_TC = (0.514e-3, 1.22e-6)
 TNOM = 25.0
 
 # DESIGN RATIOS
-# ISUM = a*I_PTAT + I_CTAT1 + c*I_CTAT2, the CTAT terms in currents of their four-unit diodes
-PTAT_WEIGHT = 1  # a: the whole output, a loop unit (I_L) and a follower copy (I_x)
-CTAT_LIN_OUTPUT_UNITS = 4  # four copies on the four-unit Q diode, so weight 1
-CTAT_LIN_DIODE_UNITS = 4
-CTAT_NL_OUTPUT_UNITS = 4  # c = 1: four copies on the four-unit Y diode
-CTAT_NL_DIODE_UNITS = 4
+# ISUM is the sum of the three generator outputs; a trim code takes 33/68 x (53 + code)/18 of it
 TRIM_INPUT_UNITS = 68  # nfet diode taking ISUM
 TRIM_MIRROR_UNITS = 33  # nfet copy into the pfet diode
 TRIM_DIODE_UNITS = 18
 TRIM_FIXED_UNITS = 53  # pfet outputs always on, plus one per code step of 1/68
 BIAS_DIODE_UNITS = 2
 RANGE_UNITS = {"low": 1, "high": 8}  # units of bit 0 in each range
-WEIGHTS = {
-    "ptat": PTAT_WEIGHT,
-    "ctat_lin": CTAT_LIN_OUTPUT_UNITS / CTAT_LIN_DIODE_UNITS,
-    "ctat_nl": CTAT_NL_OUTPUT_UNITS / CTAT_NL_DIODE_UNITS,
-}
+
+# A fitted mirror gain is used only within this window around its design value of 1. The block
+# runs put both gains within 0.1% of 1 at every corner, so a gain beyond the window stands for a
+# unit count that the transistors and the model do not share, and the model must then miss.
+GAIN_WINDOW = 0.015
 
 
 class ModelError(ValueError):
@@ -36,18 +33,18 @@ class ModelError(ValueError):
 @dataclass(frozen=True)
 class Parameters:
     """Fitted at one corner from block simulations; currents in A, temperatures in C."""
-    ptat_27: float  # whole PTAT output, I_L + I_x
+    ptat_27: float  # PTAT output into ISUM, I_L + I_x
     ptat_c1: float  # per C, beyond T/R
     ptat_c2: float
-    ctat_lin_27: float  # Q branch current
+    ctat_lin_27: float  # linear CTAT output into ISUM, four units on Q
     ctat_lin_c1: float
     ctat_lin_c2: float
-    ctat_nl_27: float  # Y branch current
+    ctat_nl_27: float  # nonlinear CTAT output into ISUM, four units on Y
     ctat_nl_c1: float
     ctat_nl_c2: float
-    trim_gain_27: float  # IREF over its design share of ISUM
+    trim_gain_27: float  # IREF over its design share of an ideal ISUM
     trim_gain_slope: float
-    unit_gain_27: float  # a DAC unit over IREF/2
+    unit_gain_27: float  # a DAC unit over half of an ideal IREF
     unit_gain_slope: float
     unit_output_conductance: float  # (dI/dV)/I of a unit at the sink, per V
     supply_sensitivity: float  # (dIREF/dVDD)/IREF, per V
@@ -112,9 +109,13 @@ def ctat_nl_current(temp, p):
 
 
 def isum(temp, p):
-    return (WEIGHTS["ptat"] * ptat_current(temp, p)
-            + WEIGHTS["ctat_lin"] * ctat_lin_current(temp, p)
-            + WEIGHTS["ctat_nl"] * ctat_nl_current(temp, p))
+    return ptat_current(temp, p) + ctat_lin_current(temp, p) + ctat_nl_current(temp, p)
+
+
+# MIRROR GAINS
+
+def held_gain(gain):
+    return np.clip(gain, 1 - GAIN_WINDOW, 1 + GAIN_WINDOW)
 
 
 # TRIM MIRROR
@@ -126,7 +127,7 @@ def trim_ratio(code):
 
 
 def trim_gain(temp, p):
-    return p.trim_gain_27 * (1 + p.trim_gain_slope * (temp - T_TRIM))
+    return held_gain(p.trim_gain_27 * (1 + p.trim_gain_slope * (temp - T_TRIM)))
 
 
 def iref(temp, trim, p, vdd=None):
@@ -143,7 +144,7 @@ def dac_units(code, high_range):
 
 
 def unit_gain(temp, p):
-    return p.unit_gain_27 * (1 + p.unit_gain_slope * (temp - T_TRIM))
+    return held_gain(p.unit_gain_27 * (1 + p.unit_gain_slope * (temp - T_TRIM)))
 
 
 def iout(temp, code, high_range, trim, p, vdd=None, sink=SINK_VOLTS):

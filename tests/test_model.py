@@ -11,7 +11,7 @@ from conftest import ROOT
 sys.path.insert(0, str(ROOT))
 import model  # noqa: E402
 from model import ibias as eq  # noqa: E402
-from model.fit import fit, load, save  # noqa: E402
+from model.fit import fit, gains, load, save  # noqa: E402
 
 import model_agreement  # noqa: E402
 import ibias_tb as tb  # noqa: E402
@@ -54,14 +54,17 @@ def test_trim_units_follow_the_schematic():
 
 
 def test_output_units_follow_the_schematic():
+    units = model_agreement.OUTPUT_UNITS
     ptat = (ROOT / "cells" / "ibias_ptat.sch").read_text()
     for name in ("MPO", "MCPO", "MFO", "MCFO"):
         assert len(re.findall(rf"name={name}\n", ptat)) == 1, name
-    nonlinear = (ROOT / "cells" / "ibias_ctat_nl.sch").read_text()
-    assert re.findall(r"name=MPO\[(\d+):0\]", nonlinear) == [str(eq.CTAT_NL_OUTPUT_UNITS - 1)]
+    assert units["ptat"] == {"ptat_loop": 1, "ptat_follower": 1}
+    for generator in ("ctat_lin", "ctat_nl"):
+        text = (ROOT / "cells" / f"ibias_{generator}.sch").read_text()
+        assert re.findall(r"name=MPO\[(\d+):0\]", text) == [str(units[generator][generator] - 1)], generator
 
 
-def test_isum_weights_follow_the_design():
+def test_isum_is_the_sum_of_the_outputs():
     p = parameters()
     assert eq.isum(27.0, p) == pytest.approx(1e-7 + 8e-7 + 4e-7)
     doubled = parameters(ptat_27=2e-7)
@@ -109,6 +112,20 @@ def test_noise_adds_own_in_power_and_shared_in_amplitude():
     assert eq.output_noise(63, True, parameters(unit_noise_a=0.0)) == pytest.approx(504 * 2e-5 * 1e-9)
 
 
+def test_gains_are_held_to_their_window():
+    inside = parameters(trim_gain_27=1.004, unit_gain_27=0.997)
+    assert eq.trim_gain(27.0, inside) == pytest.approx(1.004)
+    assert eq.unit_gain(27.0, inside) == pytest.approx(0.997)
+    outside = parameters(trim_gain_27=1.05, unit_gain_27=0.95)
+    assert eq.trim_gain(27.0, outside) == pytest.approx(1 + eq.GAIN_WINDOW)
+    assert eq.unit_gain(27.0, outside) == pytest.approx(1 - eq.GAIN_WINDOW)
+    sloped = parameters(trim_gain_slope=1e-3)
+    assert eq.trim_gain(32.0, sloped) == pytest.approx(1.005)
+    assert eq.trim_gain(105.0, sloped) == pytest.approx(1 + eq.GAIN_WINDOW)
+    assert eq.trim_gain(-40.0, sloped) == pytest.approx(1 - eq.GAIN_WINDOW)
+    assert 0.005 < eq.GAIN_WINDOW < 0.04
+
+
 def test_model_trim_search_matches_brute_force():
     p = parameters()
     target = eq.iout(27.0, 63, True, 20, p) * 1.003
@@ -118,10 +135,11 @@ def test_model_trim_search_matches_brute_force():
 
 # FIT
 
-def blocks_from(p):
+def blocks_from(p, trim=17, drive=2.2e-6):
     return {"temps": TEMPS, "ptat": eq.ptat_current(TEMPS, p), "ctat_lin": eq.ctat_lin_current(TEMPS, p),
-            "ctat_nl": eq.ctat_nl_current(TEMPS, p), "trim_gain": eq.trim_gain(TEMPS, p),
-            "unit_gain": eq.unit_gain(TEMPS, p), "unit_output_conductance": 1e-3, "supply_sensitivity": 5e-3,
+            "ctat_nl": eq.ctat_nl_current(TEMPS, p), "trim_code": trim, "trim_input": drive,
+            "trim_output": drive * eq.trim_ratio(trim) * eq.trim_gain(TEMPS, p), "unit_input": 4e-6,
+            "unit": 2e-6 * eq.unit_gain(TEMPS, p), "unit_output_conductance": 1e-3, "supply_sensitivity": 5e-3,
             "vdd": 1.8, "unit_noise_a": 1e-12, "unit_gm": 2e-5, "vbn_noise_v": 1e-9}
 
 
@@ -145,6 +163,21 @@ def test_fit_rejects_too_few_or_dead_points():
     del without["unit_gm"]
     with pytest.raises(eq.ModelError, match="unit_gm"):
         fit(without)
+    for name, value in (("trim_input", 0.0), ("unit_input", "4u"), ("trim_input", True)):
+        with pytest.raises(eq.ModelError, match=name):
+            fit({**blocks, name: value})
+    with pytest.raises(eq.ModelError, match="trim code"):
+        fit({**blocks, "trim_code": 17.0})
+    with pytest.raises(eq.ModelError, match="unit_gain"):
+        fit({**blocks, "unit": blocks["unit"][:3]})
+
+
+def test_gains_come_from_the_ideal_drives():
+    blocks = {**blocks_from(parameters()), "trim_output": 2.2e-6 * 33 / 68 * 70 / 18 * np.full(5, 1.002),
+              "unit": np.full(5, 1.99e-6)}
+    trim, unit = gains(blocks)
+    assert trim == pytest.approx(np.full(5, 1.002))
+    assert unit == pytest.approx(np.full(5, 0.995))
 
 
 # PARAMETER FILE
@@ -176,32 +209,45 @@ def test_parameter_file_missing_or_garbled_fails(tmp_path):
 
 # BENCH HELPERS
 
-def test_isum_ammeter_on_the_flat_core(cases):
-    text, moved = model_agreement.split_isum((cases / "isum_flat.spice").read_text())
+HOLD = ["Eisum_hold isum_hold VSS isum VSS 1", "Visum_ptat isum_ptat isum_hold 0",
+        "Visum_ctat_lin isum_ctat_lin isum_hold 0", "Visum_ctat_nl isum_ctat_nl isum_hold 0",
+        "Iisum_drive VDD isum dc 2.18181818e-06"]
+
+
+def test_outputs_split_on_the_flat_core(cases):
+    text, moved = model_agreement.split_outputs((cases / "isum_flat.spice").read_text(), 24e-6 / 11)
     assert moved == 4
     lines = text.splitlines()
-    assert "Visum isum_gen isum 0" in lines
-    assert lines.index("Visum isum_gen isum 0") == len(lines) - 2
-    assert any(line.startswith("X4 net_1 isum ") for line in lines)
-    assert any(line.startswith("X1 isum_gen kp ") for line in lines)
-    assert any(line.startswith("X2 xctat_lin_xo xctat_lin_q isum_gen ") for line in lines)
-    assert any(line.startswith("X7 xptat_xfo xptat_f isum_gen ") for line in lines)
+    assert lines[-6:-1] == HOLD and lines[-1] == ".ends"
+    assert any(line.startswith("X1 isum_ptat kp ptat_xo ") for line in lines)
+    assert any(line.startswith("X7 xptat_xfo xptat_f isum_ptat ") for line in lines)
+    assert any(line.startswith("X2 xctat_lin_xo xctat_lin_q isum_ctat_lin ") for line in lines)
+    assert any(line.startswith("X3 isum_ctat_nl xctat_nl_y xctat_nl_xo ") for line in lines)
+    assert any(line.startswith("X4 net_1 isum xtrim_ngate ") for line in lines)
+    assert any(line.startswith("X5 xtrim_ngate isum VSS ") for line in lines)
     assert any(line.startswith("X8 VDD xptat_f VDD ") for line in lines)
 
 
-def test_isum_ammeter_on_the_schematic_core():
-    text, moved = model_agreement.split_isum(tb.CORE_SPICE.read_text())
+def test_outputs_split_on_the_schematic_core():
+    text, moved = model_agreement.split_outputs(tb.CORE_SPICE.read_text(), 24e-6 / 11)
     assert moved == 0
-    assert "xtrim VDD VSS isum_trim IREF T4 T3 T2 T1 T0 ibias_trim" in text
-    assert "Visum isum isum_trim 0" in text
+    for instance, generator, tail in (("xptat", "ptat", "KP SP ibias_ptat"),
+                                      ("xctat_lin", "ctat_lin", "KL SL ibias_ctat_lin"),
+                                      ("xctat_nl", "ctat_nl", "KN SN ibias_ctat_nl")):
+        assert f"{instance} VDD VSS isum_{generator} {tail}" in text
+    assert "xtrim VDD VSS ISUM IREF T4 T3 T2 T1 T0 ibias_trim" in text
+    lines = text.splitlines()
+    assert lines[lines.index(".ends ibias_core") - 5:lines.index(".ends ibias_core")] == HOLD
 
 
-def test_isum_ammeter_refuses_a_stray_pfet_or_no_core(cases):
-    text = (cases / "isum_flat.spice").read_text().replace("X3 isum xctat_nl_y", "X3 isum stray")
+def test_outputs_split_refuses_a_stray_pfet_a_lost_generator_or_no_core(cases):
+    flat = (cases / "isum_flat.spice").read_text()
     with pytest.raises(tb.BenchError, match="stray"):
-        model_agreement.split_isum(text)
+        model_agreement.split_outputs(flat.replace("X3 isum xctat_nl_y", "X3 isum stray"), 2e-6)
+    with pytest.raises(tb.BenchError, match="ctat_nl"):
+        model_agreement.split_outputs(flat.replace("X3 isum xctat_nl_y", "X3 other xctat_nl_y"), 2e-6)
     with pytest.raises(tb.BenchError, match="no ibias_core"):
-        model_agreement.split_isum("* nothing\n")
+        model_agreement.split_outputs("* nothing\n", 2e-6)
 
 
 LEAVES = """
@@ -223,7 +269,7 @@ def test_unit_gates_on_the_schematic_and_the_flat_core(cases):
                      "ctat_lin": "xcore.xctat_lin.q", "ctat_nl": "xcore.xctat_nl.y"}
     gates = model_agreement.unit_gates((cases / "isum_flat.spice").read_text())
     assert gates["ptat_follower"] == "xcore.xptat_f"
-    assert set(model_agreement.GENERATOR_REPLICAS["ptat"]) == {"ptat_loop", "ptat_follower"}
+    assert set(model_agreement.OUTPUT_UNITS["ptat"]) == {"ptat_loop", "ptat_follower"}
 
 
 def test_unit_gates_fail_without_the_follower(cases):
@@ -242,3 +288,64 @@ def test_worst_error_in_both_orders():
         model_agreement.worst_error_pct([1.0], [1.0, 2.0])
     with pytest.raises(tb.BenchError):
         model_agreement.worst_error_pct([1.0, 1.0], [1.0, 0.0])
+
+
+def test_unit_shares_count_the_design_units():
+    outputs = {"ptat": 0.75e-6, "ctat_lin": 0.72e-6, "ctat_nl": 0.70e-6}
+    replicas = {"ptat_loop": 0.10e-6, "ptat_follower": 0.65e-6, "ctat_lin": 0.18e-6, "ctat_nl": 0.175e-6}
+    shares = model_agreement.unit_shares(outputs, replicas)
+    assert shares == pytest.approx({"ptat": 1.0, "ctat_lin": 1.0, "ctat_nl": 1.0})
+
+    # the loop unit's copy left out of the PTAT output
+    shares = model_agreement.unit_shares({**outputs, "ptat": 0.65e-6}, replicas)
+    assert shares["ptat"] == pytest.approx(0.75 / 0.65)
+    shares = model_agreement.unit_shares({**outputs, "ctat_nl": 0.525e-6}, replicas)
+    assert shares["ctat_nl"] == pytest.approx(4 / 3) and shares["ctat_lin"] == pytest.approx(1.0)
+
+
+def test_unit_shares_refuse_missing_or_garbled_currents():
+    outputs = {"ptat": 0.75e-6, "ctat_lin": 0.72e-6, "ctat_nl": 0.70e-6}
+    replicas = {"ptat_loop": 0.10e-6, "ptat_follower": 0.65e-6, "ctat_lin": 0.18e-6, "ctat_nl": 0.175e-6}
+    with pytest.raises(tb.BenchError, match="ptat_follower"):
+        model_agreement.unit_shares(outputs, {k: v for k, v in replicas.items() if k != "ptat_follower"})
+    with pytest.raises(tb.BenchError, match="ctat_lin"):
+        model_agreement.unit_shares({**outputs, "ctat_lin": "dead"}, replicas)
+    with pytest.raises(tb.BenchError, match="ctat_nl"):
+        model_agreement.unit_shares({**outputs, "ctat_nl": 0.0}, replicas)
+
+
+# MODEL AGAINST A RECORDED RUN
+# Block tables and the whole circuit's mid-code curve from one run of the model bench at tt
+
+def recorded(cases):
+    case = json.loads((cases / "model_tt.json").read_text())
+    return case["blocks"], case["transistors"]["temps"], case["transistors"]["iout_mid"]
+
+
+def error_pct(blocks, temps, simulated):
+    modelled = model_agreement.mid_code_curve(fit(blocks), blocks["trim_code"], temps)
+    return model_agreement.worst_error_pct(modelled, simulated)
+
+
+def test_recorded_run_agrees(cases):
+    blocks, temps, simulated = recorded(cases)
+    assert tuple(temps) == model_agreement.REFERENCE_TEMPS
+    assert not set(temps) & set(blocks["temps"])
+    assert error_pct(blocks, temps, simulated) < 0.3
+
+
+@pytest.mark.parametrize("scale", [0.95, 1.05])
+@pytest.mark.parametrize("name", ["ptat", "ctat_lin", "ctat_nl", "trim_output", "trim_input", "unit", "unit_input"])
+def test_five_percent_on_a_block_figure_fails_the_row(cases, name, scale):
+    blocks, temps, simulated = recorded(cases)
+    moved = {**blocks, name: (np.asarray(blocks[name]) * scale).tolist()}
+    assert error_pct(moved, temps, simulated) > 1
+
+
+@pytest.mark.parametrize("scale", [0.95, 1.05])
+@pytest.mark.parametrize("constant", ["TRIM_INPUT_UNITS", "TRIM_MIRROR_UNITS", "TRIM_DIODE_UNITS",
+                                      "TRIM_FIXED_UNITS", "BIAS_DIODE_UNITS"])
+def test_five_percent_on_a_design_constant_fails_the_row(cases, monkeypatch, constant, scale):
+    blocks, temps, simulated = recorded(cases)
+    monkeypatch.setattr(eq, constant, getattr(eq, constant) * scale)
+    assert error_pct(blocks, temps, simulated) > 1
