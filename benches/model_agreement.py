@@ -384,6 +384,10 @@ def run(env):
               f"{(mine / theirs - 1) * 100:+.3f}%")
     for generator, share in shares.items():
         print(f"note: {generator} output over its design units at 27 C: {share:.6f}")
+    for name, gain in (("trim", parameters.trim_gain_27), ("unit", parameters.unit_gain_27)):
+        if abs(gain - 1) > equations.GAIN_WINDOW:
+            print(f"note: the {name} gain of {gain:.5f} lies outside 1 +- {equations.GAIN_WINDOW:g}, "
+                  f"so the model holds it at {float(equations.held_gain(gain)):.5f}")
     print(f"note: model trim search at 27 C gives code {own_trim}, the transistors {trim}")
     print(f"trim_code = {trim}")
     print(f"trim_gain = {parameters.trim_gain_27:.6g}")
