@@ -13,7 +13,7 @@ import model  # noqa: E402
 from model import ibias as equations  # noqa: E402
 
 # The blocks are fitted at five temperatures and the whole circuit is judged at six others,
-# two of them beyond the fit at each end of the range.
+# one of them 10 C beyond the fit at each end of the range.
 FIT_TEMPS = (-30.0, 0.0, 60.0, 95.0, 27.0)
 REFERENCE_TEMPS = (-40.0, -15.0, 15.0, 45.0, 80.0, 105.0)
 MID_CODE = 32
@@ -23,8 +23,7 @@ SINK_SPAN = (0.5, 1.6)
 GM_STEP = 1e-3
 NOISE_FREQUENCY = 1e5
 
-# Each generator's output units carry their own share of ISUM. In the block run every
-# generator's output units leave ISUM for a node of their own, held at the trim input's voltage.
+# In the core block run each generator's output units leave ISUM for a node of their own.
 # Gate net of each generator's output units in Magic's flat core
 OUTPUT_GATES = {"kp": "ptat", "xptat_f": "ptat", "xctat_lin_q": "ctat_lin", "xctat_nl_y": "ctat_nl"}
 # Instance of each generator in the schematic core

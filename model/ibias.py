@@ -12,7 +12,7 @@ HIGH_PO_TC = (0.514e-3, 1.22e-6)
 TNOM = 25.0
 
 # DESIGN RATIOS
-# ISUM is the sum of the three generator outputs; a trim code takes 33/68 x (53 + code)/18 of it
+# ISUM is the sum of the three generator outputs, and a trim code passes 33/68 x (53 + code)/18 of it
 TRIM_INPUT_UNITS = 68  # nfet diode taking ISUM
 TRIM_MIRROR_UNITS = 33  # nfet copy into the pfet diode
 TRIM_DIODE_UNITS = 18

@@ -419,8 +419,8 @@ res_high_po. At the three signoff corners the CI run of commit 20d1707 reads 81.
   fault became the PTAT output drawn as one unit instead of three. With the follower's
   output the same trap returned (see Error and noise model), and the faults are now R3 drawn
   in res_xhigh_po of the same resistance, which tc reads at 752 to 968 ppm/C over the three
-  corners, and the loop unit's copy into ISUM left out, which the model row catches. Every
-  loop still runs and the trim still reaches full scale at 27 C in both.
+  corners, and the trim mirror drawn with 34 units, which the trim takes back at 27 C and the
+  model row catches (see Error and noise model). Every loop still runs and the trim still reaches full scale at 27 C in both.
 - **Settling read a ringing tail.** At ss_cold the trapezoidal rule rang by 0.7% from step to
   step on the low-range output, and settle reported the waveform as still moving. The
   transient benches now integrate with Gear.
@@ -481,43 +481,70 @@ res_high_po. At the three signoff corners the CI run of commit 20d1707 reads 81.
 
 `model/` holds the model of the IP's output current and noise, `model/ibias.py` its
 equations and `model/fit.py` the fit of its parameters. The bench `model`
-(`benches/model_agreement.py`) makes the parameters at each corner from block simulations of
-the extracted core and the DAC bias, then holds the model against the whole circuit.
+(`benches/model_agreement.py`) fits the parameters at each corner from block runs with ideal
+drive, then simulates the whole circuit apart and holds the model against it. The model reads
+no figure of the whole-circuit runs. It takes only the trim code that the bench's own trim
+search found on the whole circuit, because the IP is trimmed that way.
 
-- **Generator currents.** The three generators sum on ISUM inside the drawn core, so each one's
-  current is read through an exact replica of one of its output units (a pfet of 8/8 under a
-  low-Vt cascode of 8/4), hung on the unit's gate net with its drain held at ISUM. The PTAT
-  output takes two, one on KP (the loop unit) and one on the follower's gate F
-  (`xptat_f`), and the others hang on `xctat_lin_q` and `xctat_nl_y`. The model counts the
-  units from the design: ISUM = I_PTAT + I_CTAT1 + I_CTAT2, where I_PTAT is the whole PTAT
-  output and I_CTAT1 and I_CTAT2 are the currents of the four-unit Q and Y diodes. On the
-  extracted core at tt the replicas add up to the current in a 0 V ammeter placed between
-  the generators and the trim input to within 2e-6.
-- **Laws.** I_PTAT goes as T/R_high_po(T) times a quadratic, I_CTAT1 as a quadratic over
-  R_high_po(T), and I_CTAT2 as T times a quadratic, each about 27 C and fitted at -40, 0, 27,
-  60 and 105 C. With the PTAT output on res_xhigh_po, a straight line beyond T/R left the PTAT
-  fit 0.5% out and a plain quadratic left the curvature term 0.5% out, which put the model
-  0.41% off the transistors at 80 C (tt).
-- **Trim and DAC.** The trim ratio is 33/68 x (53 + code)/18, which is 11/6 at code 15. The
-  mirror's own gain (IREF over that share of ISUM, read through the ammeter) is 1.0001 at tt,
-  and a DAC unit beside the array gives 1.0005 times IREF/2. Output conductance and supply
-  sensitivity come from the same run at 27 C, and the noise from one unit alone (its own
-  drain noise and gm) and from VBN with the array as its load.
-- **Agreement.** The worst error over eight temperatures at code 32, high range, after trim
-  is 0.17% at tt, 0.20% at ss_cold and 0.14% at ff_hot (CI run of commit 20d1707, extracted
-  core). The model puts the box TC at 79.3, 118.1 and 115.8 ppm/C against 82.0, 117.3 and
-  117.6 from the transistors, and the noise at 100 kHz at 25.6, 25.1 and 26.8 pA/rtHz against
-  25.9, 25.7 and 27.0.
-- **Fault.** With the loop unit's copy into ISUM left out, the model, which still counts it
-  through its replica on KP, reads 8.8 to 9.6% off at the three corners and the row fails,
-  while every loop runs (`signoff run signoff/ibias.toml --only faults`, run on the working
-  tree with the patches of tests/faults/ before they were committed). A first fault that left the follower's copy out
-  took 85% of the PTAT output away, so the trim could not reach the target and the benches
-  stopped at their alive checks, which signoff does not count as a catch.
-- **Cost.** One run at tt took about 195 CPU-s, of which the trim search on the whole circuit
-  took 78 s and the whole circuit over eight temperatures 68 s. Temperature is stepped inside
-  one ngspice run with `alterparam` and `reset`, which gave the same currents to the last digit
-  as one run per temperature.
+| Block run | Drive | Parameters |
+|---|---|---|
+| core blocks | the core with each generator's output units moved to a node of their own, held at the trim input's voltage through a 0 V ammeter; an ideal ISUM of 4 uA over the trim ratio at the bench's code; IREF into the DAC bias | each generator's output and the trim gain at -30, 0, 27, 60 and 95 C, supply sensitivity at 27 C |
+| bias blocks | an ideal IREF of 4 uA into the DAC bias, with one DAC unit on VBN and VBC | unit gain at the same temperatures, a unit's output conductance at 27 C, VBN and VBC at the corner's temperature |
+| unit block | VBN and VBC held at those values | a unit's gm and its own drain noise at 100 kHz, at the corner's temperature |
+| VBN noise | the trimmed core into the DAC bias, with the array at code 63, high range, as its load and IOUT held at 0.9 V | noise of VBN at 100 kHz, at the corner's temperature |
+
+- **Equations.** ISUM = I_PTAT + I_CTAT1 + I_CTAT2, each the whole output of its generator.
+  I_PTAT goes as T/R_high_po(T) times a quadratic, I_CTAT1 as a quadratic over R_high_po(T),
+  and I_CTAT2 as T times a quadratic, each about 27 C. IREF is ISUM times
+  33/68 x (53 + code)/18 times the trim gain, a unit carries IREF/2 times the unit gain, and
+  IOUT is the number of units on. The noise adds each unit's own noise in power and the noise
+  of VBN, through gm, in amplitude.
+- **Gain window.** Both gains are 1 by design. The fitted gains lie within 0.06% of 1 at every
+  corner. A design constant (68, 33, 18, 53 or the two diode units) enters a fitted gain and
+  the model alike, so a wrong one would cancel at the bench's trim code. The model therefore
+  uses a fitted gain only within 1.5% of 1 and holds it at the edge of that window beyond it.
+- **Judged points.** The whole circuit is judged at code 32, high range, at -40, -15, 15, 45, 80
+  and 105 C, none of which the fit uses. Full scale and `.noise` are taken at the corner's own
+  temperature, as the noise row takes them.
+- **Unit count.** A replica of one output unit on each gate net (KP and F for the PTAT output,
+  Q and Y for the two CTAT outputs), counted in the design's units, is held against each
+  generator's measured output. The figure `output_units_err_pct` gates nothing. It reads 18.9%
+  with the PTAT loop unit's copy left out (tt, see Fault), and at most 0.0003% on the design.
+
+Figures from `signoff sim signoff/ibias.toml model --corner C --samples 0` on the extracted
+core, commit 3773137:
+
+| Corner | err_pct | Worst point | TC, model / transistors | Noise, model / transistors | noise_err_pct | Trim gain | Unit gain |
+|---|---|---|---|---|---|---|---|
+| tt | 0.182 | -0.182% at 105 C | 82.4 / 80.7 ppm/C | 25.59 / 25.91 pA/rtHz | 1.22 | 1.00003 | 1.00046 |
+| ss_cold | 0.222 | -0.222% at 105 C | 133.8 / 117.3 ppm/C | 24.88 / 25.46 pA/rtHz | 2.27 | 0.99979 | 1.00042 |
+| ff_hot | 0.136 | -0.136% at 105 C | 120.2 / 117.8 ppm/C | 28.37 / 28.70 pA/rtHz | 1.14 | 1.00025 | 1.00052 |
+
+The worst point lies 10 C beyond the fit at every corner. The TC is the box TC over the six
+judged temperatures, so it differs from the tc row's.
+
+- **Sensitivity.** On the block tables and the whole circuit's curve recorded at tt
+  (`tests/cases/model_tt.json`), 5% on any one generator's output moves err_pct to 1.7 to
+  2.3%, 5% on the trim or unit gain (its output or its ideal drive) to 1.5 to 1.7%, and 5% on
+  any trim constant or on the diode's unit count to 2.4 to 3.8%. With the laws taken out (no T,
+  no R(T)) err_pct is 0.33%, because the quadratics alone still follow the generators within
+  the range, so the row does not test the laws themselves.
+- **Fault.** The trim mirror drawn with 34 mirror units (tests/faults/trim_mirror_unit_added.patch)
+  raises IREF by 3%. The trim search takes it back two codes lower, and the trimmed full scale
+  stays within 0.5% of 1.008 mA at each corner's temperature (the other benches were not run
+  under it). The fitted trim gain is 1.030, the model holds it at 1.015, and err_pct reads
+  1.69, 1.71 and 1.66% at tt, ss_cold and ff_hot (model bench on that patch over commit
+  3773137, extracted core).
+  The earlier fault, the PTAT loop unit's copy into ISUM left out, is no longer caught by this
+  row. The block run measures the generator's real output, so the model follows the
+  transistors (err_pct 0.18% at tt, model bench on that patch over commit 0db1852) and only
+  the unit count figure and the TC (330 ppm/C over the judged points) move. model_noise read
+  1.0 to 2.4% under either fault.
+- **Cost.** The bench took 71, 70 and 72 s from its first to its last file at tt, ss_cold and
+  ff_hot, and 76, 73 and 78 s under the fault, 440 s in all. Each `signoff sim` took 94 to
+  99 CPU-s with the core's extraction, 579 CPU-s for the six. Of a run, the trim search takes
+  17 to 25 s, the whole circuit over six temperatures about 20 s and each of the two noise
+  runs about 17 s.
 
 ## Layout of the core
 
