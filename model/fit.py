@@ -54,7 +54,7 @@ def gains(blocks):
     """Each mirror's output over its design share of its ideal input, at every block temperature.
 
     The design constants enter here and again in the model, so a wrong constant cancels at the
-    fitted code; the gain window in the model is what catches it.
+    fitted code unless the model's gain window holds the gain.
     """
     trim = np.asarray(blocks["trim_output"], dtype=float) / (
         _drive(blocks, "trim_input") * ibias.trim_ratio(blocks["trim_code"]))
