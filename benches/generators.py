@@ -10,52 +10,43 @@ SUPPLIES = (1.62, 1.71, 1.8, 1.89, 1.98)
 NOMINAL = 1.8
 
 
-def output_units(generator):
-    """Output units of a generator into ISUM for each unit that its replicas copy."""
-    return agreement.DIODE_UNITS[generator] * agreement.equations.WEIGHTS[generator]
-
-
-def sweep(env, temp, gates):
-    """Each generator's output into ISUM at every supply, the core at trim code 10000.
+def sweep(env, temp):
+    """Each generator's output into a node held at ISUM, at every supply, with the trim mirror
+    driven by the design's ISUM for 4 uA at trim code 10000.
 
     The supply and the trim pins that are high move together with alter, so the deck needs
     no reset and keeps its restored body TC at temp.
     """
     label = f"generators_{temp:g}"
     high_pins = [source for k, source in enumerate(tb.TRIM_SOURCES) if (tb.TRIM_CODE_MID >> (4 - k)) & 1]
-    replicas = [replica for names in agreement.GENERATOR_REPLICAS.values() for replica in names]
-    lines = [f"* generators at {temp:g} C", tb.header(env, temp, NOMINAL), tb.cells(env, temp),
-             tb.includes(top=False), tb.core(trim=tb.TRIM_CODE_MID, load="bias"),
-             agreement.generator_replicas(gates), ".control"]
+    drive = tb.IREF_TARGET / agreement.equations.trim_ratio(tb.TRIM_CODE_MID)
+    cells, _ = agreement.split_outputs(tb.cells(env, temp), drive)
+    lines = [f"* generators at {temp:g} C", tb.header(env, temp, NOMINAL), cells,
+             tb.includes(top=False), tb.core(trim=tb.TRIM_CODE_MID, load="bias"), ".control"]
     for vdd in SUPPLIES:
         lines += [f"alter {source} dc = {vdd:g}" for source in ("vsup", *high_pins)]
-        lines += ["op", "let iref_ua = i(viref)*1e6", 'echo "iref_ua = $&iref_ua"']
-        for replica in replicas:
-            lines += [f"let rep_{replica}_ua = i(vrep_{replica}_out)*1e6",
-                      f'echo "rep_{replica}_ua = $&rep_{replica}_ua"']
+        lines.append("op")
+        for generator in agreement.GENERATORS:
+            lines += [f"let {generator}_ua = i(v.xcore.visum_{generator})*1e6",
+                      f'echo "{generator}_ua = $&{generator}_ua"']
         lines.append(tb.loop_lines())
     lines += [".endc", ".end"]
 
-    names = ["iref_ua", *(f"rep_{replica}_ua" for replica in replicas), *tb.LOOP_FIGURES]
+    names = [f"{generator}_ua" for generator in agreement.GENERATORS]
     figures = spice.run_deck(Path(env.folder) / label, "\n".join(lines), name=label, expect=names)
-    steps = tb.split_steps(figures, names, len(SUPPLIES), label)
+    steps = tb.split_steps(figures, [*names, *tb.LOOP_FIGURES], len(SUPPLIES), label)
     for vdd, step in zip(SUPPLIES, steps):
         tb.check_loops(step, temp, f"{label} at {vdd:g} V")
     nominal = steps[SUPPLIES.index(NOMINAL)]
-    tb.check_alive(tb.figure(nominal, "iref_ua") * 1e-6, tb.IREF_TARGET, f"{label} at {NOMINAL:g} V",
-                   tb.UNTRIMMED_TOLERANCE)
-
-    outputs = {}
-    for generator, names in agreement.GENERATOR_REPLICAS.items():
-        outputs[generator] = [sum(tb.figure(step, f"rep_{replica}_ua") for replica in names)
-                              * output_units(generator) for step in steps]
-    return outputs
+    total = sum(tb.figure(nominal, name) for name in names) * 1e-6
+    tb.check_alive(total, drive, f"{label}: ISUM at {NOMINAL:g} V", tb.UNTRIMMED_TOLERANCE)
+    return {generator: [tb.figure(step, f"{generator}_ua") for step in steps]
+            for generator in agreement.GENERATORS}
 
 
 def run(env):
-    gates = agreement.unit_gates(Path(env.netlist).read_text())
     for temp in TEMPS:
-        outputs = sweep(env, temp, gates)
+        outputs = sweep(env, temp)
         for generator, currents in outputs.items():
             slope = (currents[-1] - currents[0]) / (SUPPLIES[-1] - SUPPLIES[0])
             nominal = currents[SUPPLIES.index(NOMINAL)]

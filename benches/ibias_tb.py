@@ -149,7 +149,7 @@ def cells(env, temp, restore=True, noise=False):
         text = xhigh.add_body_noise(text)
     # the hand-written core joins the leaves until the core's own netlist (drawn) is listed
     if not CORE_SUBCKT.search(text):
-        text += f"\n.include {CORE_SPICE}\n"
+        text += "\n" + CORE_SPICE.read_text()
     return text
 
 

@@ -62,13 +62,14 @@ def test_generators_on_a_dead_core_fails(tmp_path):
     assert "supply_pct_per_v" not in result.stdout
 
 
-def test_generators_fails_on_an_output_gate_the_netlist_lacks(tmp_path):
+def test_generators_fails_on_a_generator_off_isum(tmp_path):
     environment = signoff_environment(tmp_path)
     cells = (ROOT / "tests" / "cases" / "dead_generators.spice").read_text()
-    stripped = tmp_path / "no_follower_gate.spice"
-    stripped.write_text(cells.replace("rf F VDD 1meg\n", ""))
+    core = (ROOT / "spice" / "ibias_core.spice").read_text()
+    stripped = tmp_path / "no_nonlinear_output.spice"
+    stripped.write_text(cells + core.replace("xctat_nl VDD VSS ISUM KN", "xctat_nl VDD VSS nowhere KN"))
     environment["SIGNOFF_NETLIST"] = str(stripped)
     result = run_generators(environment)
     assert result.returncode != 0
-    assert "xcore.xptat.f" in result.stderr
+    assert "no output of ctat_nl lies on isum" in result.stderr
     assert "supply_pct_per_v" not in result.stdout
