@@ -59,7 +59,11 @@ GUESS_RELTOL = 1e-5
 # Replica current of each loop at tt, 27 C and 1.8 V, from the schematic's operating point.
 # The PTAT loop runs on res_xhigh_po, whose restored TC the current follows; the other
 # two run on res_high_po.
-LOOP_DESIGN_27 = {"ptat": 0.1706e-6, "ctat_lin": 0.2997e-6, "ctat_nl": 0.0888e-6}
+LOOP_DESIGN_27 = {"ptat": 0.1706e-6, "ctat_lin": 0.2997e-6, "ctat_nl": 0.1249e-6}
+
+# The nonlinear-CTAT loop diode also carries the linear CTAT's IQ, which falls with
+# temperature, so its loop follows about sqrt(T)/R rather than T/R (within 2% at tt).
+LOOP_KELVIN_POWER = {"ptat": 1.0, "ctat_lin": 1.0, "ctat_nl": 0.5}
 HIGH_PO_TC1 = 0.514e-3
 HIGH_PO_TC2 = 1.22e-6
 
@@ -323,7 +327,8 @@ def set_res_corner(text, source):
 def loop_design(loop, temp, restored=True):
     """Design current of a loop's replica at the run's resistor corner.
 
-    Each loop current goes as 1/R. Without the restored body TC, res_xhigh_po is flat.
+    Each loop current goes as a power of T over R. Without the restored body TC,
+    res_xhigh_po is flat.
     """
     if not _res_corner:
         raise BenchError("the resistor corner of this run is not known, so no loop law can be drawn")
@@ -338,7 +343,7 @@ def loop_design(loop, temp, restored=True):
     else:
         resistor = 1 + HIGH_PO_TC1 * delta + HIGH_PO_TC2 * delta ** 2
         resistor *= high_sheet / SHEETS["nom"][1]
-    return LOOP_DESIGN_27[loop] * kelvin / resistor
+    return LOOP_DESIGN_27[loop] * kelvin ** LOOP_KELVIN_POWER[loop] / resistor
 
 
 def check_loops(figures, temp, label, restored=True, index=-1):

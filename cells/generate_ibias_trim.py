@@ -57,11 +57,11 @@ label(x0, 470, "ISUM", False)
 label(x0, 530, "ngate", False)
 label(x0 - 20, 500, "VSS", False)
 text(x0 + 160, 480, "50 um of res_high_po, about 51 kohm:\nISUM*R near 0.1 V puts the cascode\ngates above ngate")
-n_input, n_mirror, n_fixed = 68, 33, 53
+n_input, n_mirror, n_fixed = 68, 39, 53
 mos("nfet", x0, 660, "MN_INPUT_CAS", n_input, 6, 4, "ngate", "ISUM", bus("input_cas", n_input), "VSS",
-    "cascode per unit at three times the unit\nW/L, so the units sit near 0.14 V VDS")
+    "cascode per unit at six times the unit\nW/L, so the units sit near 0.14 V VDS")
 mos("nfet", x0, 800, "MN_INPUT", n_input, 2, 8, bus("input_cas", n_input), "ngate", "VSS", "VSS",
-    f"{n_input} units of about 33 nA in weak inversion,\nso ISUM stays below 0.8 V at ss_cold")
+    f"{n_input} units of about 28 nA in weak inversion,\nso ISUM stays below 0.8 V at ss_cold")
 mos("nfet", x0, 1000, "MN_MIRROR_CAS", n_mirror, 6, 4, "pgate", "ISUM", bus("mirror_cas", n_mirror), "VSS",
     "same cascode as the input, so both\nunit rows see one VDS")
 mos("nfet", x0, 1140, "MN_MIRROR", n_mirror, 2, 8, bus("mirror_cas", n_mirror), "ngate", "VSS", "VSS",

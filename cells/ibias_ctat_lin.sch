@@ -346,3 +346,4 @@ C {devices/iopin.sym} 0 -320 0 0 {name=p2 lab=VDD}
 C {devices/iopin.sym} 0 -290 0 0 {name=p3 lab=VSS}
 C {devices/iopin.sym} 0 -260 0 0 {name=p4 lab=ISUM}
 C {devices/iopin.sym} 0 -230 0 0 {name=p5 lab=KICK}
+C {devices/iopin.sym} 0 -200 0 0 {name=p6 lab=Q}

@@ -9,7 +9,7 @@ T {Every mirror is a self-cascode: an lvt 8/4 device with the same gate sits on 
 T {unit 8/8 pfet: 64 um2, because the loop offset reaches the output divided only by ln 8} 120 -60 0 0 0.2 0.2 {}
 T {unit 8/8 pfet, diode of the loop with its cascode. KICK is this gate} 420 -60 0 0 0.2 0.2 {}
 T {8/8 nfet diode: weak inversion, 64 um2 to hold dVGS mismatch near 0.6 mV} 120 460 0 0 0.2 0.2 {}
-T {8 units of the same nfet: K = 8 gives dVGS about 75 mV at 27 C} 420 460 0 0 0.2 0.2 {}
+T {8 units of the same nfet: K = 8 gives dVGS about 68 mV at 27 C} 420 460 0 0 0.2 0.2 {}
 T {lvt 8/4 cascodes, gate on SENSE} 420 220 0 0 0.2 0.2 {}
 T {76.7 um of res_xhigh_po (about 0.56 Mohm) sets 0.12 uA per branch at 27 C} 420 640 0 0 0.2 0.2 {}
 T {one loop unit: its current and the follower's copy sum to dVGS/R3 in ISUM} 720 -60 0 0 0.2 0.2 {}
@@ -360,9 +360,9 @@ C {devices/lab_pin.sym} 2020 -30 0 1 {name=l133 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l134 sig_type=std_logic lab=F}
 C {devices/lab_pin.sym} 2020 30 0 1 {name=l135 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2020 0 0 1 {name=l136 sig_type=std_logic lab=VDD}
-T {88 um of res_high_po: dVGS/R3 is the PTAT share of ISUM, and the xhigh sheet drops out of it} 1400 640 0 0 0.2 0.2 {}
+T {77.2 um of res_high_po: dVGS/R3 is the PTAT share of ISUM, and the xhigh sheet drops out of it} 1400 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1400 580 0 0 {name=R3
-L=88
+L=77.2
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}

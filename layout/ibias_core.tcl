@@ -369,12 +369,12 @@ proc trim_rows {} {
     set p sky130_fd_pr__pfet_01v8
     set rows {}
 
-    # input and mirror cascode pairs, the 33 mirror pairs spread evenly among the 68 input pairs
+    # input and mirror cascode pairs, the 39 mirror pairs spread evenly among the 68 input pairs
     set pairs {}
     set mirror 0
     for {set i 0} {$i < 68} {incr i} {
         lappend pairs [list [list $n 6 4 ngate ISUM input_cas_$i] [list $n 2 8 input_cas_$i ngate VSS]]
-        if {($i + 1) * 33 / 68 > $mirror} {
+        if {($i + 1) * 39 / 68 > $mirror} {
             lappend pairs [list [list $n 6 4 pgate ISUM mirror_cas_$mirror] [list $n 2 8 mirror_cas_$mirror ngate VSS]]
             incr mirror
         }
@@ -483,7 +483,7 @@ proc ptat_rows {} {
     return [list [list mos VSS $pair] [list mos VSS $cascodes] [list mos VDD $mirror] \
                 [list mos VDD $upper] [list mos VDD $compensation] [list diode [list ptat_s2 ptat_s3]] \
                 [list res [list [list sky130_fd_pr__res_xhigh_po_0p35 76.7 1 ptat_s2 VSS] \
-                               [list sky130_fd_pr__res_high_po_0p35 88 2 ptat_s3 VSS]]]]
+                               [list sky130_fd_pr__res_high_po_0p35 77.2 2 ptat_s3 VSS]]]]
 }
 
 # LINEAR CTAT GENERATOR
@@ -500,18 +500,18 @@ proc ctat_lin_rows {} {
     set sinks [list [dummy $n 8 8] $b $q $b $q $q $b $q $b [dummy $n 8 8]]
     set cascodes [concat [list [dummy $nl 4 2]] [repeat 8 [list $nl 4 2 KL SL lin_xw]] [list [dummy $nl 4 2]]]
     set cb [list $nl 8 4 lin_a SL lin_xa]
-    set cq [list $nl 8 4 lin_q SL lin_xq]
+    set cq [list $nl 8 4 QL SL lin_xq]
     set sink_cascodes [list [dummy $nl 8 4] $cb $cq $cb $cq $cq $cb $cq $cb [dummy $nl 8 4]]
     set loop [list [list $p 4 4 VDD KL lin_x1] [list $p 4 4 VDD KL lin_x2]]
     set loop_cascodes [list [list $pl 4 2 lin_x1 KL SL] [list $pl 4 2 lin_x2 KL KL]]
     set d [list $p 16 4 VDD lin_a lin_a]
-    set c [list $p 16 4 VDD lin_a lin_q]
+    set c [list $p 16 4 VDD lin_a QL]
     set diode [list $d $c $d $c $d $c $d $c $d $c]
-    set mq [list $p 8 8 VDD lin_q lin_xp]
-    set mo [list $p 8 8 VDD lin_q lin_xo]
+    set mq [list $p 8 8 VDD QL lin_xp]
+    set mo [list $p 8 8 VDD QL lin_xo]
     set copy [list $mq $mo $mq $mo $mo $mq $mo $mq]
-    set cmq [list $pl 8 4 lin_xp lin_q lin_q]
-    set cmo [list $pl 8 4 lin_xo lin_q ISUM]
+    set cmq [list $pl 8 4 lin_xp QL QL]
+    set cmo [list $pl 8 4 lin_xo QL ISUM]
     set copy_cascodes [list $cmq $cmo $cmq $cmo $cmo $cmq $cmo $cmq]
     set resistors [list [list sky130_fd_pr__res_high_po_0p35 236.5 4 VSS lin_ws] \
                        [list sky130_fd_pr__res_high_po_0p35 1366 16 VDD lin_a]]
@@ -548,11 +548,13 @@ proc ctat_nl_rows {} {
     set fold [list $e $f $e $f $f $e $f $e]
     set y [list $p 8 8 VDD nl_y nl_xy]
     set o [list $p 8 8 VDD nl_y nl_xo]
-    set copy [list $y $o $y $o $o $y $o $y]
+    set i [list $p 8 8 VDD QL nl_xi]
+    set copy [list $i $y $y $o $y $y]
     set cy [list $pl 8 4 nl_xy nl_y nl_y]
     set co [list $pl 8 4 nl_xo nl_y ISUM]
-    set copy_cascodes [list $cy $co $cy $co $co $cy $co $cy]
-    set resistors [list [list sky130_fd_pr__res_xhigh_po_0p35 40.5 1 SN nl_na] \
+    set ci [list $pl 8 4 nl_xi QL nl_na]
+    set copy_cascodes [list $ci $cy $cy $co $cy $cy]
+    set resistors [list [list sky130_fd_pr__res_high_po_0p35 60 1 SN nl_na] \
                        [list sky130_fd_pr__res_high_po_0p35 588.6 8 VSS nl_nbs]]
     return [list [list mos VSS $pair] [list mos VSS $cascodes] [list mos VSS $quad] \
                 [list mos VSS $quad_cascodes] [list mos VDD $loop] [list mos VDD $loop_cascodes] \

@@ -14,10 +14,10 @@ TNOM = 25.0
 PTAT_WEIGHT = 1  # a: the whole output, a loop unit (I_L) and a follower copy (I_x)
 CTAT_LIN_OUTPUT_UNITS = 4  # four copies on the four-unit Q diode, so weight 1
 CTAT_LIN_DIODE_UNITS = 4
-CTAT_NL_OUTPUT_UNITS = 4  # c = 1: four copies on the four-unit Y diode
+CTAT_NL_OUTPUT_UNITS = 1  # c = 1/4: one copy on the four-unit Y diode
 CTAT_NL_DIODE_UNITS = 4
 TRIM_INPUT_UNITS = 68  # nfet diode taking ISUM
-TRIM_MIRROR_UNITS = 33  # nfet copy into the pfet diode
+TRIM_MIRROR_UNITS = 39  # nfet copy into the pfet diode
 TRIM_DIODE_UNITS = 18
 TRIM_FIXED_UNITS = 53  # pfet outputs always on, plus one per code step of 1/68
 BIAS_DIODE_UNITS = 2

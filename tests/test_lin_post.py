@@ -8,7 +8,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 POST = ROOT / "benches" / "lin_post.py"
-LOOPS_27 = "loop_ptat_ua = 0.1706\nloop_ctat_lin_ua = 0.2997\nloop_ctat_nl_ua = 0.0888\n"
+LOOPS_27 = "loop_ptat_ua = 0.1706\nloop_ctat_lin_ua = 0.2997\nloop_ctat_nl_ua = 0.1249\n"
 FS_27 = "untrimmed_fs_27_ua = 1020.5\n"
 
 
@@ -19,7 +19,7 @@ def points(lsb, offset=0.0, bit_errors=None):
     return [offset] + [offset + current for current in alone] + [offset + sum(alone)]
 
 
-LOOP_ROW = [0.1706e-6, 0.2997e-6, 0.0888e-6]
+LOOP_ROW = [0.1706e-6, 0.2997e-6, 0.1249e-6]
 
 
 def loop_table(points=8):
@@ -95,7 +95,7 @@ def test_a_missing_short_or_garbled_input_fails(tmp_path):
     assert run_post(tmp_path).returncode != 0
     write(tmp_path, points(2e-6)[:5], points(16e-6))
     assert run_post(tmp_path).returncode != 0
-    write(tmp_path, points(2e-6), points(16e-6), LOOPS_27.replace("0.0888", "nan") + FS_27)
+    write(tmp_path, points(2e-6), points(16e-6), LOOPS_27.replace("0.1249", "nan") + FS_27)
     assert run_post(tmp_path).returncode != 0
     write(tmp_path, points(2e-6), points(16e-6), LOOPS_27)
     assert run_post(tmp_path).returncode != 0

@@ -30,11 +30,11 @@ def parameters(**changes):
 
 # EQUATIONS
 
-def test_trim_ratio_is_33_over_18_at_code_15():
-    assert eq.trim_ratio(15) == pytest.approx(33 / 18, rel=1e-12)
-    assert eq.trim_ratio(16) == pytest.approx(33 / 18 * 69 / 68)
-    assert eq.trim_ratio(0) == pytest.approx(33 / 18 * 53 / 68)
-    assert eq.trim_ratio(31) == pytest.approx(33 / 18 * 84 / 68)
+def test_trim_ratio_is_39_over_18_at_code_15():
+    assert eq.trim_ratio(15) == pytest.approx(39 / 18, rel=1e-12)
+    assert eq.trim_ratio(16) == pytest.approx(39 / 18 * 69 / 68)
+    assert eq.trim_ratio(0) == pytest.approx(39 / 18 * 53 / 68)
+    assert eq.trim_ratio(31) == pytest.approx(39 / 18 * 84 / 68)
     with pytest.raises(eq.ModelError):
         eq.trim_ratio(32)
 
@@ -48,7 +48,7 @@ def test_trim_units_follow_the_schematic():
         return int(found[0]) + 1
 
     assert units("MN_INPUT") == eq.TRIM_INPUT_UNITS == 68
-    assert units("MN_MIRROR") == eq.TRIM_MIRROR_UNITS == 33
+    assert units("MN_MIRROR") == eq.TRIM_MIRROR_UNITS == 39
     assert units("MP_DIODE_1") == eq.TRIM_DIODE_UNITS
     assert units("MP_FIXED_1") == eq.TRIM_FIXED_UNITS == 53
 
@@ -58,12 +58,12 @@ def test_output_units_follow_the_schematic():
     for name in ("MPO", "MCPO", "MFO", "MCFO"):
         assert len(re.findall(rf"name={name}\n", ptat)) == 1, name
     nonlinear = (ROOT / "cells" / "ibias_ctat_nl.sch").read_text()
-    assert re.findall(r"name=MPO\[(\d+):0\]", nonlinear) == [str(eq.CTAT_NL_OUTPUT_UNITS - 1)]
+    assert len(re.findall(r"name=MPO\n", nonlinear)) == eq.CTAT_NL_OUTPUT_UNITS == 1
 
 
 def test_isum_weights_follow_the_design():
     p = parameters()
-    assert eq.isum(27.0, p) == pytest.approx(1e-7 + 8e-7 + 4e-7)
+    assert eq.isum(27.0, p) == pytest.approx(1e-7 + 8e-7 + 4e-7 / 4)
     doubled = parameters(ptat_27=2e-7)
     assert eq.isum(27.0, doubled) - eq.isum(27.0, p) == pytest.approx(1e-7)
 
@@ -73,7 +73,7 @@ def test_iout_at_mid_code_known_answer():
     expected = 32 * 8 * eq.iref(27.0, 16, p) / 2
     assert eq.iout(27.0, 32, True, 16, p) == pytest.approx(expected)
     assert eq.iout(27.0, 32, False, 16, p) == pytest.approx(expected / 8)
-    assert eq.iref(27.0, 15, p) == pytest.approx(33 / 18 * eq.isum(27.0, p))
+    assert eq.iref(27.0, 15, p) == pytest.approx(39 / 18 * eq.isum(27.0, p))
 
 
 def test_ptat_rises_and_ctat_lin_falls_with_temperature():

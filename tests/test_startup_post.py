@@ -9,7 +9,7 @@ import pytest
 import startup_post as post
 
 ROOT = Path(__file__).resolve().parent.parent
-INTENDED = {"ptat": 0.1706e-6, "ctat_lin": 0.2997e-6, "ctat_nl": 0.0888e-6}
+INTENDED = {"ptat": 0.1706e-6, "ctat_lin": 0.2997e-6, "ctat_nl": 0.1249e-6}
 
 
 def run_post(tmp_path, log, temp="27", corner="nom"):
@@ -19,7 +19,7 @@ def run_post(tmp_path, log, temp="27", corner="nom"):
                           text=True, env={**os.environ, "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_TEMP": temp})
 
 
-def log(ptat=0.1706, ctat_lin=0.2997, ctat_nl=0.0888):
+def log(ptat=0.1706, ctat_lin=0.2997, ctat_nl=0.1249):
     return f"intended_ptat_ua = {ptat}\nintended_ctat_lin_ua = {ctat_lin}\nintended_ctat_nl_ua = {ctat_nl}\n"
 
 

@@ -11,7 +11,7 @@ TC1_HIGH_PO, TC2_HIGH_PO = 0.514e-3, 1.22e-6  # res_high_po, from the kit's mode
 
 
 # loop replica currents at their unrestored laws, tt, 27 C, nominal resistors
-LOOPS_ALIVE = "loop_ptat_ua = 0.1706\nloop_ctat_lin_ua = 0.2997\nloop_ctat_nl_ua = 0.0888\n"
+LOOPS_ALIVE = "loop_ptat_ua = 0.1706\nloop_ctat_lin_ua = 0.2997\nloop_ctat_nl_ua = 0.1249\n"
 LOG = "Note: Simulation executed from .control section\n" + LOOPS_ALIVE
 
 
@@ -43,7 +43,7 @@ def test_ideal_mirror(tmp_path):
 
 
 def test_a_dead_loop_fails(tmp_path):
-    dead = LOG.replace("loop_ctat_nl_ua = 0.0888", "loop_ctat_nl_ua = 0.0001")
+    dead = LOG.replace("loop_ctat_nl_ua = 0.1249", "loop_ctat_nl_ua = 0.0001")
     result = run_post(tmp_path, 4e-6 * (53 + np.arange(32)) / 68, log=dead)
     assert result.returncode == 1 and "loop ctat_nl" in result.stderr
 
@@ -51,7 +51,7 @@ def test_a_dead_loop_fails(tmp_path):
 def test_loops_are_held_to_their_unrestored_law_not_to_4_ua(tmp_path):
     # low sheets at 105 C: IREF 27% over 4 uA, each loop on its own law
     law = {"ptat": 0.1706 * 378.15 / 300.15 * 2000 / 1700,
-           "ctat_lin": 0.2997 * 378.15 / 300.15 * 325 / 277, "ctat_nl": 0.0888 * 378.15 / 300.15 * 325 / 277}
+           "ctat_lin": 0.2997 * 378.15 / 300.15 * 325 / 277, "ctat_nl": 0.1249 * (378.15 / 300.15) ** 0.5 * 325 / 277}
     high_po = 1 + 78 * TC1_HIGH_PO + 78 ** 2 * TC2_HIGH_PO
     law["ctat_lin"] /= high_po
     law["ctat_nl"] /= high_po

@@ -3,11 +3,11 @@
 rkick KICK VSS 1meg
 rsense SENSE VSS 1meg
 .ends ibias_ptat
-.subckt ibias_ctat_lin VDD VSS ISUM KICK SENSE
+.subckt ibias_ctat_lin VDD VSS ISUM KICK SENSE Q
 rkick KICK VSS 1meg
 rsense SENSE VSS 1meg
 .ends ibias_ctat_lin
-.subckt ibias_ctat_nl VDD VSS ISUM KICK SENSE
+.subckt ibias_ctat_nl VDD VSS ISUM KICK SENSE Q
 rkick KICK VSS 1meg
 rsense SENSE VSS 1meg
 .ends ibias_ctat_nl
