@@ -25,23 +25,23 @@ NOISE_FREQUENCY = 1e5
 
 # In the core block run each generator's output units leave ISUM for a node of their own.
 # Gate net of each generator's output units in Magic's flat core
-OUTPUT_GATES = {"kp": "ptat", "xptat_f": "ptat", "xctat_lin_q": "ctat_lin", "xctat_nl_y": "ctat_nl"}
+OUTPUT_GATES = {"kp": "ptat", "xptat_f": "ptat", "ql": "ctat_lin", "xctat_nl_y": "ctat_nl"}
 # Instance of each generator in the schematic core
 GENERATOR_INSTANCES = {"xptat": "ptat", "xctat_lin": "ctat_lin", "xctat_nl": "ctat_nl"}
 GENERATORS = ("ptat", "ctat_lin", "ctat_nl")
 
 # A replica of one output unit (a pfet of 8/8 under a low-Vt cascode of 8/4) on each gate net
 # counts the units that the design gives each generator: the PTAT output is one loop unit on
-# KP and one follower copy on F, the CTAT outputs four units each.
+# KP and one follower copy on F, the linear CTAT output four units and the nonlinear one.
 # Net of each replica's gate: (drawn core, flat; schematic, hierarchical)
 UNIT_GATES = {
     "ptat_loop": ("xcore.kp", "xcore.kp"),
     "ptat_follower": ("xcore.xptat_f", "xcore.xptat.f"),
-    "ctat_lin": ("xcore.xctat_lin_q", "xcore.xctat_lin.q"),
+    "ctat_lin": ("xcore.ql", "xcore.ql"),
     "ctat_nl": ("xcore.xctat_nl_y", "xcore.xctat_nl.y"),
 }
 OUTPUT_UNITS = {"ptat": {"ptat_loop": 1, "ptat_follower": 1}, "ctat_lin": {"ctat_lin": 4},
-                "ctat_nl": {"ctat_nl": 4}}
+                "ctat_nl": {"ctat_nl": 1}}
 
 
 # NETLIST

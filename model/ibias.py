@@ -12,9 +12,9 @@ HIGH_PO_TC = (0.514e-3, 1.22e-6)
 TNOM = 25.0
 
 # DESIGN RATIOS
-# ISUM is the sum of the three generator outputs, and a trim code passes 33/68 x (53 + code)/18 of it
+# ISUM is the sum of the three generator outputs, and a trim code passes 39/68 x (53 + code)/18 of it
 TRIM_INPUT_UNITS = 68  # nfet diode taking ISUM
-TRIM_MIRROR_UNITS = 33  # nfet copy into the pfet diode
+TRIM_MIRROR_UNITS = 39  # nfet copy into the pfet diode
 TRIM_DIODE_UNITS = 18
 TRIM_FIXED_UNITS = 53  # pfet outputs always on, plus one per code step of 1/68
 BIAS_DIODE_UNITS = 2

@@ -30,11 +30,11 @@ def parameters(**changes):
 
 # EQUATIONS
 
-def test_trim_ratio_is_33_over_18_at_code_15():
-    assert eq.trim_ratio(15) == pytest.approx(33 / 18, rel=1e-12)
-    assert eq.trim_ratio(16) == pytest.approx(33 / 18 * 69 / 68)
-    assert eq.trim_ratio(0) == pytest.approx(33 / 18 * 53 / 68)
-    assert eq.trim_ratio(31) == pytest.approx(33 / 18 * 84 / 68)
+def test_trim_ratio_is_39_over_18_at_code_15():
+    assert eq.trim_ratio(15) == pytest.approx(39 / 18, rel=1e-12)
+    assert eq.trim_ratio(16) == pytest.approx(39 / 18 * 69 / 68)
+    assert eq.trim_ratio(0) == pytest.approx(39 / 18 * 53 / 68)
+    assert eq.trim_ratio(31) == pytest.approx(39 / 18 * 84 / 68)
     with pytest.raises(eq.ModelError):
         eq.trim_ratio(32)
 
@@ -48,7 +48,7 @@ def test_trim_units_follow_the_schematic():
         return int(found[0]) + 1
 
     assert units("MN_INPUT") == eq.TRIM_INPUT_UNITS == 68
-    assert units("MN_MIRROR") == eq.TRIM_MIRROR_UNITS == 33
+    assert units("MN_MIRROR") == eq.TRIM_MIRROR_UNITS == 39
     assert units("MP_DIODE_1") == eq.TRIM_DIODE_UNITS
     assert units("MP_FIXED_1") == eq.TRIM_FIXED_UNITS == 53
 
@@ -59,9 +59,10 @@ def test_output_units_follow_the_schematic():
     for name in ("MPO", "MCPO", "MFO", "MCFO"):
         assert len(re.findall(rf"name={name}\n", ptat)) == 1, name
     assert units["ptat"] == {"ptat_loop": 1, "ptat_follower": 1}
-    for generator in ("ctat_lin", "ctat_nl"):
-        text = (ROOT / "cells" / f"ibias_{generator}.sch").read_text()
-        assert re.findall(r"name=MPO\[(\d+):0\]", text) == [str(units[generator][generator] - 1)], generator
+    linear = (ROOT / "cells" / "ibias_ctat_lin.sch").read_text()
+    assert re.findall(r"name=MPO\[(\d+):0\]", linear) == [str(units["ctat_lin"]["ctat_lin"] - 1)]
+    nonlinear = (ROOT / "cells" / "ibias_ctat_nl.sch").read_text()
+    assert len(re.findall(r"name=MPO\n", nonlinear)) == units["ctat_nl"]["ctat_nl"] == 1
 
 
 def test_isum_is_the_sum_of_the_outputs():
@@ -76,7 +77,7 @@ def test_iout_at_mid_code_known_answer():
     expected = 32 * 8 * eq.iref(27.0, 16, p) / 2
     assert eq.iout(27.0, 32, True, 16, p) == pytest.approx(expected)
     assert eq.iout(27.0, 32, False, 16, p) == pytest.approx(expected / 8)
-    assert eq.iref(27.0, 15, p) == pytest.approx(33 / 18 * eq.isum(27.0, p))
+    assert eq.iref(27.0, 15, p) == pytest.approx(39 / 18 * eq.isum(27.0, p))
 
 
 def test_ptat_rises_and_ctat_lin_falls_with_temperature():
@@ -173,7 +174,7 @@ def test_fit_rejects_too_few_or_dead_points():
 
 
 def test_gains_come_from_the_ideal_drives():
-    blocks = {**blocks_from(parameters()), "trim_output": 2.2e-6 * 33 / 68 * 70 / 18 * np.full(5, 1.002),
+    blocks = {**blocks_from(parameters()), "trim_output": 2.2e-6 * 39 / 68 * 70 / 18 * np.full(5, 1.002),
               "unit": np.full(5, 1.99e-6)}
     trim, unit = gains(blocks)
     assert trim == pytest.approx(np.full(5, 1.002))
@@ -221,7 +222,7 @@ def test_outputs_split_on_the_flat_core(cases):
     assert lines[-6:-1] == HOLD and lines[-1] == ".ends"
     assert any(line.startswith("X1 isum_ptat kp ptat_xo ") for line in lines)
     assert any(line.startswith("X7 xptat_xfo xptat_f isum_ptat ") for line in lines)
-    assert any(line.startswith("X2 xctat_lin_xo xctat_lin_q isum_ctat_lin ") for line in lines)
+    assert any(line.startswith("X2 xctat_lin_xo ql isum_ctat_lin ") for line in lines)
     assert any(line.startswith("X3 isum_ctat_nl xctat_nl_y xctat_nl_xo ") for line in lines)
     assert any(line.startswith("X4 net_1 isum xtrim_ngate ") for line in lines)
     assert any(line.startswith("X5 xtrim_ngate isum VSS ") for line in lines)
@@ -232,8 +233,8 @@ def test_outputs_split_on_the_schematic_core():
     text, moved = model_agreement.split_outputs(tb.CORE_SPICE.read_text(), 24e-6 / 11)
     assert moved == 0
     for instance, generator, tail in (("xptat", "ptat", "KP SP ibias_ptat"),
-                                      ("xctat_lin", "ctat_lin", "KL SL ibias_ctat_lin"),
-                                      ("xctat_nl", "ctat_nl", "KN SN ibias_ctat_nl")):
+                                      ("xctat_lin", "ctat_lin", "KL SL QL ibias_ctat_lin"),
+                                      ("xctat_nl", "ctat_nl", "KN SN QL ibias_ctat_nl")):
         assert f"{instance} VDD VSS isum_{generator} {tail}" in text
     assert "xtrim VDD VSS ISUM IREF T4 T3 T2 T1 T0 ibias_trim" in text
     lines = text.splitlines()
@@ -254,10 +255,10 @@ LEAVES = """
 .subckt ibias_ptat VDD VSS ISUM KICK SENSE
 XMFO xfo F VDD VDD sky130_fd_pr__pfet_01v8 L=8 W=8
 .ends
-.subckt ibias_ctat_lin VDD VSS ISUM KICK SENSE
-XMPO xo q VDD VDD sky130_fd_pr__pfet_01v8 L=8 W=8
+.subckt ibias_ctat_lin VDD VSS ISUM KICK SENSE Q
+XMPO xo Q VDD VDD sky130_fd_pr__pfet_01v8 L=8 W=8
 .ends
-.subckt ibias_ctat_nl VDD VSS ISUM KICK SENSE
+.subckt ibias_ctat_nl VDD VSS ISUM KICK SENSE Q
 XMPO xo y VDD VDD sky130_fd_pr__pfet_01v8 L=8 W=8
 .ends
 """
@@ -266,7 +267,7 @@ XMPO xo y VDD VDD sky130_fd_pr__pfet_01v8 L=8 W=8
 def test_unit_gates_on_the_schematic_and_the_flat_core(cases):
     gates = model_agreement.unit_gates(LEAVES)
     assert gates == {"ptat_loop": "xcore.kp", "ptat_follower": "xcore.xptat.f",
-                     "ctat_lin": "xcore.xctat_lin.q", "ctat_nl": "xcore.xctat_nl.y"}
+                     "ctat_lin": "xcore.ql", "ctat_nl": "xcore.xctat_nl.y"}
     gates = model_agreement.unit_gates((cases / "isum_flat.spice").read_text())
     assert gates["ptat_follower"] == "xcore.xptat_f"
     assert set(model_agreement.OUTPUT_UNITS["ptat"]) == {"ptat_loop", "ptat_follower"}
@@ -291,7 +292,7 @@ def test_worst_error_in_both_orders():
 
 
 def test_unit_shares_count_the_design_units():
-    outputs = {"ptat": 0.75e-6, "ctat_lin": 0.72e-6, "ctat_nl": 0.70e-6}
+    outputs = {"ptat": 0.75e-6, "ctat_lin": 0.72e-6, "ctat_nl": 0.175e-6}
     replicas = {"ptat_loop": 0.10e-6, "ptat_follower": 0.65e-6, "ctat_lin": 0.18e-6, "ctat_nl": 0.175e-6}
     shares = model_agreement.unit_shares(outputs, replicas)
     assert shares == pytest.approx({"ptat": 1.0, "ctat_lin": 1.0, "ctat_nl": 1.0})
@@ -299,12 +300,12 @@ def test_unit_shares_count_the_design_units():
     # the loop unit's copy left out of the PTAT output
     shares = model_agreement.unit_shares({**outputs, "ptat": 0.65e-6}, replicas)
     assert shares["ptat"] == pytest.approx(0.75 / 0.65)
-    shares = model_agreement.unit_shares({**outputs, "ctat_nl": 0.525e-6}, replicas)
+    shares = model_agreement.unit_shares({**outputs, "ctat_nl": 0.13125e-6}, replicas)
     assert shares["ctat_nl"] == pytest.approx(4 / 3) and shares["ctat_lin"] == pytest.approx(1.0)
 
 
 def test_unit_shares_refuse_missing_or_garbled_currents():
-    outputs = {"ptat": 0.75e-6, "ctat_lin": 0.72e-6, "ctat_nl": 0.70e-6}
+    outputs = {"ptat": 0.75e-6, "ctat_lin": 0.72e-6, "ctat_nl": 0.175e-6}
     replicas = {"ptat_loop": 0.10e-6, "ptat_follower": 0.65e-6, "ctat_lin": 0.18e-6, "ctat_nl": 0.175e-6}
     with pytest.raises(tb.BenchError, match="ptat_follower"):
         model_agreement.unit_shares(outputs, {k: v for k, v in replicas.items() if k != "ptat_follower"})

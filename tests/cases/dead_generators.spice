@@ -4,12 +4,12 @@ rkick KICK VDD 1meg
 rf F VDD 1meg
 rsense SENSE VSS 1meg
 .ends ibias_ptat
-.subckt ibias_ctat_lin VDD VSS ISUM KICK SENSE
+.subckt ibias_ctat_lin VDD VSS ISUM KICK SENSE Q
 rkick KICK VDD 1meg
 rq Q VDD 1meg
 rsense SENSE VSS 1meg
 .ends ibias_ctat_lin
-.subckt ibias_ctat_nl VDD VSS ISUM KICK SENSE
+.subckt ibias_ctat_nl VDD VSS ISUM KICK SENSE Q
 rkick KICK VDD 1meg
 ry Y VDD 1meg
 rsense SENSE VSS 1meg
