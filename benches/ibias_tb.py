@@ -1,6 +1,7 @@
 import math
 import os
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -568,8 +569,20 @@ def check_probes(env):
         raise BenchError(f"the netlist has no node {', '.join(missing)}, which the benches probe")
 
 
+CPU_FILE = "cpu_seconds"
+
+
+def record_cpu(folder):
+    """Write the user and system seconds of this bench and every ngspice run it waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    (Path(folder) / CPU_FILE).write_text(f"{seconds:.3f}\n")
+
+
 def main(run):
     """Run a bench body, turning any failure into a clear message and a non-zero exit."""
+    env = None
     try:
         env = spice.signoff_env()
         set_res_corner(Path(env.header).read_text(), env.header)
@@ -578,3 +591,6 @@ def main(run):
     except (BenchError, spice.SpiceError, spice.SignoffEnvError, measure.MeasureError,
             xhigh.XhighError, OSError) as error:
         fail(str(error))
+    finally:
+        if env is not None:
+            record_cpu(env.folder)

@@ -54,5 +54,7 @@ let iout = -vsink#branch
 wrdata lin_low.txt iout
 let points = length(iout)
 echo "points = $&points"
+* ngspice's own clock of its analyses, for the bench time record
+rusage time
 .endc
 .end

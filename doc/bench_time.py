@@ -1,26 +1,44 @@
 import argparse
+import re
 import sys
 from pathlib import Path
+
+CPU_FILE = "cpu_seconds"  # written by every command bench (benches/ibias_tb.py, record_cpu)
+ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\) = (\S+)", re.M)
 
 
 class TimeError(Exception):
     pass
 
 
-def folder_seconds(folder):
-    """Span from the oldest to the newest modification time of the files in one run folder.
+def run_seconds(folder):
+    """CPU seconds of one run folder, and how they were measured.
 
-    signoff gives every run its own folder and runs each on one thread, so the span stands for
-    the run's CPU time. It overstates it a little where runs shared a core.
+    A command bench writes the user and system seconds of itself and its ngspice runs. A plain
+    deck prints ngspice's own clock of its analyses (rusage time), which leaves out reading the
+    netlist and the models.
     """
-    times = [path.stat().st_mtime for path in folder.rglob("*") if path.is_file()]
-    if len(times) < 2:
-        raise TimeError(f"{folder} holds {len(times)} files, too few to time")
-    return max(times) - min(times)
+    cpu = folder / CPU_FILE
+    if cpu.is_file():
+        text = cpu.read_text().strip()
+        try:
+            return float(text), "user+sys"
+        except ValueError:
+            raise TimeError(f"{cpu} is garbled: {text!r}") from None
+    log = folder / "run.log"
+    if log.is_file():
+        found = ANALYSIS_TIME.findall(log.read_text(errors="replace"))
+        if len(found) != 1:
+            raise TimeError(f"{log} prints its analysis time {len(found)} times, not once")
+        try:
+            return float(found[0]), "analysis"
+        except ValueError:
+            raise TimeError(f"{log} has a garbled analysis time: {found[0]!r}") from None
+    raise TimeError(f"{folder} holds neither {CPU_FILE} nor run.log")
 
 
 def bench_times(spec):
-    """{bench: (runs, seconds)} over the run folders spec/BENCH/RUN of one signoff run."""
+    """{bench: (runs, seconds, kinds)} over the run folders spec/BENCH/RUN of one signoff run."""
     if not spec.is_dir():
         raise TimeError(f"{spec} is not a folder; run signoff first")
     times = {}
@@ -28,23 +46,25 @@ def bench_times(spec):
         runs = [folder for folder in bench.iterdir() if folder.is_dir()]
         if not runs:
             raise TimeError(f"{bench} holds no run folders")
-        times[bench.name] = (len(runs), sum(folder_seconds(folder) for folder in runs))
+        measured = [run_seconds(folder) for folder in runs]
+        times[bench.name] = (len(runs), sum(seconds for seconds, _ in measured),
+                             "+".join(sorted({kind for _, kind in measured})))
     if not times:
         raise TimeError(f"{spec} holds no bench folders")
     return times
 
 
 def table(times):
-    lines = ["| Bench | Runs | Seconds |", "|---|---|---|"]
-    for bench, (runs, seconds) in sorted(times.items(), key=lambda item: -item[1][1]):
-        lines.append(f"| {bench} | {runs} | {seconds:,.0f} |")
-    total = sum(seconds for _, seconds in times.values())
-    lines.append(f"| all | {sum(runs for runs, _ in times.values())} | {total:,.0f} |")
+    lines = ["| Bench | Runs | CPU seconds | Measured as |", "|---|---|---|---|"]
+    for bench, (runs, seconds, kind) in sorted(times.items(), key=lambda item: -item[1][1]):
+        lines.append(f"| {bench} | {runs} | {seconds:,.0f} | {kind} |")
+    total = sum(seconds for _, seconds, _ in times.values())
+    lines.append(f"| all | {sum(runs for runs, _, _ in times.values())} | {total:,.0f} | |")
     return "\n".join(lines)
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Seconds of each bench of a signoff run, from its run folders.")
+    parser = argparse.ArgumentParser(description="CPU seconds of each bench of a signoff run, from its run folders.")
     parser.add_argument("spec", type=Path, nargs="+", help="a spec folder, as build/signoff/ibias/spec")
     args = parser.parse_args()
     try:

@@ -23,7 +23,7 @@ RANGE_UNITS = {"low": 1, "high": 8}  # units of bit 0 in each range
 # A fitted mirror gain is used only within this window around its design value of 1. The block
 # runs put both gains within 0.1% of 1 at every corner, so a gain beyond the window stands for a
 # unit count that the transistors and the model do not share, and the model must then miss.
-GAIN_WINDOW = 0.015
+GAIN_WINDOW = 0.01
 
 
 class ModelError(ValueError):

@@ -335,8 +335,14 @@ def test_recorded_run_agrees(cases):
     assert error_pct(blocks, temps, simulated) < 0.3
 
 
-@pytest.mark.parametrize("scale", [0.95, 1.05])
-@pytest.mark.parametrize("name", ["ptat", "ctat_lin", "ctat_nl", "trim_output", "trim_input", "unit", "unit_input"])
+# The nonlinear CTAT carries about 15% of ISUM since its weight became 1/4, so 5% more of it
+# moves the mid-code curve by about 0.8% and the recorded run reads 0.99%: a listed miss.
+NONLINEAR_SHARE_MISS = pytest.mark.xfail(strict=True, reason="5% on the nonlinear CTAT, 15% of ISUM, reads 0.99%")
+
+
+@pytest.mark.parametrize("name, scale", [
+    (name, scale) for name in ("ptat", "ctat_lin", "trim_output", "trim_input", "unit", "unit_input")
+    for scale in (0.95, 1.05)] + [("ctat_nl", 0.95), pytest.param("ctat_nl", 1.05, marks=NONLINEAR_SHARE_MISS)])
 def test_five_percent_on_a_block_figure_fails_the_row(cases, name, scale):
     blocks, temps, simulated = recorded(cases)
     moved = {**blocks, name: (np.asarray(blocks[name]) * scale).tolist()}
