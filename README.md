@@ -16,14 +16,17 @@ temperature range is -40 to 105 C. All pins are static.
   +-----------------------------------------------------------------+
 ```
 
-The reference adds a PTAT current (a beta multiplier whose pair runs in weak inversion with
-K = 8, on res_xhigh_po), a linear CTAT current (the VSG of a weak-inversion pfet diode across a
-res_high_po resistor, biased by a Widlar loop) and a nonlinear CTAT current (the difference of
-two subthreshold nfets that copy one diode, so that mobility and threshold cancel). PTAT plus
-linear CTAT bends one way and PTAT plus nonlinear CTAT bends the other, and the weights are
-unit counts and resistor lengths chosen so that the sum is flat to second order. The technique
-follows "67ppm/°C, 66nA PVT Invariant Curvature Compensated Current Reference for Ultra-Low
-Power Applications" (sections II.A to II.D).
+The reference adds a PTAT current (the delta-VGS of a beta multiplier whose pair runs in weak
+inversion with K = 8, taken across a res_high_po resistor through a follower), a linear CTAT
+current (the VSG of a weak-inversion pfet diode across a res_high_po resistor, biased by a
+Widlar loop) and a nonlinear CTAT current (the difference of two subthreshold nfets that copy
+one diode, so that mobility and threshold cancel, with one gate raised by a res_high_po drop
+that carries the loop current and a copy of the linear CTAT). PTAT plus linear CTAT bends
+down at both ends and the nonlinear CTAT falls convex, and the weights are unit counts and
+resistor lengths set so that the bends cancel over -40 to 105 C. Every resistor that sets a
+weight is res_high_po, so a shift of the res_xhigh_po sheet apart from it leaves the sum
+alone. The technique follows "67ppm/°C, 66nA PVT Invariant Curvature Compensated Current
+Reference for Ultra-Low Power Applications" (sections II.A to II.D).
 
 ## Pins
 

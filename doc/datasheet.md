@@ -138,8 +138,11 @@ The reference is trimmed once, at 27 C with VDD at 1.8 V, against the high-range
    one nearer 1.008 mA.
 
 The trim mirror takes ISUM into 68 units and gives (53 + code) units out, so code 01111 is
-the design's centre and one step is 1/69 of the code-10000 current (1.45%). The trimmed full
-scale therefore lies within 0.73% of target at 27 C. Against code 10000, code 00000 gives
+the design's centre and one step is 1/(53 + code) of the current at that code: 1.89% at code
+00000, 1.45% at code 10000 and 1.19% at code 11111. The search keeps the nearer of two
+adjacent codes, so the trimmed full scale lies within half a step, 50/(53 + code) %, of
+target at 27 C (0.94% at code 00000, 0.72% at code 10000, 0.60% at code 11111), plus the
+reading's own error. Against code 10000, code 00000 gives
 -23.2% and code 11111 gives +21.7%, so an untrimmed reading at code 10000 from -17.9% to
 +30.2% can be corrected, and from -16.9% to +27.8% with a step to spare. The trim bench runs
 this search in ngspice on the whole circuit (`trim_search_control` in `benches/measure.py`),

@@ -418,11 +418,63 @@ schematic (commit 995ed7b), against 300. The limit allows a ratio error near 13%
   resistors, because its untrimmed alive window was 25% and the crossing reads +25.4%. The
   bench now holds the untrimmed full scale to what the trim corrects, -17.9% to +30.2%.
 
-With the sheets at opposite limits the extracted core now reads 190.7 and 269.6 ppm/C
-(`make crossings` on commit 0d31ffd, doc/crossings.md). The nonlinear CTAT still follows the
-ratio, because its exponent is I1*RD/(n*VT) with RD on res_xhigh_po and I1 set by
-res_high_po. At the three signoff corners the CI run of commit 20d1707 reads 81.8, 118.8 and
-117.5 ppm/C (tt, ss_cold, ff_hot).
+With the sheets at opposite limits the extracted core then read 190.7 and 269.6 ppm/C
+(`make crossings` on commit 0d31ffd). The nonlinear CTAT still followed the ratio, because
+its exponent was I1*RD/(n*VT) with RD on res_xhigh_po and I1 set by res_high_po.
+
+### The TC card at the crossing's own sheet
+
+- **TC restored at the wrong sheet.** The sheet crossings scaled every xhigh body by 1.35 or
+  0.747 but restored the body TC with tc1 at the corner's own sheet parameter, 2000 ohm/sq.
+  The card gives tc1 = -1.47e-3 - 5e-7*rsheet, so at 2300 ohm/sq it is -2.62e-3, not
+  -2.47e-3. A crossing corner now names its xhigh sheet (`xhigh_sheet`) beside its scale, the
+  benches restore tc1 at that sheet, and a bench fails on a scale without a sheet
+  (tests/test_xhigh.py). With tc1 at 2300 ohm/sq the extracted core of commit c728f6f read
+  341.6 ppm/C at tt with xhigh x1.35 (`signoff sim benches/records.toml tc --corner
+  tt_apart_high`), against the limit of 300.
+- **Curvature from two sheets.** In that core the exponent x = I1*RD/(n*VT) of the
+  nonlinear CTAT came down to ln(8)*RD/RN with RD on res_xhigh_po and RN on res_high_po. Its
+  fall with temperature came only from the two body TCs (about -3e-3 /C apart), and its
+  size followed the ratio of the two sheets. With x1.35 the nonlinear CTAT's share of ISUM
+  went from 0.73 to 1.07 uA, and with x0.747 to 0.53 uA (schematic, tt, trim code 16).
+
+### Nonlinear CTAT on one sheet
+
+RD is now 60 um of res_high_po, the sheet of RN and R2. Besides the loop current I1 it
+carries IQ, one 8/8 unit (MPI, with its lvt cascode MCPI) on the linear CTAT's Q diode of four
+such units, about 0.18 uA at 27 C. So dV = (I1 + IQ)*RD, where I1*RD/(n*VT) is a constant
+and IQ*RD/(n*VT) is VSG/(R2*n*VT) times RD, which falls as VSG/T does. Both terms are ratios
+of one sheet. I3 then falls convex with temperature, 1.23 to 0.80 of its 27 C value over -40
+to 105 C, where the old I3 was nearly flat with a concave bow. The linear CTAT's Q gate is a
+port of both CTAT cells (net QL of the core). The loop diode MNA now carries I1 + IQ, so the
+loop runs 41% higher at 27 C (0.125 uA on its KN replica) and follows about sqrt(T)/R; the
+benches' loop law says so. One MPO unit against the four of MPY puts a quarter of I3 into
+ISUM (c = 1/4), R3 is 77.2 um for more PTAT, and the trim's copy into its pfet diode has 39
+units instead of 33, because ISUM fell from about 2.2 to 1.9 uA. The fs bench reads the
+untrimmed full scale at +2.4% at tt (extracted core), near the +1.5% of the core before.
+
+- **Weights.** Each variant ran as a patched copy of the schematic netlists through the core
+  alone into a diode, trim code 16, -40 to 105 C, and the three generators' outputs were read
+  apart, so the weights could be set on the printed currents. The box TC of the weighted sum
+  followed IREF's within 3 ppm/C. The chosen set (RD 60 um, one injected unit, c = 1/4,
+  R3 77.2 um, 38 mirror units in the trial) read 5.2 ppm/C at tt, 22.4 at ss_cold, 22.7 at ff_hot, 11.2
+  and 9.7 at ss and ff devices with nominal resistors, and 5.5 and 5.9 ppm/C at tt with xhigh
+  x1.35 and x0.747. Before, the same runs gave 76.4 ppm/C at tt and 363 with x1.35.
+- **Too much IQ.** RD of 113 um with the same unit made I3 2.2 uA, four times the old one and
+  so strongly CTAT that the best weights needed R3 near 68 um and c below 1/8.
+- **A sink took the curvature away.** Taking IQ back out of SENSE through an nfet copy would
+  have left the loop as it was. The exponent's prefactor is then I1 alone, I3 came out nearly
+  linear (0.98 to 1.02 of its 27 C value), and the sum reached at best 27 ppm/C with no
+  curvature to trade. Its operating points stepped gmin slowly, one tc run at tt taking
+  14 minutes. The injection into MNA was kept.
+- **Start-up.** IQ reaches SENSE whenever the linear CTAT runs, so the nonlinear-CTAT loop has
+  no zero-current state of its own while the linear CTAT runs. The startup bench then shows no
+  release point for this loop: its load on KN drags the loop down, but SENSE stays up on IQ and
+  the kick does not come back on. The other two loops release as before, and every loop is at
+  100% at its probe at tt and ss_cold (startup bench, extracted core, commit 72eb586).
+- **Figures.** On the extracted core of commit 72eb586 the tc bench reads 9.4, 15.8 and
+  29.8 ppm/C at tt, ss_cold and ff_hot (trim codes 14, 21 and 6), against 81.8, 118.8 and
+  117.5 before. The sheet crossings are in doc/crossings.md.
 
 ## Benches and faults
 
