@@ -1,6 +1,7 @@
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1'
@@ -82,6 +83,9 @@ space := $(subst ,, )
 SHEET_CROSSINGS := $(subst $(space),$(comma),$(foreach process,tt ss ff,$(foreach sheet,xhigh_low xhigh_high apart_low apart_high,$(process)_$(sheet))))
 RECORDS := signoff sim benches/records.toml
 JOBS ?=
+# Each record names the commit of its run, taken before the run starts. Without git the recipe
+# stops there rather than write a record that names no commit.
+COMMIT := commit=$$($(PYTHON) doc/record_commit.py) || exit 1
 
 lin-sweep: netlists layout
 	$(RECORDS) lin -D lin=lin_sweep --corner $(CORNER) --samples 0 --out build/lin_sweep \
@@ -89,26 +93,31 @@ lin-sweep: netlists layout
 
 # mismatch moves no wiring, so the trim search over 40 samples runs on the schematic
 trim-mismatch: netlists
+	$(COMMIT); \
 	$(RECORDS) trim_mismatch --corner ss_cold,ff_hot --samples 20 --schematic $(JOBS) --out build/trim_mismatch \
 	  | tee build/trim_mismatch.txt; status=$$?; \
-	$(PYTHON) doc/trim_mismatch_table.py build/trim_mismatch > doc/trim_mismatch.md || status=1; exit $$status
+	$(PYTHON) doc/trim_mismatch_table.py --commit "$$commit" build/trim_mismatch > doc/trim_mismatch.md \
+	  || status=1; exit $$status
 
 # Mismatch moves no wiring, so the lin deck runs on the schematic. The model reads every sample,
 # even one that misses a limit, and the target fails after it.
 mc: netlists
+	$(COMMIT); \
 	$(RECORDS) lin --corner tt,ss_cold,ff_hot --samples 20 --schematic $(JOBS) --out build/mc/lin \
 	  | tee build/mc_lin.txt; status=$$?; \
 	$(PYTHON) model/montecarlo.py build/mc/lin --out build/mc/model.json || status=1; \
-	$(PYTHON) doc/monte_carlo_table.py build/mc/model.json doc/monte_carlo.md || status=1; exit $$status
+	$(PYTHON) doc/monte_carlo_table.py --commit "$$commit" build/mc/model.json doc/monte_carlo.md \
+	  || status=1; exit $$status
 
 # the trim search over mismatch at the crossings that differ at 27 C, where the trim is made
 YIELD_CROSSINGS := ss_rc_low_hot,ff_rc_high_hot,ff_hot_low_supply
 
 crossing-yield: netlists
+	$(COMMIT); \
 	$(RECORDS) trim_mismatch --corner $(YIELD_CROSSINGS) --samples 20 --schematic $(JOBS) --out build/crossing_yield \
 	  | tee build/crossing_yield.txt; status=$$?; \
-	$(PYTHON) doc/trim_mismatch_table.py --target=crossing-yield build/crossing_yield > doc/crossing_yield.md \
-	  || status=1; exit $$status
+	$(PYTHON) doc/trim_mismatch_table.py --target=crossing-yield --commit "$$commit" build/crossing_yield \
+	  > doc/crossing_yield.md || status=1; exit $$status
 
 # the second sweep runs even when a case of the first misses, and the target fails after both
 crossings: netlists layout

@@ -208,7 +208,12 @@ def kit_header(process="tt", temp=27, vdd=1.8, res="typical", cap="typical", see
     if (res == "typical") != (cap == "typical"):
         raise ValueError("the kit pairs typical resistors only with typical capacitors")
 
-    combined = Path(os.environ.get("PDK_ROOT") or "/opt/pdk") / "sky130A/libs.tech/combined"
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise FileNotFoundError("PDK_ROOT is not set; it must name the folder that holds sky130A")
+    if not (Path(root) / "sky130A").is_dir():
+        raise FileNotFoundError(f"PDK_ROOT={root} holds no sky130A folder")
+    combined = Path(root) / "sky130A/libs.tech/combined"
     continuous = combined / "continuous"
     rescap = f"res_{res}__cap_{cap}"
     files = [

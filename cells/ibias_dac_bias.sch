@@ -18,7 +18,6 @@ T {triode, sets the unit drain near 0.29 V at tt, so both unit devices keep 48 m
 T {VBN FILTER} 940 40 0 0 0.4 0.4 {}
 T {0.25 Mohm at tt, 0.34 Mohm at ss_cold once the card TC is restored. Units that are off sit in triode and add 40 pF, so the time constant is longest with every bit off, 77 us at tt and 110 us at ss_cold} 900 80 0 0 0.2 0.2 {}
 T {40 plates of 30 x 30 um, about 73 pF, beside 195 pF of array gates. It lowers R1 and its noise at a fixed time constant} 900 290 0 0 0.2 0.2 {}
-T {estimated wire load, IREF route from the trim block} 1240 290 0 0 0.2 0.2 {}
 T {VBC FILTER} 1440 40 0 0 0.4 0.4 {}
 T {VBC moves every unit drain and the VBN filter cannot undo it at 100 kHz, so the generator noise is filtered here} 1400 80 0 0 0.2 0.2 {}
 T {1 Mohm at tt, pole near 4.5 kHz with the 0.2 Mohm of the generator} 1400 110 0 0 0.2 0.2 {}
@@ -165,13 +164,6 @@ MF=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 1160 170 0 0 {name=p32 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 1160 230 0 0 {name=p33 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1300 200 0 0 {name=C2
-m=1
-value=0.1p
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1300 170 0 0 {name=p34 sig_type=std_logic lab=IREF}
-C {devices/lab_pin.sym} 1300 230 0 0 {name=p35 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1460 200 0 0 {name=R2
 L=135.6
 model=res_xhigh_po_0p35

@@ -94,7 +94,7 @@ def table(limits, values, netlists):
             numbers = [value for _, value, _, _ in found]
             typical = [value for where, value, _, _ in found if where == TYPICAL]
             lines.append(f"| {name} | {limit_text(spec)} | {number(min(numbers))} | "
-                         f"{', '.join(number(value) for value in typical[:3])} | {number(max(numbers))} | "
+                         f"{', '.join(number(value) for value in typical)} | {number(max(numbers))} | "
                          f"{found[0][2]} | {netlists[config]} | {spec.get('about', '')} |")
     return "\n".join(lines)
 

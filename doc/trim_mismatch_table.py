@@ -1,6 +1,9 @@
+import argparse
 import re
 import sys
 from pathlib import Path
+
+from record_commit import CommitError, checked
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 ERROR = re.compile(r"^error: (.*)$", re.M)
@@ -53,13 +56,18 @@ TARGETS = {
 }
 
 
-def main(folders, target="trim-mismatch"):
+class RecordError(RuntimeError):
+    pass
+
+
+def render(folders, commit, target="trim-mismatch"):
+    commit = checked(commit)
     # a later folder's run of a sample replaces an earlier one
     found = {}
     for folder in folders:
         paths = sorted(Path(folder).glob("spec/trim_mismatch/*_sample_*"))
         if not paths:
-            sys.exit(f"error: no trim_mismatch runs under {folder}")
+            raise RecordError(f"no trim_mismatch runs under {folder}")
         for path in paths:
             match = RUN.match(path.name)
             if match:
@@ -67,8 +75,10 @@ def main(folders, target="trim-mismatch"):
     runs = [(corner, sample, path) for (corner, sample), path in found.items()]
     sources = ", ".join(f"`{folder}`" for folder in folders)
     title, corners = TARGETS[target]
-    lines = [INTRO.format(title=title, target=target, corners=corners), f"Run folders: {sources}.", "", "| Corner | Sample | Untrimmed | Code | fs_low at -40, 27, 105 C (uA) "
-                    "| fs_high at -40, 27, 105 C (uA) | Result |", "|---|---|---|---|---|---|---|"]
+    lines = [INTRO.format(title=title, target=target, corners=corners),
+             f"Run folders: {sources}, every run made on commit {commit}.", "",
+             "| Corner | Sample | Untrimmed | Code | fs_low at -40, 27, 105 C (uA) "
+             "| fs_high at -40, 27, 105 C (uA) | Result |", "|---|---|---|---|---|---|---|"]
     counts = {}
     for corner, sample, path in sorted(runs):
         figures, error = read_run(path)
@@ -79,15 +89,23 @@ def main(folders, target="trim-mismatch"):
     lines.append("")
     for corner, (total, good) in sorted(counts.items()):
         lines.append(f"- {corner}: {good} of {total} samples within 7% after the trim.")
-    print("\n".join(lines))
+    return "\n".join(lines) + "\n"
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(description="Table the trim search over mismatch.",
+                                     usage="%(prog)s [--target=trim-mismatch|crossing-yield] --commit COMMIT "
+                                           "RUN_FOLDER... > doc/FILE.md")
+    parser.add_argument("folders", nargs="+", type=Path, metavar="RUN_FOLDER")
+    parser.add_argument("--target", choices=TARGETS, default="trim-mismatch")
+    parser.add_argument("--commit", help="the commit the runs were made on, as doc/record_commit.py prints it")
+    args = parser.parse_args(arguments)
+    try:
+        text = render(args.folders, args.commit, args.target)
+    except (CommitError, RecordError, OSError) as error:
+        sys.exit(f"error: {error}")
+    sys.stdout.write(text)
 
 
 if __name__ == "__main__":
-    arguments = sys.argv[1:]
-    target = "trim-mismatch"
-    if arguments and arguments[0].startswith("--target="):
-        target = arguments.pop(0).split("=", 1)[1]
-    if target not in TARGETS or not arguments:
-        sys.exit("usage: doc/trim_mismatch_table.py [--target=trim-mismatch|crossing-yield] "
-                 "RUN_FOLDER... > doc/FILE.md")
-    main(arguments, target)
+    main(sys.argv[1:])

@@ -92,6 +92,7 @@ class SigmaEstimate(NamedTuple):
     high: float
     dof: int
     systematic: np.ndarray  # each bit's mean per-unit error, beside the mismatch
+    systematic_error: np.ndarray  # standard error of each bit's systematic error
     bit_ratio: np.ndarray  # each bit's residual variance over what the n_k law predicts
 
 
@@ -110,7 +111,8 @@ def unit_sigma(points, counts):
     and m_k the bit's systematic error. With the weights n_k the least-squares fit is
         g_s = sum_k n_k y_sk / N,  m_k = mean_s (y_sk - g_s),
     and the weighted residual sum over (S - 1)(K - 1) degrees of freedom estimates sigma^2.
-    Bit k's own share of that sum has the expectation (S - 1)(1 - n_k / N) sigma^2.
+    Bit k's own share of that sum has the expectation (S - 1)(1 - n_k / N) sigma^2, and m_k
+    has a standard error of sigma sqrt((1 / n_k - 1 / N) / S).
     """
     counts = np.asarray(counts, dtype=float)
     bits = bit_currents(points)
@@ -134,7 +136,8 @@ def unit_sigma(points, counts):
     low = sigma * math.sqrt(dof / chi_square_quantile(CONFIDENCE_Z, dof))
     high = sigma * math.sqrt(dof / chi_square_quantile(-CONFIDENCE_Z, dof))
     bit_ratio = share / ((samples - 1) * (1 - counts / counts.sum()) * sigma ** 2)
-    return SigmaEstimate(sigma, low, high, dof, systematic, bit_ratio)
+    systematic_error = sigma * np.sqrt((1 / counts - 1 / counts.sum()) / samples)
+    return SigmaEstimate(sigma, low, high, dof, systematic, systematic_error, bit_ratio)
 
 
 def worst_linearity(points):
@@ -230,6 +233,7 @@ def run(folder, samples=SAMPLES, seed=SEED):
             counts = unit_counts(range_name)
             estimate = unit_sigma(points, counts)
             dnl_worst, dnl_row, inl_worst, inl_row = worst_linearity(points)
+            largest = int(np.argmax(np.abs(estimate.systematic)))
 
             # each case draws from its own stream, so a corner's figures do not hang on the others
             rng = np.random.default_rng((seed, zlib.crc32(f"{corner}/{range_name}".encode())))
@@ -243,7 +247,9 @@ def run(folder, samples=SAMPLES, seed=SEED):
                 "sigma": estimate.sigma,
                 "sigma_interval": [estimate.low, estimate.high],
                 "dof": estimate.dof,
-                "systematic_max": float(np.max(np.abs(estimate.systematic))),
+                "systematic_max": float(abs(estimate.systematic[largest])),
+                "systematic_bit": largest,
+                "systematic_error": float(estimate.systematic_error[largest]),
                 "bit_ratio": [float(value) for value in estimate.bit_ratio],
                 "bit_ratio_interval": [chi_square_quantile(-CONFIDENCE_Z, len(numbers) - 1) / (len(numbers) - 1),
                                        chi_square_quantile(CONFIDENCE_Z, len(numbers) - 1) / (len(numbers) - 1)],

@@ -18,6 +18,14 @@ def test_min_typical_max_over_corners():
     assert row == "| tc_ref | at most 300 | 52.3 | 52.3 | 160 | ppm/C | core extracted | box TC |"
 
 
+def test_every_typical_value_is_shown():
+    values = ch.read_values(CASES / "startup.csv")
+    startup = {"startup": {"name": "startup", "min": 90, "unit": "%", "about": "smallest loop current"}}
+    row = ch.table({"ibias": startup}, {"ibias": values}, {"ibias": "core extracted"}).splitlines()[2]
+    assert row == ("| startup | at least 90 | 98.5 | 99.99, 100, 102.6, 104.4, 101.2, 100.7 | 104.4 | % "
+                   "| core extracted | smallest loop current |")
+
+
 def test_row_not_run_is_said():
     row = ch.table({"ibias": TC_REF}, {"ibias": {}}, {"ibias": "core extracted"}).splitlines()[2]
     assert "not run" in row

@@ -1,3 +1,4 @@
+import json
 import math
 import sys
 from pathlib import Path
@@ -11,6 +12,7 @@ sys.path.insert(0, str(ROOT / "doc"))
 
 import monte_carlo_table  # noqa: E402
 import montecarlo as mc  # noqa: E402
+from record_commit import CommitError  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 
@@ -122,7 +124,22 @@ def test_sigma_of_the_typed_case(cases):
     assert estimate.sigma == pytest.approx(step * math.sqrt(31 / 315), rel=1e-6)
     assert estimate.systematic[0] == pytest.approx(31 * step / 63, rel=1e-6)
     assert estimate.bit_ratio[0] == pytest.approx(5.0, rel=1e-6)  # bit 0 holds the whole sum
+    assert estimate.systematic_error[0] == pytest.approx(estimate.sigma * math.sqrt((1 - 1 / 63) / 2), rel=1e-9)
+    assert estimate.systematic_error[5] == pytest.approx(estimate.sigma * math.sqrt((1 / 32 - 1 / 63) / 2), rel=1e-9)
     assert estimate.low < estimate.sigma < estimate.high
+
+
+def test_systematic_error_spreads_by_its_standard_error():
+    # 2000 sets of 20 samples with no systematic error; the scatter of bit 0's estimate is
+    # itself known to about 1.6% from 2000 sets
+    rng = np.random.default_rng(3)
+    counts = mc.unit_counts("low")
+    estimates = []
+    for _ in range(2000):
+        bits = mc.draw_bits(rng, counts, 0.004, 20) * 2e-6
+        estimates.append(mc.unit_sigma(np.column_stack([np.zeros(20), bits, bits.sum(axis=1)]), counts))
+    spread = np.std([estimate.systematic[0] for estimate in estimates])
+    assert spread == pytest.approx(np.mean([estimate.systematic_error[0] for estimate in estimates]), rel=0.06)
 
 
 @pytest.mark.parametrize("range_name", ["low", "high"])
@@ -192,5 +209,64 @@ def test_the_record_lists_model_failures(tmp_path):
     record = mc.run(tmp_path, samples=60)
     low_case = next(case for case in record["cases"] if case["range"] == "low")
     assert low_case["model"]["either_fails"] > 0
-    text = monte_carlo_table.render(record)
+    text = monte_carlo_table.render(record, "0123abc")
     assert f"{low_case['model']['either_fails']} of 60 in all" in text
+
+
+# RECORD
+
+def small_record(folder, samples=40):
+    rng = np.random.default_rng(7)
+    for sample in (1, 2, 3, 4):
+        points = {}
+        for range_name in mc.RANGES:
+            points[range_name] = ideal_points(range_name)
+            points[range_name][1:7] *= rng.normal(1, 0.004 / np.sqrt(mc.unit_counts(range_name)))
+            points[range_name][7] = points[range_name][0] + np.sum(points[range_name][1:7] - points[range_name][0])
+        write_sample(folder, "tt", sample, points["low"], points["high"])
+    return mc.run(folder, samples=samples)
+
+
+def test_the_record_names_its_commit(tmp_path):
+    record = small_record(tmp_path)
+    text = monte_carlo_table.render(record, "0123abc")
+    assert "were run on commit 0123abc." in text
+    text = monte_carlo_table.render(record, "0123abc, with uncommitted changes")
+    assert "were run on commit 0123abc, with uncommitted changes." in text
+
+
+def test_the_systematic_error_stands_beside_its_standard_error(tmp_path):
+    record = small_record(tmp_path)
+    case = next(case for case in record["cases"] if case["range"] == "low")
+    estimate = mc.unit_sigma(mc.read_runs(tmp_path)[("tt", "low")][1], mc.unit_counts("low"))
+    bit = int(np.argmax(np.abs(estimate.systematic)))
+    assert case["systematic_bit"] == bit
+    assert case["systematic_max"] == pytest.approx(abs(estimate.systematic[bit]))
+    assert case["systematic_error"] == pytest.approx(estimate.sigma * math.sqrt((1 / 2 ** bit - 1 / 63) / 4))
+    cell = (f"| {monte_carlo_table.percent(case['systematic_max'])} (bit {bit}, "
+            f"{monte_carlo_table.percent(case['systematic_error'])}) |")
+    assert any(line.startswith("| tt | low |") and line.endswith(cell)
+               for line in monte_carlo_table.render(record, "0123abc").splitlines())
+
+
+@pytest.mark.parametrize("commit", [None, "", "HEAD", "0123ab", "0123abc dirty", "0123abc, with changes"])
+def test_a_record_without_a_good_commit_is_not_written(tmp_path, capsys, commit):
+    source = tmp_path / "model.json"
+    source.write_text(json.dumps(small_record(tmp_path / "runs", samples=20)))
+    target = tmp_path / "monte_carlo.md"
+    arguments = [str(source), str(target)] + ([] if commit is None else ["--commit", commit])
+    with pytest.raises(SystemExit) as stop:
+        monte_carlo_table.main(arguments)
+    assert stop.value.code != 0
+    assert "commit" in capsys.readouterr().err
+    assert not target.exists()
+    with pytest.raises(CommitError, match="commit"):
+        monte_carlo_table.render(json.loads(source.read_text()), commit)
+
+
+def test_a_record_with_a_commit_is_written(tmp_path):
+    source = tmp_path / "model.json"
+    source.write_text(json.dumps(small_record(tmp_path / "runs", samples=20)))
+    target = tmp_path / "monte_carlo.md"
+    monte_carlo_table.main([str(source), str(target), "--commit", "0123abc"])
+    assert "were run on commit 0123abc." in target.read_text()

@@ -178,32 +178,31 @@ TT_HEADER = """\
 .param corner_factor=1
 .param process_mc_factor=1
 .param mismatch_factor=1
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_fet_tt.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_global.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_bjt.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_diodes.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_resistors.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_capacitors.spice
-.include /opt/pdk/sky130A/libs.tech/combined/corners/tt.spice
-.include /opt/pdk/sky130A/libs.tech/combined/corners/tt/specialized_cells.spice
-.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_typical__cap_typical.spice
-.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_typical__cap_typical__lin.spice
+.include {kit}/sky130A/libs.tech/combined/continuous/parameters_fet_tt.spice
+.include {kit}/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice
+.include {kit}/sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice
+.include {kit}/sky130A/libs.tech/combined/continuous/models_global.spice
+.include {kit}/sky130A/libs.tech/combined/continuous/models_fet.spice
+.include {kit}/sky130A/libs.tech/combined/continuous/models_bjt.spice
+.include {kit}/sky130A/libs.tech/combined/continuous/models_diodes.spice
+.include {kit}/sky130A/libs.tech/combined/continuous/models_resistors.spice
+.include {kit}/sky130A/libs.tech/combined/continuous/models_capacitors.spice
+.include {kit}/sky130A/libs.tech/combined/corners/tt.spice
+.include {kit}/sky130A/libs.tech/combined/corners/tt/specialized_cells.spice
+.include {kit}/sky130A/libs.tech/combined/rescap/res_typical__cap_typical.spice
+.include {kit}/sky130A/libs.tech/combined/rescap/res_typical__cap_typical__lin.spice
 .option seed=1
 .temp 27
 .param vdd=1.8
 """
 
 
-def test_header_tt(monkeypatch):
-    monkeypatch.delenv("PDK_ROOT", raising=False)
-    assert spice.kit_header("tt", 27, 1.8) == TT_HEADER
+def test_header_tt(kit_root):
+    assert spice.kit_header("tt", 27, 1.8) == TT_HEADER.format(kit=kit_root)
 
 
-def test_header_ss():
-    text = spice.kit_header("ss", -40, 1.62, res="high", cap="high")
+def test_header_ss(kit_root):
+    text = spice.kit_header("ss", -40, 1.62, res="high", cap="high").replace(str(kit_root), "KIT")
     for name in ("parameters_fet_ss", "parameters_res_high", "parameters_cap_high", "corners/ss.spice",
                  "corners/ss/specialized_cells.spice", "rescap/res_high__cap_high.spice",
                  "rescap/res_high__cap_high__lin.spice"):
@@ -212,9 +211,23 @@ def test_header_ss():
     assert text.endswith(".temp -40\n.param vdd=1.62\n")
 
 
-def test_header_missing_kit(monkeypatch):
+def test_header_missing_kit(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", "/nonexistent/nokit")
-    with pytest.raises(FileNotFoundError, match="nokit"):
+    with pytest.raises(FileNotFoundError, match="nokit holds no sky130A"):
+        spice.kit_header("tt", 27, 1.8)
+    (tmp_path / "sky130A").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(FileNotFoundError, match="kit model files are missing"):
+        spice.kit_header("tt", 27, 1.8)
+
+
+@pytest.mark.parametrize("value", [None, ""])
+def test_header_without_pdk_root_fails(monkeypatch, value):
+    if value is None:
+        monkeypatch.delenv("PDK_ROOT", raising=False)
+    else:
+        monkeypatch.setenv("PDK_ROOT", value)
+    with pytest.raises(FileNotFoundError, match="PDK_ROOT is not set"):
         spice.kit_header("tt", 27, 1.8)
 
 
