@@ -24,8 +24,8 @@ one diode, so that mobility and threshold cancel, with one gate raised by a res_
 that carries the loop current and a copy of the linear CTAT). PTAT plus linear CTAT bends
 down at both ends and the nonlinear CTAT falls convex, and the weights are unit counts and
 resistor lengths set so that the bends cancel over -40 to 105 C. Every resistor that sets a
-weight is res_high_po, so a shift of the res_xhigh_po sheet apart from it leaves the sum
-alone. The technique follows "67ppm/°C, 66nA PVT Invariant Curvature Compensated Current
+weight is res_high_po, so a shift of the res_xhigh_po sheet apart from it moves the TC by at
+most 3 ppm/C (`doc/crossings.md`). The technique follows "67ppm/°C, 66nA PVT Invariant Curvature Compensated Current
 Reference for Ultra-Low Power Applications" (sections II.A to II.D).
 
 ## Pins

@@ -14,51 +14,74 @@ extracted core with the DAC bias and array from their schematics. The runs are o
 | ss_rc_low_hot | ss | 1.62 V | 105 C | low |
 | ff_rc_high_cold | ff | 1.98 V | -40 C | high |
 | ff_rc_high_hot | ff | 1.98 V | 105 C | high |
-| tt_xhigh_low | tt | 1.8 V | 27 C | res_xhigh_po sheet scaled by 0.747 against res_high_po |
-| tt_xhigh_high | tt | 1.8 V | 27 C | res_xhigh_po sheet scaled by 1.35 against res_high_po |
 
-The last two put the two resistor sheets at opposite kit limits (1700 against 370 ohm/sq and
-2300 against 277 ohm/sq) with nominal devices. The kit's corners move both sheets together,
-so the benches scale every res_xhigh_po body through its length instead (the corner parameter
-`xhigh_sheet_scale`).
+The kit's corners move the res_xhigh_po and res_high_po sheets together, so twelve more
+crossings move them apart. Each scales every res_xhigh_po body through its length, with the
+device corner's resistors nominal, and restores the body TC with tc1 at the crossing's own
+xhigh sheet (corner parameters `xhigh_sheet_scale` and `xhigh_sheet`). Each runs with tt
+devices at 1.8 V, ss devices at 1.62 V and ff devices at 1.98 V (tt_, ss_ and ff_ in the
+names), trimmed at 27 C.
 
-The runs were made with `make crossings JOBS="-j 5"` on commit 0d31ffd, which runs
+| Crossing | xhigh scale | xhigh sheet | Case |
+|---|---|---|---|
+| *_xhigh_low | 0.85 | 1700 ohm/sq | xhigh alone at its low kit limit |
+| *_xhigh_high | 1.15 | 2300 ohm/sq | xhigh alone at its high kit limit |
+| *_apart_low | 0.747 | 1700 ohm/sq | 1700 against 370 ohm/sq of res_high_po |
+| *_apart_high | 1.35 | 2300 ohm/sq | 2300 against 277 ohm/sq of res_high_po |
+
+`make crossings JOBS="-j 6"` ran on commit a219f05, on the extracted core with the DAC bias
+and array from their schematics:
 
 ```
-signoff sim benches/records.toml startup trim loops fs --corner ss_cold,ff_hot_low_supply,ss_rc_low_cold,ss_rc_low_hot,ff_rc_high_cold,ff_rc_high_hot --samples 0 -j 5 --out build/crossings
-signoff sim benches/records.toml tc fs --corner tt_xhigh_low,tt_xhigh_high --samples 0 -j 5 --out build/crossings_ratio
+signoff sim benches/records.toml startup trim loops fs --corner ss_cold,ff_hot_low_supply,ss_rc_low_cold,ss_rc_low_hot,ff_rc_high_cold,ff_rc_high_hot --samples 0 -j 6 --out build/crossings
+signoff sim benches/records.toml tc fs --corner tt_xhigh_low,tt_xhigh_high,tt_apart_low,tt_apart_high,ss_xhigh_low,ss_xhigh_high,ss_apart_low,ss_apart_high,ff_xhigh_low,ff_xhigh_high,ff_apart_low,ff_apart_high --samples 0 -j 6 --out build/crossings_ratio
 ```
 
-and every row of both ended met.
+Every row of both ended met, the sheet rows (at most 250 ppm/C with xhigh alone at its limit,
+at most 300 with both sheets apart) among them.
 
 ## Results
 
-| Crossing | startup: smallest loop at probe, release points (PTAT, linear, nonlinear) | trim: span down, up, largest step | loops: smallest margin, follower margin | fs: untrimmed, trim code, full scale over -40 to 105 C |
+| Crossing | startup: smallest loop at probe; release points (PTAT, linear, nonlinear) | trim: span down, up, largest step | loops: smallest margin, follower margin | fs: untrimmed, trim code; full scale over -40 to 105 C |
 |---|---|---|---|---|
-| ss_cold | 99.99%; 60.0, 68.2, 56.3% | 23.2%, 21.7%, 1.45% | 8.68 dB, 72.0 deg | -6.5%, code 21; 124.2 to 126.2 uA, 993 to 1009 uA |
-| ff_hot_low_supply | 100.0%; 62.3, 67.3, 58.2% | 23.2%, 21.7%, 1.45% | 8.85 dB, 73.2 deg | +14.0%, code 8; 124.8 to 126.9 uA, 998 to 1015 uA |
-| ss_rc_low_cold | 100.0%; 62.4, 68.3, 59.7% | 23.2%, 21.7%, 1.45% | 8.54 dB, 72.9 deg | +25.4%, code 2; 124.2 to 125.9 uA, 994 to 1007 uA |
-| ss_rc_low_hot | 100.0%; 62.7, 67.6, 59.7% | 23.2%, 21.7%, 1.45% | 8.76 dB, 73.3 deg | as ss_rc_low_cold |
-| ff_rc_high_cold | 99.99%; 61.4, 70.2, 56.4% | 23.2%, 21.7%, 1.45% | 8.75 dB, 72.1 deg | -15.2%, code 28; 124.3 to 125.6 uA, 994 to 1004 uA |
-| ff_rc_high_hot | 99.99%; 61.5, 68.5, 56.4% | 23.2%, 21.7%, 1.45% | 9.02 dB, 72.5 deg | as ff_rc_high_cold |
+| ss_cold | 100.00%; 59.9%, 68.2%, none | 23.19%, 21.74%, 1.45% | 8.68 dB, 72.4 deg | -7.0%, code 21; 125.5 to 125.7 uA, 1004 to 1006 uA |
+| ff_hot_low_supply | 100.00%; 62.3%, 67.3%, none | 23.18%, 21.73%, 1.45% | 8.85 dB, 73.5 deg | +16.1%, code 6; 124.8 to 125.4 uA, 999 to 1003 uA |
+| ss_rc_low_cold | 100.00%; 62.4%, 68.3%, none | 23.19%, 21.74%, 1.45% | 8.54 dB, 73.4 deg | +25.5%, code 2; 125.9 to 126.2 uA, 1007 to 1009 uA |
+| ss_rc_low_hot | 100.00%; 62.7%, 67.6%, none | 23.18%, 21.73%, 1.45% | 8.76 dB, 73.6 deg | as ss_rc_low_cold |
+| ff_rc_high_cold | 100.00%; 61.4%, 70.2%, none | 23.19%, 21.74%, 1.45% | 8.75 dB, 72.5 deg | -14.0%, code 27; 125.7 to 125.8 uA, 1005 to 1007 uA |
+| ff_rc_high_hot | 100.00%; 61.5%, 68.5%, none | 23.18%, 21.73%, 1.45% | 9.02 dB, 72.7 deg | as ff_rc_high_cold |
 
 The fs bench trims at 27 C and reads both ranges at -40, 27 and 105 C whatever the corner's
 temperature, so the cold and hot rows of one process and sheet pair are the same run twice.
-Every full scale stays inside 7% of its target at every crossing, and every start-up release
-lies between 50 and 80% of its loop's current. The trim search ends on codes 2 to 28, so
-every crossing is trimmed with at least two steps to spare.
+Every full scale stays inside 7% of its target, and the trim search ends on codes 2 to 27,
+with at least two steps to spare. The PTAT and linear-CTAT kicks release between 59.9 and
+70.2% of their loops' current. The nonlinear-CTAT loop shows no release point: its diode
+also carries a copy of the linear CTAT, so SENSE stays up while the bench's load drags the
+loop down, and the loop has no zero-current state of its own once the linear CTAT runs
+(design notes, Nonlinear CTAT on one sheet). Every loop is at 100% at its probe.
 
-At the two sheet-ratio crossings (tc and fs, trimmed at 27 C with nominal devices):
+At the sheet crossings (tc and fs, trimmed at 27 C):
 
-| Crossing | tc of IREF, -40 to 105 C | untrimmed, trim code | full scale over -40 to 105 C |
-|---|---|---|---|
-| tt_xhigh_low | 190.7 ppm/C | -7.1%, code 21 | 122.9 to 126.4 uA, 983 to 1011 uA |
-| tt_xhigh_high | 269.6 ppm/C | +16.4%, code 6 | 121.5 to 126.1 uA, 972 to 1009 uA |
+| Crossing | tc of IREF, -40 to 105 C (core trim code) | fs: untrimmed, trim code; full scale over -40 to 105 C |
+|---|---|---|
+| tt_xhigh_low | 8.7 ppm/C (14) | +2.7%, code 14; 125.7 to 125.8 uA, 1006 to 1007 uA |
+| tt_xhigh_high | 11.1 ppm/C (15) | +2.1%, code 15; 126.7 to 126.9 uA, 1014 to 1015 uA |
+| tt_apart_low | 11.5 ppm/C (14) | +3.0%, code 14; 126.1 to 126.2 uA, 1008 to 1010 uA |
+| tt_apart_high | 10.4 ppm/C (15) | +1.8%, code 15; 126.3 to 126.5 uA, 1011 to 1012 uA |
+| ss_xhigh_low | 6.1 ppm/C (12) | +6.8%, code 12; 126.6 to 126.7 uA, 1013 to 1014 uA |
+| ss_xhigh_high | 4.8 ppm/C (12) | +6.1%, code 12; 125.9 uA, 1007 uA |
+| ss_apart_low | 5.2 ppm/C (11) | +7.1%, code 11; 125.0 to 125.1 uA, 1000 to 1001 uA |
+| ss_apart_high | 4.8 ppm/C (12) | +5.8%, code 12; 125.5 uA, 1004 uA |
+| ff_xhigh_low | 14.9 ppm/C (17) | -1.3%, code 17; 126.3 to 126.5 uA, 1010 to 1012 uA |
+| ff_xhigh_high | 17.9 ppm/C (17) | -1.9%, code 17; 125.4 to 125.7 uA, 1003 to 1006 uA |
+| ff_apart_low | 17.5 ppm/C (17) | -1.0%, code 17; 126.6 to 126.9 uA, 1013 to 1015 uA |
+| ff_apart_high | 17.4 ppm/C (18) | -2.2%, code 18; 126.8 to 127.1 uA, 1014 to 1017 uA |
 
-The PTAT output is taken across a res_high_po, so the xhigh sheet sets only the PTAT loop's
-own current. The nonlinear CTAT still follows the ratio, because its exponent is
-I1*RD/(n*VT) with RD on res_xhigh_po and I1 set by res_high_po: the cell draws its curvature
-from the two sheets' TCs. We take that to be what is left, though no run has split it out.
+Every resistor that sets a weight of the sum is res_high_po. In the reference the xhigh sheet
+sets only the PTAT loop's own current (R1), which the follower takes out of the PTAT output;
+the pair's delta-VGS still moves a little with the current density. Over the four sheet
+crossings of each device corner the TC moves by at most 3 ppm/C, against 341.6 ppm/C at
+tt_apart_high in the core before (commit c728f6f).
 
 ## Yield with mismatch
 
@@ -75,16 +98,23 @@ untrimmed and trim to code 0, so they have no step to spare; the other samples e
 
 None in the last run. These were found and mended on the way:
 
+- **TC card at the wrong sheet, and the nonlinear CTAT on two sheets, mended.** The sheet
+  crossings scaled the xhigh bodies but restored their TC with tc1 at 2000 ohm/sq. With tc1
+  at the crossing's own sheet the extracted core of commit c728f6f read 341.6 ppm/C at
+  tt_apart_high, against 300, because the nonlinear CTAT's exponent was ln(8)*RD/RN with RD
+  on res_xhigh_po. RD is now res_high_po and carries a copy of the linear CTAT as well (design
+  notes, Nonlinear CTAT on one sheet), which gives the rows above.
 - **TC with the sheets apart, mended.** While the PTAT output ran on res_xhigh_po and both
   CTAT currents on res_high_po, a shift of one sheet against the other changed the weights of
   the sum and tilted it: 656 and 585 ppm/C on the extracted core (commit 9600f7e) against 300.
-  The PTAT output is now the pair's delta-VGS across a res_high_po (design notes, Resistor
-  sheets apart), which gives the rows above.
+  The PTAT output became the pair's delta-VGS across a res_high_po (design notes, Resistor
+  sheets apart), which gave 190.7 and 269.6 ppm/C (commit 0d31ffd).
 - **Trim reach at ff_rc_high, mended twice.** With 71 input units and 55 fixed outputs, fast
   devices with high resistors read -17.6% untrimmed and the search ended on code 11111 with
   no step to spare. With 53 fixed outputs of 1/68 the crossing trimmed to code 30. With the
   new PTAT output and a copy of 32 mirror units it read -17.7% and ended on code 31 again,
-  so the copy now has 33 units, which moves every untrimmed figure up by 3.1%.
+  so the copy went to 33 units, which moved every untrimmed figure up by 3.1%. With the
+  nonlinear CTAT on one sheet ISUM fell by about 15%, and the copy has 39 units.
 - **fs at ss_rc_low_hot, mended.** With 33 mirror units the fs bench stopped before the trim:
   the untrimmed full scale read +25.4%, outside the bench's alive window of 25%, while the
   trim corrects up to +30.2%. The bench now holds the untrimmed figure to the trim's reach
