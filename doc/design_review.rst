@@ -239,7 +239,7 @@ Review of the revised plan
      - serious
      - The crossings are run outside CI and recorded, with the yield over mismatch. The trim
        takes ISUM into 68 units and gives 53 + code units out, and its copy into the pfet
-       diode has 33 units, so every crossing trims to codes 2 to 28, with a step to spare.
+       diode has 39 units, so every crossing trims to codes 2 to 27, with a step to spare.
      - ``make crossings`` (doc/crossings.md), ``make trim-mismatch``, ``make crossing-yield``
    * - G4
      - CI time with faults, two extractions and the model bench.
@@ -250,3 +250,94 @@ Review of the revised plan
        skips Newton's plain first try (noopiter, itl2 = 20). The CI run of 45b8b30 took 30.2
        minutes and 11,823 CPU-s; the run of d4765e2 took 22.9 minutes and 8,878 CPU-s.
      - per-bench CPU times in the design notes
+
+Review of the release
+---------------------
+
+The signed-off release was read again against its runs, and the sheet crossing was run again
+on its extracted core. Nothing was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - V1
+     - tt devices, 1.8 V, xhigh x1.35 against res_high_po. The crossing restored the body TC
+       with tc1 at 2000 ohm/sq instead of its own 2300. With tc1 at 2300 the extracted core
+       read 341.6 ppm/C, because the nonlinear CTAT's exponent was ln(8)*RD/RN with RD on
+       res_xhigh_po and RN on res_high_po.
+     - serious
+     - A crossing names its xhigh sheet and the benches restore tc1 there. RD is 60 um of
+       res_high_po and carries one unit of the linear CTAT's Q diode beside the loop current,
+       so the exponent falls as VSG/T on one sheet and the nonlinear CTAT falls convex. c is
+       1/4, R3 77.2 um and the trim's mirror copy 39 units. The twelve sheet crossings read
+       4.8 to 17.9 ppm/C.
+     - ``make crossings`` with six sheet crossings at tt, ss and ff devices each
+       (doc/crossings.md, commit a219f05); tests/test_xhigh.py (tc1 against the sheet)
+   * - V2
+     - The model row could not fail on the physics: its trim and unit gains were closing
+       ratios of the judged deck, and every fit temperature was judged. 5% on a trim
+       constant left err_pct at 0.086%.
+     - serious
+     - Every parameter comes from a block run with ideal drive, the whole circuit is judged at
+       six temperatures that the fit does not use, and a fitted mirror gain is used only
+       within 1% of its design value. The model fault is a trim mirror drawn with one unit
+       too many, which the trim hides from every other row and the model misses.
+     - model at every corner; the fault trim_mirror_unit_added; tests/test_model.py (5% on
+       each block figure and design constant, on the recorded tt run; 5% more of the
+       nonlinear CTAT, now 15% of ISUM, reads 0.99% and stays as a listed miss)
+   * - V3
+     - The noise model read VBN's noise from the whole-circuit run it was held against, and
+       both noise runs stood at 27 C at every corner.
+     - serious
+     - VBN's noise comes from a block run of the trimmed core into the DAC bias with the array
+       as its load, at the corner's own temperature, where the whole circuit's .noise also
+       runs.
+     - row model_noise (within 10% at every corner) in signoff/ibias.toml
+   * - V4
+     - Seven benches read one trim run through a log cache in build/shared_runs, so most of
+       a corner's figures came from another bench's run or an earlier command.
+     - serious
+     - The cache and its tests are gone. Every bench runs its own trim search in its own run
+       folder. Each command bench writes its user and system seconds, and each plain deck
+       prints ngspice's own clock, into its run folder.
+     - the CI run, with doc/bench_time.py over its run folders (design notes, Bench time)
+   * - V5
+     - worst_error, spread_pct, the iq and noise conversions and the settle windows gated
+       locked rows and no test imported them.
+     - serious
+     - They are functions of benches/measure.py that the benches call, with known answers,
+       both orders, flipped signs, scale errors and garbled input in tests/test_measure.py.
+     - tests/test_measure.py; function, line, iq, noise and settle printed the same figures
+       before and after the move (tt, schematic)
+   * - V6
+     - The R3 fault claimed equal resistance at 14.3 um of res_xhigh_po, 18.9% above the
+       schematic's R3.
+     - minor
+     - The fault draws the length of equal resistance, 10.57 um against the 77.2 um of
+       res_high_po now drawn, and says what it is.
+     - the fault ptat_r3_xhigh: tc at tt reads 1481 ppm/C under it (extracted core)
+   * - V7
+     - ``make generators`` stopped on the start-up's ports, and its tables predated the
+       PTAT follower.
+     - minor
+     - A command bench of benches/records.toml that reads each generator's own output into a
+       held node, with rows at 1.5 %/V at -40 and 105 C.
+     - ``make generators`` (design notes, Supply sensitivity of each generator)
+   * - V8
+     - Documents claimed more than was run: the curves' commit, a mismatch figure with no
+       run, records without a commit, a 0.73% trim bound that is 0.94% at code 0, "flat to
+       second order", size comments off by 2x, a doubled IREF wire load, silently dropped
+       typical values, and tests that needed /opt/pdk and git.
+     - minor
+     - Each is corrected from a run or removed. The records' generators write the commit,
+       the Monte Carlo gives the standard error of its largest systematic bit, the trim bound
+       is given per code, the IREF route keeps one 20 fF load at the top level, the
+       characteristics table keeps every typical value, the tests take the kit from
+       PDK_ROOT, and .ci/run installs git.
+     - the documents; tests/test_records.py, tests/test_characteristics.py

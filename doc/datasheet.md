@@ -93,7 +93,7 @@ Outside CI, over mismatch and at the crossings:
 | Box TC of IREF, resistor sheets at opposite kit limits | nominal devices, 1.8 V | 190.7 | | 269.6 | ppm/C | `make crossings` tc, extracted core (limit 300) |
 | 99.9% quantile of largest DNL, low range | 10,000 samples per corner | 0.079 | 0.099 | 0.132 | LSB | `make mc`, model from schematic unit sigma |
 | 99.9% quantile of largest INL, low range | 10,000 samples per corner | 0.044 | 0.055 | 0.073 | LSB | `make mc`, model |
-| Yield against 0.5 LSB DNL and 1 LSB INL | both ranges, tt, ss_cold, ff_hot | 100 | | | % | `make mc`, model |
+| Yield against 0.5 LSB DNL and 1 LSB INL | both ranges, tt, ss_cold, ff_hot; no fail in 10,000 samples each, so a fail rate below 3e-4 at 95% confidence | 100 | | | % | `make mc`, model |
 
 The rows over mismatch and at the crossings come from `make trim-mismatch`, `make crossings`
 and `make crossing-yield` on commit 0d31ffd. `doc/crossings.md`, `doc/crossing_yield.md`,
@@ -163,8 +163,10 @@ and the error model runs the same search on its own equations (`model.trim_searc
   The output settles within 1% in the time of row settle_range, so hold each code 0.5 ms
   before relying on it.
 - **Power-up.** Each of the three self-biased loops has its own start-up kick, which lets go
-  when a replica of the loop carries 50 to 80% of its current. The output settles within 1%
-  after a 10 us supply ramp in the time of row settle_ramp.
+  when a replica of the loop carries 50 to 80% of its current. The nonlinear-CTAT loop's diode
+  also carries a copy of the linear CTAT, so that loop cannot stay off once the linear CTAT
+  runs. The output settles within 1% after a 10 us supply ramp in the time of row
+  settle_ramp.
 - **Noise.** The output noise at 100 kHz is dominated by the array's own units and the VBN
   filter resistor. It scales with the square root of the code for the units' own noise and
   with the code for the noise on VBN.

@@ -490,12 +490,12 @@ untrimmed full scale at +2.4% at tt (extracted core), near the +1.5% of the core
 - **R3 fault at equal resistance.** The first R3 fault drew 14.3 um of res_xhigh_po, which
   ngspice gives 105.3 kohm at tt and 27 C, 18.9% more than the 88.5 kohm of the schematic's
   88 um of res_high_po, and tc read 752 to 968 ppm/C over the three corners. A deck of the two
-  kit resistors alone (tt, 27 C, 0.05 to 0.5 V across them) puts equal resistance at 12.03 um,
-  so the fault now draws 12.03 um in the schematic and one 12.03 um segment in the layout
-  script. The layout's two 44 um segments of res_high_po come to 89.5 kohm with their heads.
-  With the patch on commit 02c7794, tc at tt on the extracted core reads 1142.8 ppm/C (trim
-  code 15) and the bench exits 0, and the extraction still matches the schematic in LVS. The
-  other corners were not run.
+  kit resistors alone (tt, 27 C) put equal resistance at 12.03 um then. R3 is now 77.2 um of
+  res_high_po (77.8 kohm at 0.3 V), which 10.57 um of res_xhigh_po matches, so the fault draws
+  10.57 um in the schematic and one 10.57 um segment in the layout script. The layout's two
+  38.6 um segments of res_high_po come to 78.7 kohm with their heads. With the patch on commit
+  a219f05, tc at tt on the extracted core reads 1481 ppm/C and the bench exits 0. The other
+  corners were not run outside CI.
 - **Settling read a ringing tail.** At ss_cold the trapezoidal rule rang by 0.7% from step to
   step on the low-range output, and settle reported the waveform as still moving. The
   transient benches now integrate with Gear.
@@ -587,13 +587,15 @@ search found on the whole circuit, because the IP is trimmed that way.
 - **Equations.** ISUM = I_PTAT + I_CTAT1 + I_CTAT2, each the whole output of its generator.
   I_PTAT goes as T/R_high_po(T) times a quadratic, I_CTAT1 as a quadratic over R_high_po(T),
   and I_CTAT2 as T times a quadratic, each about 27 C. IREF is ISUM times
-  33/68 x (53 + code)/18 times the trim gain, a unit carries IREF/2 times the unit gain, and
+  39/68 x (53 + code)/18 times the trim gain, a unit carries IREF/2 times the unit gain, and
   IOUT is the number of units on. The noise adds each unit's own noise in power and the noise
   of VBN, through gm, in amplitude.
 - **Gain window.** Both gains are 1 by design. The fitted gains lie within 0.06% of 1 at every
   corner. A design constant (68, 33, 18, 53 or the two diode units) enters a fitted gain and
   the model alike, so a wrong one would cancel at the bench's trim code. The model therefore
-  uses a fitted gain only within 1.5% of 1 and holds it at the edge of that window beyond it.
+  uses a fitted gain only within 1% of 1 and holds it at the edge of that window beyond it.
+  The window was 1.5% until the mirror copy went to 39 units, where one unit too many is
+  2.6% and would have left err_pct near 1.1%.
 - **Judged points.** The whole circuit is judged at code 32, high range, at -40, -15, 15, 45, 80
   and 105 C, none of which the fit uses. Full scale and `.noise` are taken at the corner's own
   temperature, as the noise row takes them.
