@@ -83,28 +83,28 @@ Outside CI, over mismatch and at the crossings:
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Run, netlist |
 |---|---|---|---|---|---|---|
-| Trimmed full scale, low range, over mismatch | 20 samples each at ss_cold and ff_hot, -40 to 105 C | 122.7 | | 127.3 | uA | `make trim-mismatch`, schematic |
-| Trimmed full scale, high range, over mismatch | as above | 981 | | 1018 | uA | `make trim-mismatch`, schematic |
-| Trimmed full scale, low range, at the crossings | six crossings, -40 to 105 C | 124.2 | | 126.9 | uA | `make crossings` trim and fs, extracted core |
-| Trimmed full scale, high range, at the crossings | six crossings, -40 to 105 C | 993 | | 1015 | uA | `make crossings` trim and fs, extracted core |
-| Trim code found at the crossings | six crossings | 2 | | 28 | | as above |
-| Trimmed full scale, low range, crossings with mismatch | 20 samples each at three crossings, -40 to 105 C | 122.8 | | 127.1 | uA | `make crossing-yield`, schematic |
-| Trimmed full scale, high range, crossings with mismatch | as above | 982 | | 1016 | uA | `make crossing-yield`, schematic |
-| Box TC of IREF, resistor sheets at opposite kit limits | nominal devices, 1.8 V | 190.7 | | 269.6 | ppm/C | `make crossings` tc, extracted core (limit 300) |
-| 99.9% quantile of largest DNL, low range | 10,000 samples per corner | 0.079 | 0.099 | 0.132 | LSB | `make mc`, model from schematic unit sigma |
-| 99.9% quantile of largest INL, low range | 10,000 samples per corner | 0.044 | 0.055 | 0.073 | LSB | `make mc`, model |
+| Trimmed full scale, low range, over mismatch | 20 samples each at ss_cold and ff_hot, -40 to 105 C | 124.2 | | 127.7 | uA | `make trim-mismatch`, schematic |
+| Trimmed full scale, high range, over mismatch | as above | 993 | | 1022 | uA | `make trim-mismatch`, schematic |
+| Trimmed full scale, low range, at the crossings | six crossings, -40 to 105 C | 124.8 | | 126.2 | uA | `make crossings` trim and fs, extracted core |
+| Trimmed full scale, high range, at the crossings | six crossings, -40 to 105 C | 999 | | 1009 | uA | `make crossings` trim and fs, extracted core |
+| Trim code found at the crossings | six crossings | 2 | | 27 | | as above |
+| Trimmed full scale, low range, crossings with mismatch | 20 samples each at three crossings, -40 to 105 C | 124.0 | | 127.6 | uA | `make crossing-yield`, schematic |
+| Trimmed full scale, high range, crossings with mismatch | as above | 992 | | 1021 | uA | `make crossing-yield`, schematic |
+| Box TC of IREF, res_xhigh_po sheet apart from res_high_po | xhigh alone at its kit limits and both sheets at opposite limits, tt, ss and ff devices | 4.8 | | 17.9 | ppm/C | `make crossings` tc, extracted core (limits 250 and 300) |
+| 99.9% quantile of largest DNL, low range | 10,000 samples per corner | 0.069 | 0.084 | 0.110 | LSB | `make mc`, model from schematic unit sigma |
+| 99.9% quantile of largest INL, low range | 10,000 samples per corner | 0.038 | 0.047 | 0.060 | LSB | `make mc`, model |
 | Yield against 0.5 LSB DNL and 1 LSB INL | both ranges, tt, ss_cold, ff_hot; no fail in 10,000 samples each, so a fail rate below 3e-4 at 95% confidence | 100 | | | % | `make mc`, model |
 
-The rows over mismatch and at the crossings come from `make trim-mismatch`, `make crossings`
-and `make crossing-yield` on commit 0d31ffd. `doc/crossings.md`, `doc/crossing_yield.md`,
-`doc/trim_mismatch.md` and `doc/monte_carlo.md` give the command of each run and every sample.
-`make mc` was not run again after the PTAT output moved to the follower, because its model
-draws the DAC's own units, which the change does not touch.
+The crossings come from `make crossings` on commit a219f05, and the rows over mismatch from
+`make trim-mismatch`, `make crossing-yield` and `make mc` on commit c18d6db, which differs
+from it only by the IREF wire load counted once. `doc/crossings.md`, `doc/crossing_yield.md`,
+`doc/trim_mismatch.md` and `doc/monte_carlo.md` give the command of each run and every
+sample.
 
 ## Typical curves
 
 The curves are simulated on Magic's extraction of the core, with the DAC bias and array from
-their schematics, nominal devices and no mismatch, by `make curves` on commit 3853ee7.
+their schematics, nominal devices and no mismatch, by `make curves` on commit c18d6db.
 `doc/curves.md` gives the commands, the trim code of each corner and the tables behind each
 plot.
 

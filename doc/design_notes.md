@@ -130,39 +130,38 @@ restored from its model card unless an entry says otherwise.
 
 ### Supply sensitivity of each generator
 
-The generators bench reads each generator's output through replicas of its output units: the
-PTAT loop unit on KP and the follower copy on F, and one unit of the linear and nonlinear
-CTAT copies on Q and Y. The replica drains sit on a node held at the voltage of ISUM, so each
-replica carries what one output unit gives the trim mirror. The core runs at trim code 10000
-into the DAC bias, with the res_xhigh_po body TC restored. At -40 and 105 C the supply is
-stepped from 1.62 to 1.98 V in 90 mV steps, and the figure is (max - min) of the output over
-its value at 1.8 V, per volt. Every loop is held to its law at each step. Rows supply_ptat,
-supply_ctat_lin and supply_ctat_nl of the recorded runs hold each figure to 1.5 %/V.
+The generators bench takes each generator's own output off ISUM onto a node of its own, held
+at the trim input's voltage through a 0 V ammeter, as the model's core block run does, and
+drives the trim mirror with the design's ISUM for 4 uA at trim code 10000. The core's IREF
+flows into the DAC bias, and the res_xhigh_po body TC is restored. At -40 and 105 C the supply
+is stepped from 1.62 to 1.98 V in 90 mV steps, and the figure is (max - min) of the output
+over its value at 1.8 V, per volt. Every loop is held to its law at each step. Rows
+supply_ptat, supply_ctat_lin and supply_ctat_nl of the recorded runs hold each figure to
+1.5 %/V.
 
 The table comes from `make generators` (`signoff sim benches/records.toml generators --corner
-tt,ss_cold,ff_hot --samples 0 -j 2`) on commit 1204711 of branch generators, with the core
-simulated from Magic's extraction of its layout and the DAC bias from its schematic. At
-ss_cold and ff_hot the devices and resistors are those of the corner, and the temperature
-and supply are the bench's own. Every row is met. Every output is lowest at 1.62 V and
-highest at 1.98 V, so the figure is also the end-to-end slope.
+tt,ss_cold,ff_hot --samples 0 -j 2`) on commit c18d6db, with the core simulated from Magic's
+extraction of its layout and the DAC bias from its schematic. At ss_cold and ff_hot the
+devices and resistors are those of the corner, and the temperature and supply are the
+bench's own. Every row is met, and every output is lowest at 1.62 V and highest at 1.98 V,
+so the figure is also the end-to-end slope.
 
 | Generator | Corner | Output at 1.8 V, -40 C (uA) | -40 C (%/V) | Output at 1.8 V, 105 C (uA) | 105 C (%/V) |
 |---|---|---|---|---|---|
-| ptat | tt | 0.6152 | 0.140 | 0.9034 | 0.170 |
-| ptat | ss_cold | 0.5533 | 0.152 | 0.8151 | 0.194 |
-| ptat | ff_hot | 0.7049 | 0.130 | 1.0315 | 0.151 |
-| ctat_lin | tt | 0.8202 | 0.081 | 0.5931 | 0.122 |
-| ctat_lin | ss_cold | 0.7497 | 0.087 | 0.5416 | 0.131 |
-| ctat_lin | ff_hot | 0.9246 | 0.076 | 0.6699 | 0.109 |
-| ctat_nl | tt | 0.7220 | 0.706 | 0.6679 | 0.792 |
-| ctat_nl | ss_cold | 0.6939 | 0.773 | 0.6202 | 0.894 |
-| ctat_nl | ff_hot | 0.7805 | 0.646 | 0.7441 | 0.706 |
+| ptat | tt | 0.6991 | 0.140 | 1.0266 | 0.173 |
+| ptat | ss_cold | 0.6288 | 0.152 | 0.9263 | 0.194 |
+| ptat | ff_hot | 0.8010 | 0.130 | 1.1723 | 0.152 |
+| ctat_lin | tt | 0.8202 | 0.081 | 0.5931 | 0.120 |
+| ctat_lin | ss_cold | 0.7497 | 0.088 | 0.5416 | 0.132 |
+| ctat_lin | ff_hot | 0.9246 | 0.076 | 0.6699 | 0.111 |
+| ctat_nl | tt | 0.3436 | 0.492 | 0.2443 | 0.699 |
+| ctat_nl | ss_cold | 0.3159 | 0.538 | 0.2229 | 0.773 |
+| ctat_nl | ff_hot | 0.3838 | 0.452 | 0.2752 | 0.642 |
 
-The outputs are the generators' whole currents into ISUM. The largest figure is the
-nonlinear CTAT's 0.894 %/V at ss_cold and 105 C. Before the cascodes, an earlier script that
-read each generator through its own ammeter on the schematic gave +8.7 (PTAT), -24.7
-(linear CTAT) and +50.5 %/V (nonlinear CTAT) at tt and -40 C, end to end. The three corners
-took 64 s of wall time with two runs at a time.
+The largest figure is the nonlinear CTAT's 0.773 %/V at ss_cold and 105 C; its output is a
+quarter of I3. Before the cascodes, an earlier script that read each generator through its
+own ammeter on the schematic gave +8.7 (PTAT), -24.7 (linear CTAT) and +50.5 %/V (nonlinear
+CTAT) at tt and -40 C, end to end.
 
 ### Mismatch of each generator
 
