@@ -86,7 +86,7 @@ alter vstep dc = 7
 op
 let untrimmed_fs_27_ua = -vsink#branch*1e6
 echo "untrimmed_fs_27_ua = $&untrimmed_fs_27_ua"
-* ngspice's own clock of its analyses, for the bench time record
-rusage time
+* user and system seconds of this run, for the bench time record
+shell python3 $ROOT/benches/ngspice_cpu.py
 .endc
 .end

@@ -54,7 +54,7 @@ let iout = -vsink#branch
 wrdata lin_low.txt iout
 let points = length(iout)
 echo "points = $&points"
-* ngspice's own clock of its analyses, for the bench time record
-rusage time
+* user and system seconds of this run, for the bench time record
+shell python3 $ROOT/benches/ngspice_cpu.py
 .endc
 .end

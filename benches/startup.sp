@@ -97,7 +97,7 @@ alterparam load_ctat_nl = $load_ctat_nl
 reset
 tran 0.5u 260u 0 1u
 wrdata startup_release.txt v(vsup) vrep_ptat#branch vrep_ctat_lin#branch vrep_ctat_nl#branch v(xcore.gkp) v(xcore.gkl) v(xcore.gkn)
-* ngspice's own clock of its analyses, for the bench time record
-rusage time
+* user and system seconds of this run, for the bench time record
+shell python3 $ROOT/benches/ngspice_cpu.py
 .endc
 .end

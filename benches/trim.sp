@@ -52,7 +52,7 @@ let loop_ctat_lin_ua = vrep_ctat_lin#branch[0]*1e6
 echo "loop_ctat_lin_ua = $&loop_ctat_lin_ua"
 let loop_ctat_nl_ua = vrep_ctat_nl#branch[0]*1e6
 echo "loop_ctat_nl_ua = $&loop_ctat_nl_ua"
-* ngspice's own clock of its analyses, for the bench time record
-rusage time
+* user and system seconds of this run, for the bench time record
+shell python3 $ROOT/benches/ngspice_cpu.py
 .endc
 .end

@@ -1,3 +1,5 @@
+import resource
+import subprocess
 import sys
 from pathlib import Path
 
@@ -9,43 +11,34 @@ sys.path.insert(0, str(ROOT / "doc"))
 import bench_time  # noqa: E402
 
 
-def command_run(spec, bench, run, seconds):
-    folder = spec / bench / run
+def run(spec, bench, name, seconds):
+    folder = spec / bench / name
     folder.mkdir(parents=True)
     (folder / "cpu_seconds").write_text(f"{seconds}\n")
 
 
-def deck_run(spec, bench, run, log):
-    folder = spec / bench / run
-    folder.mkdir(parents=True)
-    (folder / "run.log").write_text(log)
-
-
 def test_seconds_add_up_over_runs(tmp_path):
-    command_run(tmp_path, "tc", "tt", 100.5)
-    command_run(tmp_path, "tc", "ss_cold", 50)
-    deck_run(tmp_path, "lin", "tt_sample_1", "x = 1\nTotal analysis time (seconds) = 30.25\n")
+    run(tmp_path, "tc", "tt", 100.5)
+    run(tmp_path, "tc", "ss_cold", 50)
+    run(tmp_path, "lin", "tt_sample_1", 30.25)
     times = bench_time.bench_times(tmp_path)
-    assert times == {"lin": (1, 30.25, "analysis"), "tc": (2, 150.5, "user+sys")}
+    assert times == {"lin": (1, 30.25), "tc": (2, 150.5)}
     lines = bench_time.table(times).splitlines()
-    assert lines[2] == "| tc | 2 | 150 | user+sys |"
-    assert lines[3] == "| lin | 1 | 30 | analysis |"
-    assert lines[-1] == "| all | 3 | 181 | |"
+    assert lines[2] == "| tc | 2 | 150 |"
+    assert lines[3] == "| lin | 1 | 30 |"
+    assert lines[-1] == "| all | 3 | 181 |"
 
 
 def test_a_run_without_a_time_or_with_a_garbled_one_fails(tmp_path):
     (tmp_path / "a" / "tc" / "tt").mkdir(parents=True)
-    with pytest.raises(bench_time.TimeError, match="neither"):
+    with pytest.raises(bench_time.TimeError, match="holds no cpu_seconds"):
         bench_time.bench_times(tmp_path / "a")
-    command_run(tmp_path / "b", "tc", "tt", "many")
+    run(tmp_path / "b", "tc", "tt", "many")
     with pytest.raises(bench_time.TimeError, match="garbled"):
         bench_time.bench_times(tmp_path / "b")
-    deck_run(tmp_path / "c", "lin", "tt", "Total analysis time (seconds) = 1\nTotal analysis time (seconds) = 2\n")
-    with pytest.raises(bench_time.TimeError, match="2 times"):
+    run(tmp_path / "c", "tc", "tt", "-3")
+    with pytest.raises(bench_time.TimeError, match="not a time"):
         bench_time.bench_times(tmp_path / "c")
-    deck_run(tmp_path / "d", "lin", "tt", "no times here\n")
-    with pytest.raises(bench_time.TimeError, match="0 times"):
-        bench_time.bench_times(tmp_path / "d")
 
 
 def test_no_runs_or_a_missing_folder_fails(tmp_path):
@@ -54,3 +47,25 @@ def test_no_runs_or_a_missing_folder_fails(tmp_path):
         bench_time.bench_times(tmp_path / "empty")
     with pytest.raises(bench_time.TimeError, match="not a folder"):
         bench_time.bench_times(tmp_path / "build")
+
+
+# A deck's shell line leaves ngspice's own seconds, which must cover a run that keeps it busy.
+def test_a_deck_records_the_cpu_of_its_ngspice_run(tmp_path):
+    deck = (f"* busy divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\ndc v1 0 1 2e-6\n"
+            f"shell {sys.executable} {ROOT / 'benches' / 'ngspice_cpu.py'}\n.endc\n.end\n")
+    (tmp_path / "run.sp").write_text(deck)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    assert result.returncode == 0, result.stdout
+    spent = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    recorded = float((tmp_path / "cpu_seconds").read_text())
+    assert 0.2 < recorded <= spent + 0.02
+
+
+def test_the_script_fails_outside_ngspice(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "ngspice_cpu.py")], cwd=tmp_path,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "no ngspice process" in result.stderr
+    assert not (tmp_path / "cpu_seconds").exists()
