@@ -178,9 +178,9 @@ comparison of the linearity sweep with the sum of the bit currents.
      - serious
      - The linear CTAT copies I(R2) directly: a node Q takes a matched copy of the sink
        and of MP17, so a diode at Q carries I(R2) and four units copy it into ISUM. The PTAT
-       and nonlinear-CTAT loop devices grew to 8/8 and 16/16. sigma/mean is 1.67% at tt on
-       the extracted core (CI run) and 2.13% on the schematic, whose draws differ; the
-       nonlinear CTAT alone is over its 1.2% share.
+       and nonlinear-CTAT loop devices grew to 8/8 and 16/16. spread_mismatch reads
+       1.29% at tt on the extracted core (CI run of commit daa5fd6), where the CI run of
+       d4765e2 read 1.34%.
      - spread_mismatch; ``make trim-mismatch`` (doc/trim_mismatch.md)
    * - F5
      - lin spent 16,500 CPU-s in 60 runs.
@@ -248,7 +248,8 @@ Review of the revised plan
        with KLU, and the trim search runs once per corner and sample. With the follower drawn,
        no operating point converges without gmin stepping, so every deck of operating points
        skips Newton's plain first try (noopiter, itl2 = 20). The CI run of 45b8b30 took 30.2
-       minutes and 11,823 CPU-s; the run of d4765e2 took 22.9 minutes and 8,878 CPU-s.
+       minutes and 11,823 CPU-s and the run of d4765e2 22.9 minutes and 8,878 CPU-s. With
+       every bench trimming on its own, the run of daa5fd6 took 24.5 minutes and 9,399 CPU-s.
      - per-bench CPU times in the design notes
 
 Review of the release
@@ -305,7 +306,8 @@ on its extracted core. Nothing was eased.
      - serious
      - The cache and its tests are gone. Every bench runs its own trim search in its own run
        folder. Each command bench writes its user and system seconds, and each plain deck
-       prints ngspice's own clock, into its run folder.
+       those of its ngspice process, into its run folder. The CI run of daa5fd6 took
+       24.5 minutes and 9,399 CPU-s.
      - the CI run, with doc/bench_time.py over its run folders (design notes, Bench time)
    * - V5
      - worst_error, spread_pct, the iq and noise conversions and the settle windows gated

@@ -603,40 +603,40 @@ search found on the whole circuit, because the IP is trimmed that way.
   generator's measured output. The figure `output_units_err_pct` gates nothing. It reads 18.9%
   with the PTAT loop unit's copy left out (tt, see Fault), and at most 0.0003% on the design.
 
-Figures from `signoff sim signoff/ibias.toml model --corner C --samples 0` on the extracted
-core, commit 3773137:
+Figures from the model bench in the CI run of commit daa5fd6, on the extracted core:
 
 | Corner | err_pct | Worst point | TC, model / transistors | Noise, model / transistors | noise_err_pct | Trim gain | Unit gain |
 |---|---|---|---|---|---|---|---|
-| tt | 0.182 | -0.182% at 105 C | 82.4 / 80.7 ppm/C | 25.59 / 25.91 pA/rtHz | 1.22 | 1.00003 | 1.00046 |
-| ss_cold | 0.222 | -0.222% at 105 C | 133.8 / 117.3 ppm/C | 24.88 / 25.46 pA/rtHz | 2.27 | 0.99979 | 1.00042 |
-| ff_hot | 0.136 | -0.136% at 105 C | 120.2 / 117.8 ppm/C | 28.37 / 28.70 pA/rtHz | 1.14 | 1.00025 | 1.00052 |
+| tt | 0.182 | +0.182% at 105 C | 32.2 / 9.5 ppm/C | 25.60 / 25.84 pA/rtHz | 0.95 | 1.00005 | 1.00046 |
+| ss_cold | 0.175 | +0.175% at 105 C | 20.7 / 15.3 ppm/C | 24.89 / 25.51 pA/rtHz | 2.42 | 0.99977 | 1.00042 |
+| ff_hot | 0.190 | +0.190% at 105 C | 55.4 / 29.8 ppm/C | 28.40 / 28.61 pA/rtHz | 0.73 | 1.00030 | 1.00052 |
 
 The worst point lies 10 C beyond the fit at every corner. The TC is the box TC over the six
-judged temperatures, so it differs from the tc row's.
+judged temperatures, so it differs from the tc row's. Since the nonlinear CTAT falls convex,
+its quadratic fit bends the model's ends by up to 0.19%, which the box TC of a curve as flat
+as 10 to 30 ppm/C magnifies.
 
-- **Sensitivity.** On the block tables and the whole circuit's curve recorded at tt
-  (`tests/cases/model_tt.json`), 5% on any one generator's output moves err_pct to 1.7 to
-  2.3%, 5% on the trim or unit gain (its output or its ideal drive) to 1.5 to 1.7%, and 5% on
-  any trim constant or on the diode's unit count to 2.4 to 3.8%. With the laws taken out (no T,
-  no R(T)) err_pct is 0.33%, because the quadratics alone still follow the generators within
-  the range, so the row does not test the laws themselves.
-- **Fault.** The trim mirror drawn with 34 mirror units (tests/faults/trim_mirror_unit_added.patch)
-  raises IREF by 3%. The trim search takes it back two codes lower, and the trimmed full scale
-  stays within 0.5% of 1.008 mA at each corner's temperature (the other benches were not run
-  under it). The fitted trim gain is 1.030, the model holds it at 1.015, and err_pct reads
-  1.69, 1.71 and 1.66% at tt, ss_cold and ff_hot (model bench on that patch over commit
-  3773137, extracted core).
+- **Sensitivity.** On the block tables and the whole circuit's curve recorded at tt on
+  commit e0a72d6 (`tests/cases/model_tt.json`, err_pct 0.18%), 5% on the PTAT or the linear
+  CTAT output moves err_pct to 2.2 to 2.9%, 5% on the trim or unit gain (its output or its
+  ideal drive) to 1.14 to 1.22%, and 5% on any trim constant or on the diode's unit count to
+  3.1 to 4.4%. 5% less of the nonlinear CTAT reads 1.09%, but 5% more reads 0.99%: it carries
+  about 15% of ISUM since its weight is 1/4, so the row cannot see 5% of it, and the test stays
+  in as a listed miss (strict xfail). An earlier run with the laws taken out (no T, no R(T))
+  read 0.33%, because the quadratics alone follow the generators within the range, so the row
+  does not test the laws themselves.
+- **Fault.** The trim mirror drawn with 40 mirror units instead of 39
+  (tests/faults/trim_mirror_unit_added.patch) raises IREF by 2.6%. The trim search takes it
+  back about two codes lower (14 to 13, 21 to 19 and 6 to 5). The fitted trim gain is 1.025
+  to 1.026, the model holds it at 1.01, and err_pct reads 1.68, 1.64 and 1.72% at tt, ss_cold
+  and ff_hot (faults of the CI run of commit daa5fd6). The fault with 34 units against 33 read
+  1.69, 1.71 and 1.66% with the window at 1.5% (commit 3773137).
   The earlier fault, the PTAT loop unit's copy into ISUM left out, is no longer caught by this
   row. The block run measures the generator's real output, so the model follows the
   transistors (err_pct 0.18% at tt, model bench on that patch over commit 0db1852) and only
-  the unit count figure and the TC (330 ppm/C over the judged points) move. model_noise read
-  1.0 to 2.4% under either fault.
-- **Cost.** The bench took 71, 70 and 72 s from its first to its last file at tt, ss_cold and
-  ff_hot, and 76, 73 and 78 s under the fault, 440 s in all. Each `signoff sim` took 94 to
-  99 CPU-s with the core's extraction, 579 CPU-s for the six. Of a run, the trim search takes
-  17 to 25 s, the whole circuit over six temperatures about 20 s and each of the two noise
-  runs about 17 s.
+  the unit count figure and the TC (330 ppm/C over the judged points) move.
+- **Cost.** In the CI run of commit daa5fd6 the bench took 291 CPU-s over the three corners,
+  its own trim search included, and 218 CPU-s under its fault.
 
 ## Layout of the core
 
@@ -662,47 +662,45 @@ dummies at the row ends.
 
 ## Bench time
 
-Seconds of each bench in the CI run of `.ci/run` on a clean clone of commit d4765e2 (8 cores,
-empty HOME), summed over its runs from the times of each run folder's first and last files
-(`python3 doc/bench_time.py build/signoff/ibias/spec`). signoff runs up to eight of them at a
-time, one thread each, so the sum stands for CPU time and overstates it a little where runs
-shared a core. The whole run took 22.9 minutes of wall time and 8,878 CPU-s (user and system,
-from `time`), which includes the Python set-up, the tests, the layout, DRC, LVS, both
-extractions and the four faults. The spec check of signoff/ibias.toml took 1,011 s of wall
-time, and its three faults 294 s (647 s summed over their run folders: model 306, tc 226,
-startup 115). The core's own configuration took 115 s of DRC, 30 s of LVS, 27 s of
-extraction, 148 s for tc_core (343 s over its three runs) and 104 s for its layout fault,
-side by side with the first.
+CPU seconds of each bench in the CI run of `.ci/run` on a clean clone of commit daa5fd6 (8
+cores, empty HOME), summed over its runs (`python3 doc/bench_time.py build/signoff/ibias/spec`).
+Each run folder holds its own user and system seconds: a command bench writes those of itself
+and every ngspice run it waited for (`record_cpu` in benches/ibias_tb.py), and a plain deck
+calls benches/ngspice_cpu.py from its last control line, which reads its ngspice process's
+own. A post script's seconds are left out. Every bench now runs its own trim search, about
+30 CPU-s a run at 27 C, where one shared search served seven benches before.
 
-| Bench | Runs | Seconds |
+| Bench | Runs | CPU seconds |
 |---|---|---|
-| lin | 60 | 3,306 |
-| tc | 23 | 1,351 |
-| settle | 3 | 781 |
-| function | 3 | 760 |
-| line | 3 | 513 |
-| fs | 23 | 406 |
-| model | 3 | 228 |
-| loops | 3 | 105 |
-| trim | 3 | 101 |
-| noise | 3 | 98 |
-| startup | 3 | 93 |
-| iq | 1 | 44 |
-| All | 131 | 7,786 |
+| lin | 60 | 3,417 |
+| tc | 23 | 1,057 |
+| settle | 3 | 955 |
+| function | 3 | 612 |
+| line | 3 | 596 |
+| fs | 23 | 408 |
+| model | 3 | 291 |
+| noise | 3 | 190 |
+| trim | 3 | 166 |
+| startup | 3 | 138 |
+| loops | 3 | 122 |
+| iq | 1 | 86 |
+| All | 131 | 8,036 |
 
-Both limits of the plan are met: 22.9 minutes against 30, and 8,878 CPU-s for the whole run
-against 10,000 for the benches with faults and extraction. The change from the run before is
-in the solver settings alone (Newton since the follower, below); every figure of the results
-table is the same to its last printed digit. The CI run of 45b8b30, on the same circuit, took
-30.2 minutes and 11,823 CPU-s, with 10,567 s in the benches (lin 5,124, tc 1,764, function
-872, settle 782, line 747) and 365 s of wall time in the three faults. Before the follower
-was drawn, the CI runs of f11a766 and 26a43db took 23.3 and 21.1 minutes and 8,885 and
-8,293 CPU-s, with 7,810 and 7,353 s in the benches; the run of 20d1707, with the follower,
-took 24.6 minutes and 9,864 CPU-s, but two of its faults stopped early. The same benches took
-17% longer in one run than in another on this machine, so its own speed moves these figures
-by about as much as the margin left here (11%). lin is still the largest: every one of its
-1,080 points steps gmin. The run before any of this work (commit d6977ef) took 35.8 minutes
-and about 13,000 CPU-s in its benches.
+The whole run took 24.5 minutes of wall time and 9,399 CPU-s (user and system, from
+`/usr/bin/time`), with the Python set-up, the tests, the layout, DRC, LVS, both extractions
+and the four faults. The spec check of signoff/ibias.toml took 1,195 s of wall time and its
+three faults 210 s. The core's own configuration took 136 s of DRC, 35 s of LVS, 30 s of
+extraction, 160 s for its spec check (tc_core, 240 CPU-s over its three runs) and 83 s for its
+layout fault, side by side with the first. The plan's 30 minutes are met with 18% to spare.
+The run before, on commit 41cfcc3 with the same circuit, took 23.2 minutes and 8,810 CPU-s;
+its plain decks reported ngspice's analysis clock, which left out most of each run (lin read
+122 s for 60 runs), so its table is not repeated here.
+
+Earlier runs, whose figures were wall spans of the run folders: commit d4765e2 took
+22.9 minutes and 8,878 CPU-s with one shared trim search a corner, and commit 45b8b30 30.2
+minutes and 11,823 CPU-s. The same benches took 17% longer in one run than in another on this
+machine, so its own speed moves these figures by about as much as the margin left here. lin
+is still the largest: every one of its 1,080 points steps gmin.
 
 ### Gmin stepping on every fresh point
 
