@@ -724,10 +724,11 @@ voltage. We now solve fewer of them and solve each one faster:
 - **KLU.** The command benches and trim now solve with KLU, as lin and the transients did,
   which takes about half the time of the default solver on the core. The noise analyses keep
   the default solver, because ngspice does not run them with KLU.
-- **One trim search per corner.** The seven benches of the whole IP searched the same trim at
-  27 C. The search now runs once for each corner and sample, and the other benches read its
-  log from `build/shared_runs/` and check it again. A run there is found by a hash of the deck
-  without comments, of the files it includes and of the ngspice version.
+- **One trim search per corner, since removed.** The seven benches of the whole IP searched
+  the same trim at 27 C, so for a while the search ran once for each corner and sample and the
+  other benches read its log from `build/shared_runs/`. That let a bench print figures trimmed
+  in another bench's run, or in a run left by an earlier command, so the shared log is gone and
+  every bench runs its own search again (see Bench time).
 - **Fewer runs.** tc steps its 16 temperatures in one run, the restored body following the
   parameter restore_temp, and line runs its three supplies in one run per temperature.
 
