@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 import measure
+import ngspice_cpu
 import spice
 import xhigh
 
@@ -569,15 +570,12 @@ def check_probes(env):
         raise BenchError(f"the netlist has no node {', '.join(missing)}, which the benches probe")
 
 
-CPU_FILE = "cpu_seconds"
-
-
 def record_cpu(folder):
     """Write the user and system seconds of this bench and every ngspice run it waited for."""
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     seconds = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-    (Path(folder) / CPU_FILE).write_text(f"{seconds:.3f}\n")
+    (Path(folder) / ngspice_cpu.CPU_FILE).write_text(f"{seconds:.3f}\n")
 
 
 def main(run):

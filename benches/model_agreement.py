@@ -161,6 +161,16 @@ def echo(names):
     return [f'echo "{name} = $&{name}"' for name in names]
 
 
+# .noise wants an input source with an AC value; this one drives nothing of the IP
+NOISE_INPUT = ("Vnoise_in noise_in 0 dc 0 ac 1", "Rnoise_in noise_in 0 1meg")
+
+
+def noise_point(node, name):
+    """Control lines of a one-point noise analysis at NOISE_FREQUENCY, printed as name."""
+    return [f"noise {node} vnoise_in lin 1 {NOISE_FREQUENCY:g} {NOISE_FREQUENCY:g}",
+            f"let {name} = onoise_spectrum", *echo([name])]
+
+
 def core_blocks(env, trim):
     """The generators into held nodes and the trim mirror on an ideal ISUM, over FIT_TEMPS.
 
@@ -230,12 +240,11 @@ def unit_block(env, vbn, vbc):
     lines = ["* model: DAC unit alone", tb.header(env, env.temp, env.vdd, klu=False),
              f"Vgate gate 0 dc {vbn:.9g}", f"Vcascode cascode 0 dc {vbc:.9g}",
              dac_unit("unit", "gate", "cascode", tb.SINK_VOLTS),
-             "Hsense sense 0 vunit_sink 1", "Vnoise_in noise_in 0 dc 0 ac 1", "Rnoise_in noise_in 0 1meg",
+             "Hsense sense 0 vunit_sink 1", *NOISE_INPUT,
              ".control", "op", "let unit = -i(vunit_sink)", 'echo "unit = $&unit"',
              f"alter vgate dc = {vbn + GM_STEP:.9g}", "op", "let unit_up = -i(vunit_sink)",
              'echo "unit_up = $&unit_up"', f"alter vgate dc = {vbn:.9g}",
-             f"noise v(sense) vnoise_in lin 1 {NOISE_FREQUENCY:g} {NOISE_FREQUENCY:g}",
-             "let unit_noise = onoise_spectrum", 'echo "unit_noise = $&unit_noise"',
+             *noise_point("v(sense)", "unit_noise"),
              ".endc", ".end"]
     figures = spice.run_deck(Path(env.folder) / "unit_block", "\n".join(lines), name="unit_block",
                              expect=("unit", "unit_up", "unit_noise"))
@@ -252,11 +261,10 @@ def vbn_block(env, trim):
                 tb.header(env, env.temp, env.vdd, klu=False), tb.cells(env, env.temp, noise=True),
                 tb.includes(top=False), tb.core(trim=trim, load="bias", guess=guess),
                 "xdac VDD 0 IOUT VBN VBC D5 D4 D3 D2 D1 D0 RNG ibias_dac", code_pins(FULL_CODE, True),
-                f"Vhold IOUT 0 dc {tb.SINK_VOLTS:g}", "Vnoise_in noise_in 0 dc 0 ac 1", "Rnoise_in noise_in 0 1meg",
+                f"Vhold IOUT 0 dc {tb.SINK_VOLTS:g}", *NOISE_INPUT,
                 ".control", "op", "let held = -i(vhold)", 'echo "held = $&held"', tb.loop_lines(),
                 tb.guess_control("xcore.") if guess else "",
-                f"noise v(vbn) vnoise_in lin 1 {NOISE_FREQUENCY:g} {NOISE_FREQUENCY:g}",
-                "let vbn_noise = onoise_spectrum", 'echo "vbn_noise = $&vbn_noise"',
+                *noise_point("v(vbn)", "vbn_noise"),
                 ".endc", ".end"]
         figures = spice.run_deck(Path(env.folder) / name, "\n".join(deck), name=name,
                                  expect=("held", "vbn_noise"))
@@ -333,11 +341,10 @@ def whole_circuit(env, trim):
         name = "whole_noise" if guess else "whole_noise_fresh"
         deck = ["* model: whole circuit at full scale and its noise", tb.header(env, env.temp, env.vdd, klu=False),
                 tb.cells(env, env.temp, noise=True), tb.includes(), tb.top(code=FULL_CODE, trim=trim, guess=guess),
-                "Hsense sense 0 vsink 1", "Vnoise_in noise_in 0 dc 0 ac 1", "Rnoise_in noise_in 0 1meg",
+                "Hsense sense 0 vsink 1", *NOISE_INPUT,
                 ".control", "op", f"let iout_full = {tb.iout_expression()}", 'echo "iout_full = $&iout_full"',
                 tb.loop_lines(), tb.guess_control("xdut.xcore.") if guess else "",
-                f"noise v(sense) vnoise_in lin 1 {NOISE_FREQUENCY:g} {NOISE_FREQUENCY:g}",
-                "let out_noise = onoise_spectrum", 'echo "out_noise = $&out_noise"',
+                *noise_point("v(sense)", "out_noise"),
                 ".endc", ".end"]
         figures = spice.run_deck(Path(env.folder) / name, "\n".join(deck), name=name,
                                  expect=("iout_full", "out_noise"))
