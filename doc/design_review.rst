@@ -343,3 +343,9 @@ on its extracted core. Nothing was eased.
        characteristics table keeps every typical value, the tests take the kit from
        PDK_ROOT, and .ci/run installs git.
      - the documents; tests/test_records.py, tests/test_characteristics.py
+   * - V10
+     - The 3 ppm/C shift and the 4.8 to 17.9 ppm/C TC with the sheets apart were stated
+       without their condition: the crossings keep res_high_po at its nominal sheet.
+     - minor
+     - Each statement names that condition.
+     - the documents

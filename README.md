@@ -25,7 +25,8 @@ that carries the loop current and a copy of the linear CTAT). PTAT plus linear C
 down at both ends and the nonlinear CTAT falls convex, and the weights are unit counts and
 resistor lengths set so that the bends cancel over -40 to 105 C. Every resistor that sets a
 weight is res_high_po, so a shift of the res_xhigh_po sheet apart from it moves the TC by at
-most 3 ppm/C (`doc/crossings.md`). The technique follows "67ppm/°C, 66nA PVT Invariant Curvature Compensated Current
+most 3 ppm/C while res_high_po stays at its nominal sheet; with res_high_po itself at a kit
+limit the shift exceeds 3 ppm/C (`doc/crossings.md`). The technique follows "67ppm/°C, 66nA PVT Invariant Curvature Compensated Current
 Reference for Ultra-Low Power Applications" (sections II.A to II.D).
 
 ## Pins
@@ -89,8 +90,8 @@ of that run are met too: the follower's phase margin (72.4 to 73.5 degrees) and 
 noise against `.noise` (within 0.7 to 2.4%, limit 10%). That run took 24.5 minutes on 8 cores
 and 9,399 CPU-s in all (`doc/design_notes.md`, Bench time), inside the 30 minutes of the
 plan. `signoff/pending` is empty. Outside CI, the crossings (`doc/crossings.md`) meet every row
-they run, with the TC at 4.8 to 17.9 ppm/C when the res_xhigh_po sheet moves apart from
-res_high_po. The layout of the core is in `doc/ibias_core_layout.png`.
+they run, with the TC at 4.8 to 17.9 ppm/C when the res_xhigh_po sheet moves apart from a
+nominal res_high_po. The layout of the core is in `doc/ibias_core_layout.png`.
 
 The datasheet, with the trim procedure, the curves and the records outside CI, is
 [doc/datasheet.md](doc/datasheet.md).

@@ -26,8 +26,8 @@ names), trimmed at 27 C.
 |---|---|---|---|
 | *_xhigh_low | 0.85 | 1700 ohm/sq | xhigh alone at its low kit limit |
 | *_xhigh_high | 1.15 | 2300 ohm/sq | xhigh alone at its high kit limit |
-| *_apart_low | 0.747 | 1700 ohm/sq | 1700 against 370 ohm/sq of res_high_po |
-| *_apart_high | 1.35 | 2300 ohm/sq | 2300 against 277 ohm/sq of res_high_po |
+| *_apart_low | 0.747 | 1700 ohm/sq | the ratio of 1700 to 370 ohm/sq, res_high_po nominal |
+| *_apart_high | 1.35 | 2300 ohm/sq | the ratio of 2300 to 277 ohm/sq, res_high_po nominal |
 
 `make crossings JOBS="-j 6"` ran on commit a219f05, on the extracted core with the DAC bias
 and array from their schematics:
@@ -80,8 +80,9 @@ At the sheet crossings (tc and fs, trimmed at 27 C):
 Every resistor that sets a weight of the sum is res_high_po. In the reference the xhigh sheet
 sets only the PTAT loop's own current (R1), which the follower takes out of the PTAT output;
 the pair's delta-VGS still moves a little with the current density. Over the four sheet
-crossings of each device corner the TC moves by at most 3 ppm/C, against 341.6 ppm/C at
-tt_apart_high in the core before (commit c728f6f).
+crossings of each device corner, with res_high_po nominal, the TC moves by at most 3 ppm/C;
+with res_high_po itself at a kit limit it moves further. The core before (commit c728f6f)
+read 341.6 ppm/C at tt_apart_high.
 
 ## Yield with mismatch
 

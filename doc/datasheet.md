@@ -90,7 +90,7 @@ Outside CI, over mismatch and at the crossings:
 | Trim code found at the crossings | six crossings | 2 | | 27 | | as above |
 | Trimmed full scale, low range, crossings with mismatch | 20 samples each at three crossings, -40 to 105 C | 124.0 | | 127.6 | uA | `make crossing-yield`, schematic |
 | Trimmed full scale, high range, crossings with mismatch | as above | 992 | | 1021 | uA | `make crossing-yield`, schematic |
-| Box TC of IREF, res_xhigh_po sheet apart from res_high_po | xhigh alone at its kit limits and both sheets at opposite limits, tt, ss and ff devices | 4.8 | | 17.9 | ppm/C | `make crossings` tc, extracted core (limits 250 and 300) |
+| Box TC of IREF, res_xhigh_po sheet apart from res_high_po | xhigh alone at its kit limits, and xhigh at the ratio of opposite kit limits with res_high_po nominal, tt, ss and ff devices | 4.8 | | 17.9 | ppm/C | `make crossings` tc, extracted core (limits 250 and 300) |
 | 99.9% quantile of largest DNL, low range | 10,000 samples per corner | 0.069 | 0.084 | 0.110 | LSB | `make mc`, model from schematic unit sigma |
 | 99.9% quantile of largest INL, low range | 10,000 samples per corner | 0.038 | 0.047 | 0.060 | LSB | `make mc`, model |
 | Yield against 0.5 LSB DNL and 1 LSB INL | both ranges, tt, ss_cold, ff_hot; no fail in 10,000 samples each, so a fail rate below 3e-4 at 95% confidence | 100 | | | % | `make mc`, model |
